@@ -1,14 +1,23 @@
 import argparse
+import subprocess
+import sys
+
+from pastrimsizer.netlist import shown
+
+# A bad input or a machine without a tool or the kit ends in these; anything else is a fault of
+# the tool itself and keeps its traceback.
+INPUT_ERRORS = (ValueError, OSError, RuntimeError, subprocess.SubprocessError)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pastrimsizer")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("netlist", help="render the cell schematics and bench decks from their templates")
-    layout = commands.add_parser("layout", help="write the Magic Tcl of a cell and build its GDS")
-    layout.add_argument("cell")
+def one_line(error):
+    if isinstance(error, OSError) and error.filename:
+        text = f"{shown(error.filename)}: {error.strerror or error}"
+    else:
+        text = str(error) or type(error).__name__
+    return " ".join(text.split())
 
-    args = parser.parse_args(argv)
+
+def run(args):
     if args.command == "netlist":
         from pastrimsizer import netlist
 
@@ -19,4 +28,19 @@ def main(argv=None):
         from pastrimsizer import layout
 
         return layout.main(args.cell)
-    return 2
+    raise AssertionError(f"no handler for {args.command}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pastrimsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("netlist", help="render the cell schematics and bench decks from their templates")
+    layout = commands.add_parser("layout", help="write the Magic Tcl of a cell and build its GDS")
+    layout.add_argument("cell")
+
+    args = parser.parse_args(argv)
+    try:
+        return run(args)
+    except INPUT_ERRORS as error:
+        print(f"pastrimsizer {args.command}: {one_line(error)}", file=sys.stderr)
+        return 1

@@ -21,13 +21,11 @@ on the row's rail (VSS in a p row, VDD in an n row), so LVS drops it. The body
 of every finger must be on the rail of its row.
 """
 
-import os
 import subprocess
-import sys
-import tomllib
 from pathlib import Path
 
-from pastrimsizer.netlist import MIN_LENGTH, MIN_WIDTH
+from pastrimsizer.netlist import MIN_LENGTH, MIN_WIDTH, cell_files, read_text, read_toml, shown
+from pastrimsizer.tools import require, sky130a
 
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
 WELL_MODEL = {"p": "nfet", "n": "pfet"}
@@ -57,9 +55,9 @@ TERMINALS = ("drain", "gate", "source")
 def read_schematic(path, cell):
     ports = None
     fingers = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(read_text(path).splitlines(), 1):
         words = line.split()
-        where = f"{path}:{number}"
+        where = f"{shown(path)}:{number}"
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -77,9 +75,9 @@ def read_schematic(path, cell):
         else:
             raise ValueError(f"{where}: expected .subckt, an X instance or .ends, not {line.strip()!r}")
     if ports is None:
-        raise ValueError(f"{path}: no .subckt {cell}")
+        raise ValueError(f"{shown(path)}: no .subckt {cell}")
     if not fingers:
-        raise ValueError(f"{path}: {cell} holds no transistor")
+        raise ValueError(f"{shown(path)}: {cell} holds no transistor")
     return ports, fingers
 
 
@@ -103,18 +101,15 @@ def read_finger(words, where):
 
 
 def read_floorplan(path, fingers):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    data = read_toml(path)
     table = data.get("layout")
     if not isinstance(table, dict) or set(table) != {"row"} or not isinstance(table["row"], list):
-        raise ValueError(f"{path}: the [layout] table must hold [[layout.row]] entries and nothing else")
+        raise ValueError(f"{shown(path)}: the [layout] table must hold [[layout.row]] entries and nothing else")
 
     placed = {}
     rows = []
     for index, row in enumerate(table["row"], 1):
-        where = f"{path}: layout row {index}"
+        where = f"{shown(path)}: layout row {index}"
         if not isinstance(row, dict) or set(row) != {"well", "slots"}:
             raise ValueError(f"{where}: a row has exactly the keys well and slots")
         well, slots = row["well"], row["slots"]
@@ -143,10 +138,10 @@ def read_floorplan(path, fingers):
 
     missing = [name for name in fingers if name not in placed]
     if missing:
-        raise ValueError(f"{path}: the floorplan does not place {', '.join(missing)}")
+        raise ValueError(f"{shown(path)}: the floorplan does not place {', '.join(missing)}")
     wells = [row["well"] for row in rows]
     if wells != sorted(wells, key="pn".index):
-        raise ValueError(f"{path}: every p row must come before every n row")
+        raise ValueError(f"{shown(path)}: every p row must come before every n row")
     return rows
 
 
@@ -425,20 +420,25 @@ def layout_tcl(cell, device_cells, instances, shapes, labels, ports):
 
 
 def run_magic(root, script):
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
+    rcfile = sky130a("libs.tech", "magic", "sky130A.magicrc")
+    result = subprocess.run([require("magic"), "-dnull", "-noconsole", "-rcfile", str(rcfile),
                              str(script.relative_to(root))],
                             cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = script.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
     if result.returncode != 0 or errors:
-        raise ValueError(f"magic failed on {script} (see {log}): {' '.join(errors)}")
+        raise ValueError(f"magic failed on {shown(script)} (see {shown(log)}): {' '.join(errors)}")
 
 
 def build(root, cell):
-    ports, fingers = read_schematic(root / "cells" / f"{cell}.spice", cell)
-    rows = read_floorplan(root / "cells" / f"{cell}.toml", fingers)
+    # the machine first, so that a missing tool or kit stops the command before it writes anything
+    require("magic")
+    sky130a("libs.tech", "magic", "sky130A.magicrc")
+
+    schematic, sizes = cell_files(cell, ".spice", ".toml")
+    ports, fingers = read_schematic(schematic, cell)
+    rows = read_floorplan(sizes, fingers)
     device_cells = {}
     for row in rows:
         for device in row["devices"]:
@@ -466,15 +466,11 @@ def build(root, cell):
     script.write_text(layout_tcl(cell, device_cells, instances, shapes, labels, ports))
     run_magic(root, script)
     if not gds.exists():
-        raise ValueError(f"magic wrote no {gds}")
+        raise ValueError(f"magic wrote no {shown(gds)}")
     return gds
 
 
 def main(cell):
-    try:
-        gds = build(Path.cwd(), cell)
-    except (ValueError, OSError, subprocess.SubprocessError) as error:
-        print(f"layout {cell}: {error}", file=sys.stderr)
-        return 1
-    print(f"layout {cell}: wrote {gds}")
+    gds = build(Path.cwd(), cell)
+    print(f"layout {cell}: wrote {shown(gds)}")
     return 0

@@ -1,4 +1,6 @@
+import math
 import pathlib
+import re
 import tomllib
 
 import jinja2
@@ -6,23 +8,74 @@ import jinja2
 TEMPLATES = pathlib.Path(__file__).resolve().parent / "templates"
 MIN_LENGTH = 0.35
 MIN_WIDTH = 0.42
+TOML_PLACE = re.compile(r"\s*\(at line (\d+), column (\d+)\)$")
+
+
+def shown(path):
+    """A path as the user gave it, relative to the working folder where it lies below it."""
+    path = pathlib.Path(path)
+    try:
+        return str(path.resolve().relative_to(pathlib.Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def read_text(path):
+    """Read a text file of the user's; a missing or unreadable file names itself."""
+    try:
+        data = pathlib.Path(path).read_bytes()
+    except FileNotFoundError:
+        raise ValueError(f"{shown(path)}: no such file") from None
+    except IsADirectoryError:
+        raise ValueError(f"{shown(path)}: a folder, not a file") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise ValueError(f"{shown(path)}: not UTF-8 text (byte {error.start})") from None
+
+
+def read_toml(path):
+    """Read a TOML file; a syntax error names the file and the line, as path:line:column."""
+    text = read_text(path)
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        message = str(error)
+        place = TOML_PLACE.search(message)
+        if place:
+            line, column = place.groups()
+            raise ValueError(f"{shown(path)}:{line}:{column}: {message[:place.start()]}") from None
+        raise ValueError(f"{shown(path)}: {message}") from None
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def read_sizes(path):
-    with open(path, "rb") as handle:
-        sizes = tomllib.load(handle)
-    for name, device in sizes.get("device", {}).items():
+    sizes = read_toml(path)
+    where = shown(path)
+    devices = sizes.get("device", {})
+    if not isinstance(devices, dict):
+        raise ValueError(f"{where}: device must be a table of [device.NAME] tables")
+    for name, device in devices.items():
+        if not isinstance(device, dict):
+            raise ValueError(f"{where}: device {name} must be a table, not {device!r}")
         missing = {"model", "w", "l", "fingers"} - device.keys()
         if missing:
-            raise ValueError(f"{path}: device {name} lacks {', '.join(sorted(missing))}")
+            raise ValueError(f"{where}: device {name} lacks {', '.join(sorted(missing))}")
         if device["model"] not in ("nfet", "pfet"):
-            raise ValueError(f"{path}: device {name} has model {device['model']!r}")
+            raise ValueError(f"{where}: device {name} has model {device['model']!r}")
+        for key in ("w", "l"):
+            if not is_number(device[key]):
+                raise ValueError(f"{where}: device {name} has {key} = {device[key]!r}, not a size in um")
         if device["l"] < MIN_LENGTH:
-            raise ValueError(f"{path}: device {name} has l = {device['l']}, under {MIN_LENGTH} um")
+            raise ValueError(f"{where}: device {name} has l = {device['l']}, under {MIN_LENGTH} um")
         if device["w"] < MIN_WIDTH:
-            raise ValueError(f"{path}: device {name} has w = {device['w']}, under {MIN_WIDTH} um")
-        if not isinstance(device["fingers"], int) or device["fingers"] < 1:
-            raise ValueError(f"{path}: device {name} has fingers = {device['fingers']!r}")
+            raise ValueError(f"{where}: device {name} has w = {device['w']}, under {MIN_WIDTH} um")
+        fingers = device["fingers"]
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise ValueError(f"{where}: device {name} has fingers = {fingers!r}")
     return sizes
 
 
@@ -31,9 +84,35 @@ def project_root():
     return pathlib.Path.cwd()
 
 
+def cell_files(cell, *suffixes):
+    """The files of a cell in cells/, which must exist."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell):
+        raise ValueError(f"{cell!r} is not a cell name")
+    folder = project_root() / "cells"
+    paths = [folder / f"{cell}{suffix}" for suffix in suffixes]
+    absent = [path for path in paths if not path.is_file()]
+    if absent:
+        known = sorted(path.stem for path in folder.glob("*.toml"))
+        raise ValueError(f"no cell {cell}: {shown(absent[0])} does not exist "
+                         f"(cells/ holds {', '.join(known) or 'no sizes file'})")
+    return paths
+
+
 def render_cell(cell, sizes_path=None):
-    sizes = read_sizes(sizes_path or project_root() / "cells" / f"{cell}.toml")
-    return environment().get_template(f"{cell}.spice.j2").render(sizes=sizes)
+    if sizes_path is None:
+        sizes_path, = cell_files(cell, ".toml")
+    devices = read_sizes(sizes_path).get("device", {})
+    try:
+        template = environment().get_template(f"{cell}.spice.j2")
+    except jinja2.TemplateNotFound:
+        raise ValueError(f"no cell {cell}: pastrimsizer has no template {cell}.spice.j2") from None
+
+    def device(name):
+        if name not in devices:
+            raise ValueError(f"{shown(sizes_path)}: the {cell} schematic needs device {name}, which the file lacks")
+        return devices[name]
+
+    return template.render(device=device)
 
 
 def environment():
@@ -57,13 +136,8 @@ BENCHES = ("trimmed", "step")
 def write_all():
     """Render every cell schematic and bench deck into cells/ and benches/."""
     root = project_root()
-    written = []
-    for cell in CELLS:
-        path = root / "cells" / f"{cell}.spice"
-        path.write_text(render_cell(cell))
-        written.append(path)
-    for bench in BENCHES:
-        path = root / "benches" / f"{bench}.sp"
-        path.write_text(render_bench(bench))
-        written.append(path)
-    return written
+    rendered = {root / "cells" / f"{cell}.spice": render_cell(cell) for cell in CELLS}
+    rendered.update({root / "benches" / f"{bench}.sp": render_bench(bench) for bench in BENCHES})
+    for path, text in rendered.items():
+        path.write_text(text)
+    return list(rendered)

@@ -4,8 +4,8 @@ import re
 import subprocess
 
 from pastrimsizer.netlist import project_root
+from pastrimsizer.tools import require, sky130a
 
-COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "nom", "high")
 RESCAP = {"low": "low", "nom": "typical", "high": "high"}
@@ -19,23 +19,24 @@ def corner_header(process, temp, vdd=1.0, res="nom", cap="nom", mismatch=False, 
         raise ValueError(f"unknown process corner {process!r}")
     if res not in PASSIVES or cap not in PASSIVES:
         raise ValueError(f"unknown passive corner {res!r}, {cap!r}")
+    combined = sky130a("libs.tech", "combined")
     lines = [
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
-        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
-        f".include {COMBINED}/continuous/parameters_res_{res}.spice",
-        f".include {COMBINED}/continuous/parameters_cap_{cap}.spice",
+        f".include {combined}/continuous/parameters_fet_{process}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
     ]
     for model in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {COMBINED}/continuous/models_{model}.spice")
+        lines.append(f".include {combined}/continuous/models_{model}.spice")
     lines += [
-        f".include {COMBINED}/corners/{process}.spice",
-        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice",
-        f".include {COMBINED}/rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice",
+        f".include {combined}/corners/{process}.spice",
+        f".include {combined}/corners/{process}/specialized_cells.spice",
+        f".include {combined}/rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice",
+        f".include {combined}/rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice",
         f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
@@ -52,13 +53,14 @@ def bench_body(deck_text):
 
 def run(deck_text, folder):
     """Run one deck in batch in its own folder and return the figures it printed."""
+    ngspice = require("ngspice")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SETTINGS)
     (folder / "run.sp").write_text(deck_text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment
+        [ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment
     )
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)

@@ -64,7 +64,6 @@ def test_garbled_floorplan(tmp_path, text, message):
         floorplan(tmp_path, text)
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_mirror_gds(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
     for suffix in (".spice", ".toml"):
