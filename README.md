@@ -8,13 +8,15 @@ Every schematic, bench deck and layout is built from source by `make`. The machi
 
 The main job builds everything and runs the sign-off:
 
-    python3 -m venv .venv && .venv/bin/pip install numpy scipy jinja2 matplotlib pytest && .venv/bin/pip install --no-deps . && make && signoff run signoff/activation.toml
+    make && signoff run signoff/activation.toml
 
 The tests:
 
     make test
 
-The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on its PATH and the sky130A kit in $PDK_ROOT. `.ci/run` does all of the above from an empty HOME and prints signoff/pending.
+Both run on Python 3.11. The first make target to run creates the virtual environment `.venv` with `python3.11 -m venv .venv` and installs numpy, scipy, jinja2, matplotlib and pytest into it, with pastrimsizer itself as an editable package. It stops with a one-line error when `python3.11` is not on the PATH, and it makes `.venv` afresh when the environment lacks the stamp that it leaves, so that an environment of another interpreter is never used. `make venv` does only this step.
+
+The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on its PATH and the sky130A kit in $PDK_ROOT. `.ci/run` does all of the above from an empty HOME, prints the version of `.venv/bin/python` and signoff/pending.
 
 ## Layout of the repository
 
@@ -36,3 +38,5 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 | `pastrimsizer layout neuron` | writes the Magic Tcl of the neuron and builds build/gds/neuron.gds |
 
 The other commands of the plan (`size`, `sweep`, `trim`, `mc`, `views`) are not built yet and stand in signoff/pending.
+
+The commands run from the project's root, as `.venv/bin/pastrimsizer` or `.venv/bin/python -m pastrimsizer`. A bad input ends a command with one line on stderr and exit status 1. The line names the file, and the line and column where the TOML parser gives them (`pastrimsizer netlist: cells/neuron.toml:1:11: Expected ']' at the end of a table declaration`). The same holds for a cell that has no files in cells/, a missing ngspice or Magic, and a PDK_ROOT that holds no sky130A. `netlist` needs neither the tools nor the kit.
