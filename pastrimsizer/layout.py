@@ -24,7 +24,7 @@ of every finger must be on the rail of its row.
 import subprocess
 from pathlib import Path
 
-from pastrimsizer.netlist import MIN_LENGTH, MIN_WIDTH, cell_files, read_text, read_toml, shown
+from pastrimsizer.netlist import MIN_LENGTH, MIN_WIDTH, cell_files, project_root, read_text, read_toml, shown
 from pastrimsizer.tools import require, sky130a
 
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
@@ -431,11 +431,12 @@ def run_magic(root, script):
         raise ValueError(f"magic failed on {shown(script)} (see {shown(log)}): {' '.join(errors)}")
 
 
-def build(root, cell):
+def build(cell):
     # the machine first, so that a missing tool or kit stops the command before it writes anything
     require("magic")
     sky130a("libs.tech", "magic", "sky130A.magicrc")
 
+    root = project_root()
     schematic, sizes = cell_files(cell, ".spice", ".toml")
     ports, fingers = read_schematic(schematic, cell)
     rows = read_floorplan(sizes, fingers)
@@ -471,6 +472,6 @@ def build(root, cell):
 
 
 def main(cell):
-    gds = build(Path.cwd(), cell)
+    gds = build(cell)
     print(f"layout {cell}: wrote {shown(gds)}")
     return 0
