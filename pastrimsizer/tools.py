@@ -5,7 +5,6 @@ import shutil
 NEEDED = {
     "ngspice": "ngspice 45 runs the benches",
     "magic": "Magic 8.3 draws the layout",
-    "netgen": "netgen compares layout and schematic",
 }
 
 

@@ -103,6 +103,12 @@ def test_layout_of_a_cell_that_does_not_exist(tmp_path):
     assert line == "pastrimsizer layout: no cell nokit: cells/nokit.spice does not exist (cells/ holds layout_mirror)"
 
 
+def test_layout_of_a_name_that_is_no_cell_name(tmp_path):
+    folder = project(tmp_path, "layout_mirror.spice", "layout_mirror.toml")
+    line = error_line(command(folder, "layout", "cells/layout_mirror"))
+    assert line == "pastrimsizer layout: 'cells/layout_mirror' is not a cell name"
+
+
 def test_layout_of_a_garbled_schematic_names_its_line(tmp_path):
     folder = project(tmp_path, "layout_mirror.toml")
     text = (CASES / "layout_mirror.spice").read_text().replace("w=2", "w=two", 1)

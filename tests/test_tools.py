@@ -10,13 +10,13 @@ def bare_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
 
 
-@pytest.mark.parametrize("tool", ["ngspice", "magic", "netgen"])
+@pytest.mark.parametrize("tool", ["ngspice", "magic"])
 def test_a_missing_tool_is_named(tool, bare_path):
     with pytest.raises(tools.SetupError, match=f"^{tool} is not on PATH"):
         tools.require(tool)
 
 
-@pytest.mark.parametrize("tool", ["ngspice", "magic", "netgen"])
+@pytest.mark.parametrize("tool", ["ngspice", "magic"])
 def test_a_tool_on_the_path_is_found(tool):
     assert tools.require(tool) == tool
 

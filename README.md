@@ -39,4 +39,4 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 
 The other commands of the plan (`size`, `sweep`, `trim`, `mc`, `views`) are not built yet and stand in signoff/pending.
 
-The commands run from the project's root, as `.venv/bin/pastrimsizer` or `.venv/bin/python -m pastrimsizer`. A bad input ends a command with one line on stderr and exit status 1. The line names the file, and the line and column where the TOML parser gives them (`pastrimsizer netlist: cells/neuron.toml:1:11: Expected ']' at the end of a table declaration`). The same holds for a cell that has no files in cells/, a missing ngspice or Magic, and a PDK_ROOT that holds no sky130A. `netlist` needs neither the tools nor the kit.
+The commands run from the project's root, as `.venv/bin/pastrimsizer` or `.venv/bin/python -m pastrimsizer`. A bad input ends a command with one line on stderr and exit status 1. The line names the file, and the line and column where the TOML parser gives them (`pastrimsizer netlist: cells/neuron.toml:1:11: Expected ']' at the end of a table declaration`). The same holds for a cell that has no files in cells/, a missing Magic and a PDK_ROOT that holds no sky130A. `netlist` needs neither the tools nor the kit, and no command runs ngspice or netgen yet.
