@@ -21,13 +21,8 @@ def shown(path):
 
 
 def read_text(path):
-    """Read a text file of the user's; a missing or unreadable file names itself."""
-    try:
-        data = pathlib.Path(path).read_bytes()
-    except FileNotFoundError:
-        raise ValueError(f"{shown(path)}: no such file") from None
-    except IsADirectoryError:
-        raise ValueError(f"{shown(path)}: a folder, not a file") from None
+    """Read a text file of the user's; text that is not UTF-8 names the file."""
+    data = pathlib.Path(path).read_bytes()
     try:
         return data.decode("utf-8")
     except UnicodeDecodeError as error:

@@ -46,6 +46,11 @@ def test_garbled_sizes_fail(tmp_path):
         netlist.read_sizes(write(tmp_path, "[device.M1\nmodel = nfet\n"))
 
 
+def test_missing_sizes_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.read_sizes(tmp_path / "absent.toml")
+
+
 def test_unknown_corner_fails():
     with pytest.raises(ValueError):
         spice.corner_header("nokit", 27)
