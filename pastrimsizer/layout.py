@@ -35,6 +35,7 @@ from pastrimsizer.tools import require, sky130a
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
 WELL_MODEL = {"p": "nfet", "n": "pfet"}
 RAIL = {"p": "VSS", "n": "VDD"}
+JUNCTION = {"ad", "as", "pd", "ps"}
 
 # geometry in nm
 VIA = 260
@@ -96,8 +97,10 @@ def read_finger(words, where):
             sizes[key.lower()] = float(value)
         except ValueError:
             raise ValueError(f"{where}: {word!r} is not a size in um") from None
-    if set(sizes) != {"w", "l"}:
-        raise ValueError(f"{where}: a finger takes exactly w and l, one instance per finger")
+    # the junction areas and perimeters (ad, as, pd, ps) give the schematic its junction capacitance; the layout
+    # draws the diffusions itself, so they are read and not used
+    if not {"w", "l"} <= set(sizes) <= {"w", "l"} | JUNCTION:
+        raise ValueError(f"{where}: a finger takes w and l, and may take ad, as, pd and ps; one instance per finger")
     if sizes["l"] < MIN_LENGTH or sizes["w"] < MIN_WIDTH:
         raise ValueError(f"{where}: L must be at least {MIN_LENGTH} um and W at least {MIN_WIDTH} um")
     drain, gate, source, body = words[1:5]

@@ -130,14 +130,18 @@ def environment():
     )
 
 
+# the start-up bench's check time, from the start of the supply ramp; doc/neuron.md gives the runs that set it
+STARTUP_CHECK_US = 80
+
+
 def render_bench(bench, scan="up"):
     if scan not in ("up", "down"):
         raise ValueError(f"scan must be up or down, not {scan!r}")
-    return environment().get_template(f"{bench}.sp.j2").render(scan=scan)
+    return environment().get_template(f"{bench}.sp.j2").render(scan=scan, check_us=STARTUP_CHECK_US)
 
 
 CELLS = ("neuron",)
-BENCHES = ("trimmed", "step", "loop")
+BENCHES = ("trimmed", "step", "loop", "startup")
 
 
 def write_all():

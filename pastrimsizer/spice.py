@@ -11,6 +11,10 @@ PASSIVES = ("low", "nom", "high")
 RESCAP = {"low": "low", "nom": "typical", "high": "high"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"error|could not|no such|not available|failed|singular|aborted", re.IGNORECASE)
+# ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping; a gmin stepping that failed
+# is no failure of the run when a later method completes
+GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
+COMPLETED = re.compile(r"^Note: (Source|Dynamic gmin|True gmin|gmin) stepping completed", re.IGNORECASE)
 SETTINGS = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -51,6 +55,19 @@ def bench_body(deck_text):
     return "\n".join(kept) + "\n"
 
 
+def failed_lines(output):
+    """The lines of an ngspice log that void its run."""
+    lines = [line.strip() for line in output.splitlines()]
+    failures = []
+    for number, line in enumerate(lines):
+        if not FAILURE.search(line) or line.startswith("Note"):
+            continue
+        if GMIN_FAILED.match(line) and any(COMPLETED.match(later) for later in lines[number + 1:]):
+            continue
+        failures.append(line)
+    return failures
+
+
 def run(deck_text, folder):
     """Run one deck in batch in its own folder and return the figures it printed."""
     ngspice = require("ngspice")
@@ -64,7 +81,7 @@ def run(deck_text, folder):
     )
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line) and not line.startswith("Note")]
+    failures = failed_lines(output)
     if failures or result.returncode != 0:
         reason = failures[0] if failures else f"ngspice exited {result.returncode}"
         raise RuntimeError(f"ngspice reported: {reason}; see {folder / 'run.log'}")

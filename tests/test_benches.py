@@ -96,3 +96,52 @@ def test_a_deck_run_from_its_text_reads_as_the_committed_bench(tmp_path):
     text = spice.run_deck(netlist.render_bench("trimmed"), cell.read_text(), tmp_path / "text", "ss", 85)
     assert text == spice.run_bench("trimmed", [cell], tmp_path / "file", "ss", 85)
     assert (tmp_path / "text" / "run.sp").read_text().startswith("* bench at ss, 85 C\n")
+
+
+CHECK = netlist.STARTUP_CHECK_US
+
+
+def start(variant, tmp_path, **params):
+    """The start-up bench on the ideal neuron of tests/cases with some of its parameters changed (in us)."""
+    text = (CASES / "ideal_neuron_start.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    values = dict(t0=CHECK - 20, tau=2, tglitch=1e6)
+    values.update(params)
+    changed = line.split(" t0=")[0] + " " + " ".join(f"{name}={value}u" for name, value in values.items())
+    cell = tmp_path / f"{variant}.spice"
+    cell.write_text(text.replace(line, changed))
+    return run("startup", cell, tmp_path / variant)
+
+
+def test_startup_reads_offset_and_supply_at_the_check_time(tmp_path):
+    figures = start("base", tmp_path)
+    # worked by hand: 3 mV + 497 mV exp(-20/2) = 3.0226 mV; 1 V over 1 Meg, the IBIAS current not counted
+    assert figures["startup_offset_mv"] == pytest.approx(3.0226, abs=0.01)
+    assert figures["startup_idd_ua"] == pytest.approx(1.0, abs=1e-3)
+    # 497 mV (exp(-(t - t0)/2) - exp(-10)) falls to 1 mV at t = t0 + 2 ln(1/0.0020575) = t0 + 12.37 us
+    assert figures["startup_settle_us"] == pytest.approx(CHECK - 20 + 12.37, abs=0.15)
+    assert figures["startup_pg_margin_v"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["startup_ng_margin_v"] == pytest.approx(0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("lead, offset, idd, within", [(0.5, 3.0, 4.0, 0.1), (-0.5, 500.0, 5.0, 1e-3)])
+def test_startup_reads_a_late_start_just_past_the_check_time(lead, offset, idd, within, tmp_path):
+    # the latch ends half a microsecond before the check time, or half a microsecond after it; the supply current
+    # is averaged over the last 2 us, 1 uA plus 4 uA for 1.5 of them in the first case
+    figures = start("late", tmp_path, t0=CHECK - lead, tau=0.01)
+    assert figures["startup_offset_mv"] == pytest.approx(offset, abs=0.05)
+    assert figures["startup_idd_ua"] == pytest.approx(idd, abs=within)
+
+
+@pytest.mark.parametrize("glitch, settle", [(CHECK - 18, CHECK - 7.63), (CHECK - 6, CHECK - 5.5)])
+def test_startup_settle_is_the_last_excursion_whichever_comes_last(glitch, settle, tmp_path):
+    # a 5 mV pulse of 0.5 us: inside the main relaxation 2 us after it starts, or the last excursion 6 us before
+    # the check time
+    figures = start("glitch", tmp_path, tglitch=glitch)
+    assert figures["startup_settle_us"] == pytest.approx(settle, abs=0.15)
+
+
+@pytest.mark.parametrize("cell", ["broken_neuron.spice", "absent_neuron.spice"])
+def test_startup_on_a_broken_or_missing_netlist_fails(cell, tmp_path):
+    with pytest.raises((RuntimeError, FileNotFoundError)):
+        run("startup", CASES / cell, tmp_path)

@@ -105,3 +105,26 @@ def test_bad_signals_fail(tmp_path, line, message):
     with pytest.raises(ValueError, match=message):
         layout.read_signals(path, mirror_fingers())
         layout.read_floorplan(path, mirror_fingers())
+
+
+@pytest.mark.parametrize("extra, accepted", [
+    ("ad=0.58 as=0.58 pd=4.58 ps=4.58", True),
+    ("ad=0.58", True),
+    ("m=2", False),
+    ("ad=0.58 nf=2", False),
+    ("ad=big", False),
+])
+def test_finger_takes_junction_areas_and_nothing_else(extra, accepted):
+    words = f"XMN1_1 OUT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 {extra}".split()
+    if accepted:
+        finger = layout.read_finger(words, "case")
+        assert (finger["w"], finger["l"]) == (2.0, 0.5)
+    else:
+        with pytest.raises(ValueError, match="case: "):
+            layout.read_finger(words, "case")
+
+
+def test_finger_with_junction_areas_but_no_width_fails():
+    words = "XMN1_1 OUT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 ad=0.58".split()
+    with pytest.raises(ValueError, match="a finger takes w and l"):
+        layout.read_finger(words, "case")

@@ -81,3 +81,30 @@ def test_a_change_replaces_one_size_of_the_cell():
 def test_a_change_past_a_limit_or_of_nothing_fails(changes, reason):
     with pytest.raises(ValueError, match=reason):
         netlist.render_cell("neuron", changes=changes)
+
+
+GMIN_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+"""
+
+
+def test_a_gmin_stepping_that_a_later_method_completes_is_no_failure():
+    assert spice.failed_lines(GMIN_LOG + "Note: Source stepping completed\nva_v = 1\n") == []
+
+
+@pytest.mark.parametrize("tail", [
+    "Warning: source stepping failed\nError: Iteration limit reached\n",
+    "",
+    "va_v = 1\n",
+])
+def test_a_gmin_stepping_that_nothing_completes_fails(tail):
+    # source stepping failing too, or the log ending without a completed method
+    assert spice.failed_lines(GMIN_LOG + tail)
+
+
+def test_a_completion_before_the_failure_does_not_excuse_it():
+    log = "Note: Source stepping completed\nWarning: True gmin stepping failed\n"
+    assert spice.failed_lines(log) == ["Warning: True gmin stepping failed"]

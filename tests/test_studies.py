@@ -65,3 +65,39 @@ def test_spread_of_a_sample_without_its_figure_fails():
     headroom = study("pg_headroom")
     with pytest.raises(KeyError):
         headroom.spread({1: {"centre_code8_mv": [0.0]}, 2: sample(0.0, 0.4)})
+
+
+def aid_sizes():
+    aid = study("startup_aid")
+    return aid.netlist.read_sizes(aid.netlist.project_root() / "cells" / "neuron.toml")["device"]
+
+
+def test_without_aid_takes_out_every_finger_of_the_aid_and_nothing_else():
+    aid = study("startup_aid")
+    cell = aid.netlist.render_cell("neuron")
+    text = aid.without_aid(cell, aid_sizes())
+    assert len(cell.splitlines()) - len(text.splitlines()) == 20
+    assert not any(line.startswith(("XMSY_", "XMSX_", "XMF_", "XMSN_", "XMATS_", "XMBTS_")) for line in text.splitlines())
+    # the tails that the boost stands beside, and the other devices named MS..., stay
+    assert "XMAT_1 " in text and "XMBT_1 " in text
+
+
+def test_without_aid_on_a_cell_that_lacks_a_finger_fails():
+    aid = study("startup_aid")
+    cell = aid.netlist.render_cell("neuron").replace("XMBTS_8 ", "XMBTZ_8 ")
+    with pytest.raises(ValueError, match="took 19 lines of the aid out of the cell, and its devices have 20 fingers"):
+        aid.without_aid(cell, aid_sizes())
+
+
+def test_currents_deck_replaces_the_control_section():
+    aid = study("startup_aid")
+    text = aid.currents_deck(aid.netlist.render_bench("trimmed"))
+    assert text.count(".control") == 1 and "\nop\n" in text and "dc vcode" not in text
+    assert "echo boost_pa = $&boost" in text
+
+
+@pytest.mark.parametrize("bench", ["* no control here\n", ".control\nop\n.endc\n.control\n.endc\n"])
+def test_currents_deck_without_one_control_section_fails(bench):
+    aid = study("startup_aid")
+    with pytest.raises(ValueError, match="exactly one .control section"):
+        aid.currents_deck(bench)
