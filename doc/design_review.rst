@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D3, F1 to F4, G1, G3 and G4 are built in the cell and answered in their own table below. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
-Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5, the run that doc/neuron.md quotes, and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit.
+Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
 Findings of the plan's review
 -----------------------------
@@ -100,8 +100,8 @@ The plan gives the neuron the ports IN and OUT and sums the input current at the
    * - S6
      - The schematic carries no junction areas, so nothing clamps the summing node at the rails until the netlist is extracted, and the tool's runs on the schematic see no junctions.
      - Minor
-     - Signoff judges the extracted netlist, which has them. The schematic is left without areas.
-     - Every signoff run.
+     - Signoff judges the extracted netlist, which has them. Since commit 92eebdb the schematic carries the areas that the extraction gives a finger with diffusions of its own (w x 0.29 um and 2 (w + 0.29) um), because without them the loop command read a phase margin of 51.49 degrees for A at ss, -40 C where the areas give 42.55 degrees with the compensation of that time (a render with the areas added, during the start-up issue).
+     - Every signoff run, and the loop command on the schematic.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -125,6 +125,16 @@ Cases from the second review of the plan
      - Serious, holds for the plan
      - The centre budget in doc/neuron.md counts half a step, the held-code drift of the nominal cell and the held-code drift of a 3 sigma offset against the 10 mV row. The built core shows the effect: a sample with a 68.6 mV untrimmed offset, trimmed at 27 C, drifts 16.4 mV more than the nominal cell at -40 C and 14.6 mV less at 85 C (sample 2 at tt in the signoff run). With the regulated programming the nominal cell drifts by -10.0 mV (ss) from 27 to -40 C with the code held (the signoff run at commit fb4dbe5). The tracking trim is a later issue.
      - The centre and centre_mc rows in every signoff run, which stand in signoff/pending.
+   * - C3
+     - If PG starts low while NG is still at VSS, the Y branch and M3 run at full PMOS drive with OUT high and the supply far above 2 uA, and both amplifier tails, mirrored from NG, are off.
+     - Serious
+     - The start-up aid of finding G2. In the signoff run at commit fb4dbe5 sample 13 at tt, 85 C sat in this state (centre +499.97 mV, NG 18.9 mV above VSS), and the same extracted netlist with the first form of the aid appended and the same sample reads -48.3 mV at code 15 with NG 0.342 V above VSS (a run during the start-up issue). In the signoff run at commit 92eebdb no sample has NG within 50 mV of VSS. Started from PG and NG at VSS with VDD already up, the extracted cell reads the same offset 100 and 200 us later within 0.02 mV at all 15 points, the offset of its operating point (studies/startup_states.py at commit 92eebdb).
+     - The start-up bench and the mismatch rows in every signoff run, and studies/startup_states.py.
+   * - C4
+     - The reference's trim range, sized from the nominal spread, leaves a die at the end of the spread with an unlucky core and no code.
+     - Serious, holds for the plan
+     - Not built yet. The base and step of the reference's trim are sized from the spread at 27 C widened by 3 sigma of the core's and the trim mirror's mismatch.
+     - Not covered yet (bias reference issue), with the reference_current_mc row.
 
 Findings built in the regulated programming
 -------------------------------------------
@@ -138,11 +148,31 @@ Findings built in the regulated programming
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - A 5 to 9 mV step needs 34 to 60 unit fingers of M3, and 34 fingers of 0.42/0.35 um with the gate at VDD source 2.65 uA at fs, 27 C and 9.94 uA at fs, 85 C.
+     - Serious
+     - The trim is not drawn in M3. Its units are 15 leg units MU0 to MU3 and 8 units of MTP, pfet 0.5/4 um, behind switches MW0 to MW3 (0.42/4 um). At VSG = 0 and VDD/2 on their drains all 23 units pass 1.19 nA at fs, 27 C, 18.2 nA at fs, 85 C, 0.27 nA at ff, 27 C and 6.1 nA at ff, 85 C, against 0.79 uA of standing current at fs, 85 C (studies/trim_leak.py at commit 92eebdb). M3 itself passes 147 nA at fs, 85 C at VSG = 0 and is never turned off.
+     - studies/trim_leak.py, tabled here, and the centre rows at fs and ff, 85 C in every signoff run.
+   * - D2
+     - The offset current gm x dVt adds to the 100 nA step of a slope loop built on two replicas, about 11.5 percent of slope per mV, and in 20 samples the loop-set slope ran from 0.40 to 2.60 V/uA.
+     - Serious
+     - The slope loop is not built. The standing current is programmed at the centre's own drain voltage (F1) from an IBIAS of 65 percent PTAT, chosen from the scan of studies/shape.py (doc/neuron.md, Shape of IBIAS). The extracted cell reads 1.229 to 1.280 V/uA at all 21 items (signoff run at commit 92eebdb).
+     - The slope and slope_mc rows in every signoff run (slope_mc stands in signoff/pending with its figure), and studies/shape.py.
    * - D3
      - A PMOS diode ladder of eight 1/4 um diodes carries 0.14 pA at sf, -40 C, and 11 us after a 1 us supply ramp its 4/8 tap reads 0.301 V.
      - Serious
      - No ladder is drawn. MID is an input port of the neuron, which biasref will feed from a res_xhigh_po divider. Until then every bench feeds MID from a stand-in divider of two 500 kohm resistors from a source of its own (brief:standin:mid).
-     - Not covered yet. The start-up bench is part of the neuron bias issue, part 2, and the divider of the reference is part of the bias reference issue.
+     - The start-up bench in every signoff run, with MID from the stand-in divider ramped with VDD (rows startup_centre and startup_supply). The divider of the reference is part of the bias reference issue.
+   * - D4
+     - The reference's current spans 0.831 to 1.229 of nominal at 27 C over the passive corners, and 31 steps of 1.1 percent cover 34 percent.
+     - Serious
+     - Not built yet. The reference and its trim are the bias reference issue, which sizes the range over the whole spread plus 3 sigma of mismatch.
+     - Not covered yet (bias reference issue), with the reference_current rows at ss_rlow and ff_rhigh.
+   * - D5
+     - A patch that widens the unit shared by the replicas is hidden by the loop, and an MSB weight inverted to -16 to -1 units still lands within one step of the centre.
+     - Serious for the slope fault
+     - tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, from 4 to 16 um a finger, and tests/test_faults.py checks that it leaves M6, M6B, M4 and every other device as they are. Signoff catches it: 1.12032 V/uA at ff and ff_rhigh, 85 C, 2 of 21 items outside the slope row, against 1.248 V/uA without the patch (signoff run at commit 92eebdb). The MSB fault is not built (brief:fault:msb_inverted).
+     - The slope_m3_m5_wide fault in every signoff run, and tests/test_faults.py. The MSB fault is not covered yet (tracking centre trim issue).
    * - F1
      - With M5 and M6 as diodes, the mirror gain I(M3)/IBIAS ran from 1.0 to 6.7 and the slope from 0.35 to 2.02 V/uA over corners and temperatures.
      - Serious
@@ -166,8 +196,13 @@ Findings built in the regulated programming
    * - G1
      - With 20 nA tails the phase margins were 23.5 to 57.7 degrees (A) and 13.8 to 39.1 degrees (B), and with 50 nA tails both loops oscillated at fs, -40 C.
      - Serious
-     - Each gate carries a lead network, a MOS capacitor in inversion in series with a MOS resistor in triode (CNG, eight pfet fingers of 6/12 um, with RZA on NG; CPG, eight nfet fingers of 5/8 um, with RZB on PG), whose zero takes back the phase of the pole on X or Y. The tails of both amplifiers (MAT, MBT, 0.42/2 um) are mirrored from NG, so their gm scales with IBIAS and is bounded by it. The least margins are 51.49 degrees for A (ss, -40 C) and 61.72 degrees for B (sf, -40 C), with unity gain at 0.24 to 0.87 MHz (A) and 0.11 to 0.24 MHz (B) (the loop command). The step bench on the extracted cell settles in at most 0.92 us (ss, -40 C, the signoff run).
-     - The loop command fails below 45 degrees in either loop at any point, and tests/test_loop.py runs it on the cell and holds its reading of two ideal two-pole loops to margins worked by hand (52.10 and 30.70 degrees). The step bench in every signoff run.
+     - Each gate carries a lead network, an NMOS capacitor to VSS in series with an NMOS resistor in triode (CNG, eight nfet fingers of 6/12 um, with RZA, 0.42/10 um, on NG; CPG, eight nfet fingers of 5/8 um, with RZB, 0.42/1 um, on PG). CNG was a PMOS to VDD until the start-up issue, whose capacitance fell to 140 fF a finger at ss, -40 C against 491 fF at fs, 85 C, because NG (0.31 to 0.50 V) does not invert it when cold; the NMOS holds 375 to 438 fF (studies/compensation_cap.py). The tails of both amplifiers (MAT, MBT, 0.42/2 um) are mirrored from NG, so their gm scales with IBIAS and is bounded by it. The least margins are 60.84 degrees for A (fs, -40 C) and 59.63 degrees for B (sf, -40 C), with unity gain at 0.44 to 0.85 MHz (A) and 0.11 to 0.23 MHz (B), on the schematic with junction areas (the loop command at commit 92eebdb). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, signoff run at commit 92eebdb). On the extracted cell the loops are less damped than the command shows (finding U4).
+     - The loop command fails below 45 degrees in either loop at any point, and tests/test_loop.py runs it on the cell and holds its reading of two ideal two-pole loops to margins worked by hand (52.10 and 30.70 degrees). The step bench and the start-up bench in every signoff run, and studies/loop_kick.py on the extracted netlist.
+   * - G2
+     - With 20 nA tails and 2 pF, OUT is still at VDD 30 us after a 1 us ramp at all 15 points, with PG at 0.27 to 0.42 V and NG at 0.05 to 0.14 V.
+     - Serious
+     - A slew boost (MSY, MSX, MSN, MATS, MBTS) and a follower MF from VDD to NG (doc/neuron.md, Start-up aid). Without them the cell never leaves the state of case C3 after the ramp (OUT at VDD 80 us after it at all 15 points, studies/startup_aid.py at commit 92eebdb). With them OUT is within 1 mV of its final value by 27.7 us at every item on the extracted cell, and at the check time of 80 us the start-up bench reads the trimmed bench's centre within 0.05 mV and its supply current within 2 nA (the signoff run). The aid passes under 0.25 nA at every point once the loops are there (studies/startup_aid.py).
+     - The start-up bench in every signoff run, rows startup_centre and startup_supply. startup_centre misses at -40 C where the centre row misses and stands in signoff/pending with its figure.
    * - G3
      - A real amplifier can't put PG above VDD, and a PMOS of 0.7/16.4 um that keeps PG at 0.882 V gave a centre sigma of 49.4 mV.
      - Serious
@@ -178,6 +213,102 @@ Findings built in the regulated programming
      - Serious
      - The output NMOS of B (MB8) is cascoded by MB9 from MID and its PMOS mirror is long (1/4 um), so its gain holds with PG near the rail. B's least DC loop gain is 44.29 dB at fs, 85 C with PG 0.0999 V below VDD, and 65.39 dB at tt, 85 C (the loop command). The centre reads +5.35 mV at tt, 85 C and +7.13 mV at fs, 85 C (the signoff run).
      - The loop command fails below 40 dB of B's DC loop gain at any point, and the centre rows at tt and fs, 85 C run in every signoff run.
+   * - G5
+     - A programming branch 1/k as wide as the main branch carries 1/k of its current, and the budget of a 3.5 percent residue, 2 x 4.3 percent and 3 percent sums to 15.1 percent. A deck run without ``set ngbehavior=hsa`` read a slope sigma of 4.22 percent where the same deck with it read 5.52 percent.
+     - Serious, blocks slope_mc
+     - The budget is not closed (F4), and slope_mc stands in signoff/pending with 8 of 60 values outside (the signoff run). Signoff's runs set ``ngbehavior=hsa`` through ``init`` under ``[spice]`` in signoff/activation.toml, and the tool's run folders through their .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads the same centre, slope and worst deviation through ``signoff sim`` and through the tool (127.519 mV, 1.10952 V/uA, 137.338 mV), and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour (runs of tests/test_signoff_match.py's cases at commit 92eebdb).
+     - The slope_mc row in every signoff run, and tests/test_signoff_match.py, which fails when the two readings part or when the reading without the behaviour no longer differs.
+
+
+Review of the start-up aid
+--------------------------
+
+The first form of the aid had two senses gated by MID, from IBIAS and from Y, with the senses of 0.42/1 um; the second had one sense of 0.42/1 um from Y gated by PG. A reviewer with no part in it broke each form with ngspice runs at the worst corners, under mismatch (seeds 1 to 20 and 1 to 100) and with delayed or disturbed supplies; the first reviewer worked on the schematic, the second on the schematic and the extracted netlist. The cell now has senses of 2/0.5 um from Y and from IBIAS gated by PG, the follower MF and the NMOS compensation of finding G1. Figures of the reviews are from their runs on the form they reviewed; the fix names the run at commit 92eebdb that answers it, where one was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - IBIAS arriving after the supply: with no IBIAS, NG falls and both tails stop, the boost drives PG towards VDD, and when IBIAS arrives neither sense can conduct. With IBIAS 10 us late, 11 of 13 points were more than 10 mV off 100 us after the ramp (second review); with the first form, tt, -40 C took 96.2 us to settle with IBIAS 30 us late, against 24.8 us without the aid (first review).
+     - Serious
+     - In part. The sense MSX from IBIAS and the follower MF, which lifts NG while IBIAS's node stands high, were added. With IBIAS 3 us late the cell settles 8 to 52 us after IBIAS arrives, with it 10 us late 8 to 68 us after it except ss, -40 C, still moving 80 us after it, and with it 50 us late ss and tt, -40 C read -453 and -175 mV 80 us after it (studies/startup_late.py at commit 92eebdb). The start-up bench ramps IBIAS with VDD and does not see this.
+     - studies/startup_late.py. Not met, and it stands in signoff/pending (brief:study:late_ibias).
+   * - U2
+     - PG at VDD with NG at VSS: neither sense conducts and both tails are off. Started from there, 13 of 15 points were still stuck 200 us later, 205 to 465 mV off, and mismatch sample 1 at fs, 85 C fell into a state of this kind by itself (second review).
+     - Serious
+     - In part. MF lifts NG while IBIAS's node is high, so the state is no longer held, but amplifier B lowers PG at its own tail current. From this state the extracted cell is within 10 mV of its operating point 200 us later at 14 of 15 points, and ss, -40 C still reads -458 mV (studies/startup_states.py at commit 92eebdb).
+     - studies/startup_states.py. Not met at ss, -40 C, and it stands in signoff/pending with U1 (brief:study:late_ibias).
+   * - U3
+     - The state of case C3 took 230 to 250 us to clear at ss, -40 C with one 0.42/1 um sense, and the first form's senses peaked at 0.08 nA at ss, -40 C, so the aid did nothing when cold.
+     - Serious
+     - The senses are 2/0.5 um and gated by PG, which sits near VSS in that state, so they see up to 0.9 V of gate drive. From PG and NG at VSS the extracted cell reads the same offset 100 and 200 us later within 0.02 mV at all 15 points (studies/startup_states.py), and after the ramp it is within 1 mV by 27.7 us at ss, -40 C (the signoff run).
+     - The start-up bench in every signoff run, and studies/startup_states.py.
+   * - U4
+     - Loop A of the extracted cell rang at about 400 kHz with a damping ratio near 0.03 at -40 C, and in 32 of 100 mismatch samples at -40 C OUT was still oscillating 200 us after the ramp, by up to 91.7 mV peak to peak (ss, seed 19). The schematic settled in all 100 within 25.9 us.
+     - Serious
+     - In part. CNG is an NMOS to VSS, whose capacitance holds over corners (finding G1), and RZA is 0.42/10 um. In 60 samples at ss, tt and sf, -40 C (seeds 1 to 20) on the extracted cell, 3 ring by more than 1 mV peak to peak between 60 and 80 us after the ramp, at most 2.6 mV (ss, seed 6), and that one decays to 0.017 mV peak to peak after 150 us (runs during the start-up issue, on the cell before MF was added). A step of 2 percent in IBIAS still takes 13.4 to 18.5 us to settle within 0.2 mV on the extracted cell against 2.3 to 5.5 us on the schematic (studies/loop_kick.py at commit 92eebdb), and the loop command, which runs on the schematic, does not see it.
+     - studies/loop_kick.py. The damping after extraction stands in signoff/pending (brief:study:loop_damping).
+   * - U5
+     - Mismatch sample 1 at fs, 85 C needed source stepping for its DC solution, and the tool's run voided it because ngspice logs "True gmin stepping failed" before the source stepping that succeeds.
+     - Costs margin
+     - The tool's runs no longer count a failed gmin stepping that a later method completes (``failed_lines`` in pastrimsizer/spice.py). The sample's own settling was not run again on the cell.
+     - tests/test_netlist.py, with a log in which the source stepping completes, one in which it fails and one that ends without either.
+   * - U6
+     - The check time of 40 us was too early: the slowest nominal case on the extracted cell came within 1 mV at 45.8 us, 75.9 us with MID lagging through a 10 us time constant, and up to 123.8 us in mismatch samples that did not oscillate.
+     - Costs margin
+     - The check time is 80 us. On the cell the slowest item settles by 27.7 us (the signoff run). MID lagging was not run again on the cell.
+     - The start-up bench in every signoff run, which prints ``startup_settle_us``.
+   * - U7
+     - SN kept 0.16 to 0.30 V for hundreds of microseconds after start-up, so the boost never quite reached zero.
+     - Minor
+     - At the operating point the 16 boost fingers carry at most 162 pA, against about 20 nA in the tails (studies/startup_aid.py at commit 92eebdb).
+     - studies/startup_aid.py.
+   * - U8
+     - The supply current peaks at 150 to 511 uA during the ramp, and at 700 uA from PG low and NG high.
+     - Minor
+     - None. No row bounds the current during the ramp.
+     - Not covered.
+   * - U9
+     - The first form's senses, gated by MID, turned on with amplifier A's offset: up to 2.74 nA in a sense at fs, 85 C, 44 to 48 nA more supply and the centre moved by up to 2.6 mV (seed 17).
+     - Costs margin
+     - The senses are gated by PG, which lies no more than 0.14 V below MID at the operating point (sf, -40 C). The trimmed bench at tt, -40 and 85 C, seeds 1 to 20, reads the same slope within 0.0003 V/uA, centre within 0.01 mV and supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (schematic runs during the start-up issue).
+     - studies/startup_aid.py for the nominal points. The mismatch comparison's runner is not committed.
+   * - U10
+     - After a 2 us dip of VDD to 0.8 V the first form recovered in 14.4 us at ss, 27 C against 3.4 us without it.
+     - Minor
+     - None taken. Every dip recovered within 17.6 us (first review) and within 49.7 us on the second form (second review). The dips were not run again on the cell.
+     - Not covered yet.
+   * - U11
+     - The start-up bench read i(vdd) at one time point, which the trapezoidal rule left alternating between 1.815 and 1.752 uA at ff, 85 C.
+     - Minor
+     - The bench averages i(vdd) over the last 2 us before the check time.
+     - tests/test_benches.py, whose ideal neuron switches its supply current within that window and is read against the average worked by hand.
+   * - U12
+     - Mismatch sample 5 drew 2.05 to 2.19 uA at 85 C on the second reviewer's netlist, and fs, 85 C, seed 15 2.072 uA on the first's.
+     - Costs margin
+     - None. The supply row has no mismatch row in the specification, and the first review read the same draw with and without the aid.
+     - Not covered.
+   * - U13
+     - After a step of the input from +1 uA to 0, OUT took 1.45 to 6.33 us to come within 10 mV, while the full-scale step of the settling row settles within 10 mV in 0.71 us.
+     - Costs margin
+     - None yet. The settling row's step is full scale, and the slow return to the centre follows the loops' damping (U4).
+     - Not covered yet (brief:study:loop_damping).
+   * - U14
+     - At ss, 27 C codes 8 and 9 read -4.22 and +4.16 mV, so the code chosen can flip on the solver's noise.
+     - Minor
+     - None. The choice takes the least deviation and the lower code only on an exact tie, and either code holds the centre row at 27 C.
+     - Not covered.
+   * - U15
+     - Without the aid the nominal centre already missed at ss and fs, -40 C (-14.24 and -12.55 mV), and many mismatch samples need a code beyond 0 or 15.
+     - Serious, not the aid's
+     - None here. The held-code drift and the trim's range are the tracking centre trim issue.
+     - The centre, startup_centre and centre_mc rows, which stand in signoff/pending.
 
 Checked against the plan
 ------------------------
@@ -188,4 +319,4 @@ Checked against the plan
    * - Case
      - Result
    * - M3 and M5 widened fourfold (tests/faults/m3_m5_wide.patch)
-     - With the regulated programming the ratio of M3 to M5 is kept, and only the widths' own effect on gds moves the slope. The faults check of the signoff run at commit fb4dbe5 catches the patch, with 1.1205 V/uA at ff, 85 C and 2 of 21 items outside the slope row (1.248 V/uA at ff, 85 C without the patch, the same run). The patched cell lies 0.0045 V/uA past the limit.
+     - With the regulated programming the ratio of M3 to M5 is kept, and only the widths' own effect on gds moves the slope. The faults check of the signoff run at commit fb4dbe5 catches the patch, with 1.1205 V/uA at ff, 85 C and 2 of 21 items outside the slope row (1.248 V/uA at ff, 85 C without the patch, the same run). The patched cell lies 0.0045 V/uA past the limit. In the signoff run at commit 92eebdb it reads 1.1203 V/uA at ff and ff_rhigh, 85 C, and tests/test_faults.py checks that it leaves M6, M6B and M4 as they are.

@@ -101,3 +101,68 @@ def test_currents_deck_without_one_control_section_fails(bench):
     aid = study("startup_aid")
     with pytest.raises(ValueError, match="exactly one .control section"):
         aid.currents_deck(bench)
+
+
+def test_late_deck_switches_ibias_on_late_and_moves_the_check_time():
+    late = study("startup_late")
+    text = late.late_deck(late.netlist.render_bench("startup"), 10)
+    check = late.netlist.STARTUP_CHECK_US
+    assert "(time >= 10u ? 1 : (time > 0 ? 0 : 1))" in text
+    assert f"tran 20n {check + 10}u 0 100n" in text and f"from={check + 8}u to={check + 10}u" in text
+
+
+def test_late_deck_on_a_bench_without_the_stand_in_fails():
+    late = study("startup_late")
+    bench = late.netlist.render_bench("startup").replace(late.SOURCE, "/300.15)*max(1")
+    with pytest.raises(ValueError, match="does not hold"):
+        late.late_deck(bench, 10)
+
+
+def test_kick_deck_steps_ibias_and_replaces_the_figures():
+    kick = study("loop_kick")
+    text = kick.kick_deck(kick.netlist.render_bench("trimmed"))
+    assert "(1 + 0.02*(time > 5u ? 1 : 0))" in text and "echo kick_settle_us = $&settle" in text
+    assert "dc iin -1u 1u 10n" not in text and text.count(".endc") == 1
+
+
+def test_kick_deck_without_the_trimmed_figures_fails():
+    kick = study("loop_kick")
+    with pytest.raises(ValueError, match="exactly once"):
+        kick.kick_deck(kick.netlist.render_bench("step"))
+
+
+@pytest.mark.parametrize("device, terminal", [("pmos", "xc vdd ng vdd vdd"), ("nmos", "xc 0 ng 0 0")])
+def test_compensation_cap_deck_drives_the_gate_at_ng(device, terminal):
+    cap = study("compensation_cap")
+    text = cap.deck(device, 0.4)
+    assert "vng ng 0 dc 0.4 ac 1" in text and terminal in text
+
+
+def test_trim_leak_deck_holds_every_finger_of_the_trim_and_m3():
+    leak = study("trim_leak")
+    devices = aid_sizes()
+    text = leak.deck(devices)
+    trim = sum(devices[name]["fingers"] for name in leak.GROUPS["trim"])
+    assert sum(line.startswith("x") and line.split()[1] == "trim" for line in text.splitlines()) == trim == 23
+    assert sum(line.startswith("x") and line.split()[1] == "m3" for line in text.splitlines()) == 4
+
+
+def test_trim_leak_deck_of_an_nfet_fails():
+    leak = study("trim_leak")
+    devices = dict(aid_sizes(), MTP={"model": "nfet", "w": 0.5, "l": 4, "fingers": 8})
+    with pytest.raises(ValueError, match="MTP is not a pfet"):
+        leak.deck(devices)
+
+
+def test_state_deck_holds_the_gates_for_the_first_operating_point():
+    states = study("startup_states")
+    text = states.state_deck(states.netlist.render_bench("trimmed"), 1.0, 0.0)
+    assert ".ic v(xdut.pg)=1.0 v(xdut.ng)=0.0" in text and "tran 50n 200u 0 200n" in text
+    assert "dc iin -1u 1u 10n" not in text
+
+
+def test_state_deck_without_the_instance_fails():
+    states = study("startup_states")
+    bench = states.netlist.render_bench("trimmed").replace(states.INSTANCE, "xdut vdd 0 in out ib mid neuron")
+    with pytest.raises(ValueError, match="exactly once"):
+        states.state_deck(bench, 1.0, 0.0)

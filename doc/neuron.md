@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit fb4dbe5, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Runs of earlier commits are named with their commit.
 
 ## Ports
 
@@ -26,10 +26,10 @@ Two gates are shared by the programming branches and the centre branch. NG drive
 | Y | M5 from VDD against M6B to VSS | amplifier B sets PG so that the drain Y sits at MID |
 | centre | M3 from VDD into IN, M4 from IN to VSS | nothing: IN is free and carries the signal |
 
-M6 therefore carries IBIAS at a drain voltage of VDD/2, M6B copies it at the same drain voltage, and M5 carries the same current at a source-drain voltage of VDD/2. At zero input IN sits near VDD/2, where M3 and M4 see exactly the bias of M5 and M6, so the standing current equals IBIAS whatever the threshold voltages and the output conductances are. The current ratio holds at every corner (X lies 1.19 to 2.00 mV and Y -5.06 to +4.90 mV from MID, `x_offset_mv` and `y_offset_mv` of the trimmed bench in the signoff run), and the slope then follows the output conductance of M3 and M4 at that current.
+M6 therefore carries IBIAS at a drain voltage of VDD/2, M6B copies it at the same drain voltage, and M5 carries the same current at a source-drain voltage of VDD/2. At zero input IN sits near VDD/2, where M3 and M4 see exactly the bias of M5 and M6, so the standing current equals IBIAS whatever the threshold voltages and the output conductances are. The current ratio holds at every corner (X lies 1.19 to 1.95 mV and Y -5.06 to +4.89 mV from MID, `x_offset_mv` and `y_offset_mv` of the trimmed bench in the signoff run), and the slope then follows the output conductance of M3 and M4 at that current.
 
 ### Amplifiers
-Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet 0.42/2 um). The tail current is thus a fixed fraction of IBIAS, about 10 nA at tt, 27 C (operating point of the schematic at commit fb4dbe5), which bounds each amplifier's transconductance and moves it with the standing current.
+Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet 0.42/2 um). The tail current is thus a fixed fraction of IBIAS, about 10 nA at tt, 27 C (operating point of the schematic at commit fb4dbe5), which bounds each amplifier's transconductance and moves it with the standing current. Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
 
 | Amplifier | Input pair | Mirror load | Output | Senses | Drives |
 |---|---|---|---|---|---|
@@ -39,24 +39,36 @@ Both amplifiers are single-stage operational transconductance amplifiers with an
 PG sits 0.100 to 0.639 V below VDD over the corners (`pg_margin_v` of the trimmed bench, the signoff run). The cascode MB9 keeps MB8 at about the drain voltage of its diode MB7, so B's systematic offset stays small with PG near the rail, and the long mirror keeps B's gain there (finding G4 of the design review).
 
 ### Compensation
-Each loop has one dominant pole at its gate and a second pole at X or Y. Each gate carries a lead network, a MOS capacitor in inversion in series with a MOS resistor in triode, whose zero takes back the phase of the second pole:
+Each loop has one dominant pole at its gate and a second pole at X or Y. Each gate carries a lead network, an NMOS capacitor to VSS in series with an NMOS resistor in triode, whose zero takes back part of the phase of the second pole:
 
 | Gate | Capacitor | Resistor |
 |---|---|---|
-| NG | CNG, pfet, eight fingers of 6/12 um, gate on NG, source and drain on ZA | RZA, pfet 0.42/1 um from ZA to VDD, gate on VSS |
+| NG | CNG, nfet, eight fingers of 6/12 um, gate on NG, source and drain on ZA, body on VSS | RZA, nfet 0.42/10 um from ZA to VSS, gate on VDD |
 | PG | CPG, nfet, eight fingers of 5/8 um, gate on PG, source and drain on ZB | RZB, nfet 0.42/1 um from ZB to VSS, gate on VDD |
 
-The margins over corners and temperatures are given under Loop stability.
+CNG was a PMOS to VDD until the start-up bench ran on the extracted cell. With its gate at NG (0.31 to 0.50 V over corners) a PMOS to VDD is not in inversion when cold, and its capacitance fell to a third of its hot value, while an NMOS to VSS holds within 17 percent (studies/compensation_cap.py, one 6/12 um finger at NG's operating voltage):
+
+| Point | NG (V) | PMOS to VDD (fF) | NMOS to VSS (fF) |
+|---|---|---|---|
+| ss, -40 C | 0.484 | 139.8 | 434.5 |
+| tt, -40 C | 0.457 | 157.6 | 429.0 |
+| sf, -40 C | 0.418 | 139.9 | 419.6 |
+| fs, -40 C | 0.497 | 238.9 | 438.4 |
+| tt, 27 C | 0.396 | 328.9 | 400.1 |
+| sf, 85 C | 0.306 | 369.5 | 375.1 |
+| fs, 85 C | 0.385 | 491.3 | 390.7 |
+
+With the PMOS, loop A of the extracted cell rang at about 400 kHz after the supply ramp at ss, -40 C, still 6.6 mV peak to peak at X between 40 and 50 us, and an added 1 pF on NG stopped it (runs of the start-up bench on the extracted netlist during this issue, the runner not committed). The NMOS takes the same area. RZA was lengthened from 1 to 10 um at the same time, which moves the zero down towards the crossover of loop A and cut the settling of OUT within 0.2 mV after a 2 percent step of IBIAS on the extracted cell from 13 to 40 us to 13 to 18 us (runs of that step on the extracted netlist during this issue). Loop stability gives what is left. The margins over corners and temperatures are given under Loop stability.
 
 ### Stand-ins for biasref
-Until `biasref` is built, every bench feeds IBIAS and MID from stand-ins in the bench, never in the cell. Both hang from a source at VDD of their own, so that neither counts in the neuron's supply current.
+Until `biasref` is built, every bench feeds IBIAS and MID from stand-ins in the bench, never in the cell. Both hang from a source at VDD of their own, the leg supply, so that neither counts in the neuron's supply current. Like the PMOS output of a mirror, the IBIAS source gives out within 0.1 V of the leg supply (its current is scaled by the headroom over 0.1 V, limited to 1), so that IBIAS's node can't be driven above VDD while M6 is off. In the start-up bench the leg supply ramps with VDD.
 
 | Input | Stand-in | Pending row |
 |---|---|---|
-| IBIAS | behavioural current source, 0.7 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`; 0.598 uA at -40 C and 0.788 uA at 85 C (`ibias_ua` of the trimmed bench, the signoff run) | brief:standin:ibias |
+| IBIAS | behavioural current source, 0.7 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.598 uA at -40 C and 0.788 uA at 85 C (`ibias_ua` of the trimmed bench, the signoff run) | brief:standin:ibias |
 | MID | two 500 kohm resistors in series | brief:standin:mid |
 
-The stand-ins are written once, in pastrimsizer/templates/standins.sp, which the trimmed, step and loop benches include.
+The stand-ins are written once, in pastrimsizer/templates/standins.sp, which the trimmed, step, loop and start-up benches include.
 
 ### Followers
 M1 (pfet, 0.42/0.35 um, source on IN, drain on VSS) sinks current once IN rises far enough above its gate VB1, and M2 (nfet, 0.42/0.35 um, drain on VDD, source on IN) sources current once IN falls far enough below its gate VB2. Each gate is biased from a diode matched in length to its follower, so that the bend moves with the follower's own threshold:
@@ -85,6 +97,33 @@ The figures are from the signoff run. The code is found at 27 C as a test progra
 
 ### Output switch
 OUT is joined to the summing node IN by a transmission gate that is always on (MXN, nfet 2/0.35 um with its gate on VDD, and MXP, pfet 2/0.35 um with its gate on VSS). OUT draws no DC current, so the switch adds no DC error, and its resistance adds a time constant with the load on OUT. IN swings with the output, so a source driving it must reach from 0.004 to 0.186 V at -1 uA up to 0.917 to 1.007 V at +1 uA (`in_min_v` and `in_max_v` of the trimmed bench over the corners, the signoff run).
+
+### Start-up aid
+Both amplifier tails are mirrored from NG, so the loops have a state in which nothing flows: NG and PG near VSS, both tails off, M5 and M3 fully on, Y and IN at VDD and OUT at VDD (case C3 of the design review). With the compensation above the cell never leaves it after a supply ramp without help, and a slew-limited loop would take tens of microseconds even when it does (finding G2). The aid is a slew boost:
+
+| Device | Size | Connection | Role |
+|---|---|---|---|
+| MSY | pfet 2/0.5 um | source Y, gate PG, drain SN | conducts while Y stands a threshold above PG |
+| MSX | pfet 2/0.5 um | source IBIAS, gate PG, drain SN | conducts while IBIAS's node stands a threshold above PG |
+| MSN | nfet 0.42/2 um | diode on SN | takes the senses' current |
+| MATS, MBTS | nfet, eight fingers of 0.42/2 um each | from SA and SB to VSS, gate SN | boost tails beside MAT and MBT |
+| MF | nfet 0.42/4 um | drain VDD, gate IBIAS, source NG | lifts NG while IBIAS's node is high and NG low |
+
+After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and both amplifiers slew at up to eight times the senses' current. At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
+
+What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 92eebdb, pA):
+
+| Point | Senses MSY and MSX | Follower MF | Diode MSN | 16 boost fingers | Tails MAT and MBT |
+|---|---|---|---|---|---|
+| tt, -40 C | 0.01 | 0.00 | 1.39 | 21.4 | 21719 |
+| tt, 27 C | 0.37 | 0.11 | 2.06 | 34.8 | 20183 |
+| tt, 85 C | 3.75 | 9.86 | 5.65 | 110.1 | 18760 |
+| ss, 85 C | 2.81 | 1.82 | 4.63 | 82.5 | 16580 |
+| ff, 85 C | 5.03 | 50.90 | 7.03 | 161.5 | 20974 |
+| sf, 85 C | 2.90 | 84.27 | 4.98 | 147.7 | 18252 |
+| fs, 85 C | 5.06 | 1.09 | 6.79 | 117.2 | 19293 |
+
+At every point the aid passes under 0.25 nA, against about 20 nA in the two tails it stands beside. Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and MF passes up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during this issue). The trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, reads the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during this issue, the runner not committed).
 
 ## Design choices
 
@@ -121,7 +160,7 @@ A sample whose NG lies within 50 mV of VSS sits in the latched state described u
 | sf | 0.639 | 0.506 | 0.398 | 0.418 | 0.357 | 0.306 |
 | fs | 0.340 | 0.207 | 0.100 | 0.497 | 0.436 | 0.385 |
 
-The loop command and the trimmed bench of the signoff run read the same margins to within 0.1 mV (PG 0.09989 V on the schematic and 0.09990 V extracted at fs, 85 C). With PG 0.100 V below VDD at fs, 85 C the centre reads +7.13 mV and the slope 1.279 V/uA, and at ff, 85 C +2.39 mV and 1.248 V/uA (the signoff run), so both rows hold at the hot fast-PMOS corners.
+The loop command and the trimmed bench of the signoff run read the same margins to within 0.1 mV (PG 0.09989 V on the schematic and 0.09990 V extracted at fs, 85 C). With PG 0.100 V below VDD at fs, 85 C the centre reads +7.13 mV and the slope 1.279 V/uA, and at ff, 85 C +2.38 mV and 1.248 V/uA (the signoff run), so both rows hold at the hot fast-PMOS corners.
 
 ## Loop stability
 
@@ -129,23 +168,55 @@ The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a
 
 | Corner | Temp (C) | PM A (deg) | PM B (deg) | DC gain A (dB) | DC gain B (dB) | Crossover A (MHz) | Crossover B (MHz) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 52.59 | 67.44 | 65.24 | 69.60 | 0.866 | 0.193 |
-| tt | 27 | 79.37 | 70.14 | 64.13 | 68.98 | 0.455 | 0.145 |
-| tt | 85 | 89.02 | 71.19 | 63.09 | 65.39 | 0.294 | 0.117 |
-| ss | -40 | **51.49** | 62.61 | 65.63 | 68.61 | 0.812 | 0.210 |
-| ss | 27 | 68.16 | 68.86 | 64.62 | 69.53 | 0.497 | 0.140 |
-| ss | 85 | 84.82 | 70.66 | 63.74 | 68.25 | 0.290 | 0.108 |
-| ff | -40 | 64.28 | 69.30 | 64.89 | 69.75 | 0.784 | 0.193 |
-| ff | 27 | 86.64 | 70.68 | 63.62 | 66.89 | 0.440 | 0.153 |
-| ff | 85 | 91.40 | 71.69 | 61.30 | 56.69 | 0.301 | 0.125 |
-| sf | -40 | 52.41 | **61.72** | 65.15 | 69.80 | 0.846 | 0.236 |
-| sf | 27 | 69.82 | 68.63 | 64.09 | 69.79 | 0.527 | 0.152 |
-| sf | 85 | 86.50 | 70.48 | 63.15 | 68.91 | 0.317 | 0.119 |
-| fs | -40 | 63.46 | 70.00 | 65.30 | 67.78 | 0.750 | 0.173 |
-| fs | 27 | 86.09 | 70.87 | 63.82 | 63.52 | 0.412 | 0.142 |
-| fs | 85 | 92.60 | 73.75 | 57.74 | **44.29** | 0.245 | 0.110 |
+| tt | -40 | 68.46 | 65.19 | 65.24 | 69.60 | 0.754 | 0.190 |
+| tt | 27 | 70.76 | 67.99 | 63.82 | 68.98 | 0.619 | 0.144 |
+| tt | 85 | 74.18 | 69.13 | 51.50 | 65.38 | 0.505 | 0.117 |
+| ss | -40 | 68.03 | 59.87 | 65.63 | 68.61 | 0.678 | 0.207 |
+| ss | 27 | 70.64 | 66.47 | 64.56 | 69.53 | 0.549 | 0.138 |
+| ss | 85 | 74.13 | 68.39 | 59.27 | 68.25 | 0.442 | 0.108 |
+| ff | -40 | 68.83 | 67.38 | 64.88 | 69.75 | 0.836 | 0.192 |
+| ff | 27 | 70.99 | 68.77 | 62.01 | 66.89 | 0.692 | 0.152 |
+| ff | 85 | 77.91 | 69.90 | 40.38 | 56.67 | 0.550 | 0.125 |
+| sf | -40 | 76.11 | **59.63** | 65.15 | 69.80 | 0.647 | 0.232 |
+| sf | 27 | 77.74 | 66.84 | 60.39 | 69.79 | 0.538 | 0.151 |
+| sf | 85 | 81.14 | 68.75 | 34.72 | 68.91 | 0.437 | 0.119 |
+| fs | -40 | **60.84** | 67.63 | 65.30 | 67.78 | 0.849 | 0.171 |
+| fs | 27 | 64.12 | 68.43 | 63.80 | 63.52 | 0.699 | 0.141 |
+| fs | 85 | 81.74 | 71.63 | 56.32 | **44.28** | 0.494 | 0.110 |
 
-The least value of each column that has a floor is in bold (the loop command). Loop A is least stable when cold, where the crossover is highest. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.92 us (ss, -40 C, the signoff run).
+The least value of each column that has a floor is in bold (the loop command). The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
+
+The extracted cell is less damped than the schematic. After a step of 2 percent in IBIAS at zero input, OUT comes within 0.2 mV of its final value in 2.3 to 5.5 us on the schematic and in 13.4 to 18.5 us on the extracted netlist of the signoff run, over the 15 points (studies/loop_kick.py at commit 92eebdb). Runs during this issue that took the extracted wiring capacitance off one net at a time found most of the difference on amplifier A's nodes (IBIAS and its mirror nodes DA1 to DA3), whose gates are small (0.5/1 um), so that some femtofarads of wiring lower their poles towards A's crossover. The loop command runs on the schematic and does not see this, and it stands in signoff/pending (brief:study:loop_damping).
+
+## Start-up
+
+The start-up bench (benches/startup.sp, rendered from pastrimsizer/templates/startup.sp.j2) finds the centre code at 27 C as the trimmed bench does, then ramps VDD and the stand-ins' leg supply together from 0 to 1 V in 1 us, with the code bits following VDD, at the run's own temperature. At the check time it prints OUT's offset from VDD/2 (`startup_offset_mv`) and the neuron's supply current averaged over the last 2 us (`startup_idd_ua`, averaged because the trapezoidal rule leaves i(vdd) alternating by tens of nA from one time point to the next), with the last time at which OUT stood more than 1 mV from its value at the check time (`startup_settle_us`). The rows startup_centre and startup_supply of signoff/activation.toml hold the first two to the limits of the centre and supply rows.
+
+The check time is 80 us from the start of the ramp. On the extracted cell OUT is within 1 mV of its final value by 27.7 us at every item (ss, -40 C, the signoff run). A reviewer's runs of an earlier form of the aid found up to 45.8 us on the extracted cell at nominal corners and up to 75.9 us with MID lagging VDD through a 10 us time constant, so 80 us leaves room for both, within the 100 us that the plan allows.
+
+| Corner | Temp (C) | Offset at 80 us (mV) | Supply at 80 us (uA) | Last 1 mV excursion (us) |
+|---|---|---|---|---|
+| tt | -40 | -6.48 | 1.381 | 21.0 |
+| tt | 27 | 0.58 | 1.585 | 14.9 |
+| tt | 85 | 5.32 | 1.757 | 14.1 |
+| ss | -40 | **-14.27** | 1.372 | 27.7 |
+| ss | 27 | -4.20 | 1.573 | 17.2 |
+| ss | 85 | 1.64 | 1.742 | 14.4 |
+| ff | -40 | -8.48 | 1.396 | 15.7 |
+| ff | 27 | -3.02 | 1.601 | 16.4 |
+| ff | 85 | 2.37 | 1.780 | 11.8 |
+| sf | -40 | -9.88 | 1.340 | 16.5 |
+| sf | 27 | -2.80 | 1.547 | 14.4 |
+| sf | 85 | 1.81 | 1.723 | 12.8 |
+| fs | -40 | **-12.58** | 1.432 | 24.6 |
+| fs | 27 | -4.26 | 1.632 | 17.5 |
+| fs | 85 | 7.11 | 1.816 | 13.3 |
+
+ss_rlow and ff_rhigh read the same as ss and ff. Offsets outside the row are in bold (the signoff run).
+
+At every item the start-up bench reads the trimmed bench's centre within 0.05 mV and its supply current within 2 nA (the signoff run), so startup_centre misses exactly where the centre row misses, at -40 C, and stands in signoff/pending with it.
+
+Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its final value by 4.6 to 10.2 us (commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
 
 ## Budgets
 
@@ -192,7 +263,7 @@ The legs of code 8 and the fixed sink should cancel, but MTS sits at the drain v
 
 The row stays in signoff/pending with its best figure, -14.24 mV at ss, -40 C (the signoff run). The tracking trim, which moves the centre with temperature, is a later issue.
 
-Mismatch sets the centre's spread, not the nominal cell. The untrimmed centre at code 8 has a sigma of 105.4 mV in the 19 samples at tt, 27 C that are not latched (studies/pg_headroom.py), against a trim range of about -61 to +55 mV, so the trim can't reach every sample (sample 18 reads -169 mV at code 15 at every temperature, the signoff run). M3, M4, M5, M6 and M6B run in weak inversion at 0.7 uA, where a threshold offset of 1 mV moves a current by about 3 percent.
+Mismatch sets the centre's spread, not the nominal cell. The untrimmed centre at code 8 has a sigma of 105.4 mV in the 19 samples at tt, 27 C that are not latched (studies/pg_headroom.py), against a trim range of about -61 to +55 mV, so the trim can't reach every sample (in the signoff run at commit fb4dbe5 sample 18 read -169 mV at code 15 at every temperature, and in the signoff run sample 6 reads -159.7 mV at code 15 at 27 C). M3, M4, M5, M6 and M6B run in weak inversion at 0.7 uA, where a threshold offset of 1 mV moves a current by about 3 percent.
 
 ### Slope under mismatch
 The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 10 percent about 1.25 V/uA. The slope is set by the output conductance at the standing current, and mismatch between M3 and M5, M4 and M6, and M6 and M6B moves that current. Schematic runs of the trimmed bench at tt, -40, 27 and 85 C, seeds 1 to 20, with sizes changed in a render of the cell of commit fb4dbe5 (the runner is not committed), read:
@@ -205,13 +276,15 @@ The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 
 | M4, M6 and M6B at 20 um, and MAT, MBT, M1B, MTN and MTS four times as wide | 1, 7 | 5.60, 4.71, 4.16 | 3 of 54 | 75.0 | 15 points: slope 1.204 to 1.252 V/uA, centre -18.5 to +9.3 mV, least phase margin of B 54.99 degrees (ss, -40 C) |
 | M3 and M5 at 8 um a finger | 1 | 8.98, 7.27, 6.23 | 22 of 57 | 90.7 | mean slope 1.177 V/uA at 27 C, PG's margin 0.079 V at fs, 85 C |
 
-Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent against a window of 10 percent leaves most of 20 samples inside but not all, and even four times the NMOS area leaves 3 of 54 values outside, two of them at seed 6, whose centre lies beyond the trim's reach. The larger NMOS was not taken. With it the trim's fixed sink MTS (eight units, mirrored from NG at L 2 um against M6 at 0.35 um) rises from 49 to 89 nA at ss between 85 and -40 C, against 49 to 59 nA in the cell, and the centre at ss, -40 C moves from -14.2 to -20.9 mV (operating points of the schematic at code 8). The signoff run reads 4 of 60 values outside, and slope_mc stays in signoff/pending with that figure. The trim's temperature tracking is a later issue, and the larger NMOS can be taken with it.
+Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent against a window of 10 percent leaves most of 20 samples inside but not all, and even four times the NMOS area leaves 3 of 54 values outside, two of them at seed 6, whose centre lies beyond the trim's reach. The larger NMOS was not taken. With it the trim's fixed sink MTS (eight units, mirrored from NG at L 2 um against M6 at 0.35 um) rises from 49 to 89 nA at ss between 85 and -40 C, against 49 to 59 nA in the cell, and the centre at ss, -40 C moves from -14.2 to -20.9 mV (operating points of the schematic at code 8). The signoff run at commit fb4dbe5 read 4 of 60 values outside and the signoff run reads 8 of 60, on other samples (Results), and slope_mc stays in signoff/pending with that figure. The trim's temperature tracking is a later issue, and the larger NMOS can be taken with it.
 
 ## Simulation notes
 
-The kit's BSIM4 models leave every point of a DC sweep of the closed loops to ngspice's dynamic gmin stepping (217 times in the trimmed run at tt, 27 C of the signoff run). Neither tolerances, iteration limits, a shunt conductance, the KLU or sparse solver, bin boundaries nor device bypass avoided it in runs during this issue. A trimmed run on the extracted netlist took 24 s at tt, 27 C in the signoff run, with eight runs at once on eight cores.
+The kit's BSIM4 models leave every point of a DC sweep of the closed loops to ngspice's dynamic gmin stepping (217 times in the trimmed run at tt, 27 C of the signoff run). Neither tolerances, iteration limits, a shunt conductance, the KLU or sparse solver, bin boundaries nor device bypass avoided it in runs during the regulated-programming issue. A trimmed run on the extracted netlist took 35 s at tt, 27 C in the signoff run, with eight runs at once on eight cores, and a start-up run about 4 s. Some mismatch samples need source stepping after both gmin steppings fail. The tool's runs count the warning of a failed gmin stepping as no failure when a later method completes, and fail on every other such line.
 
-The loops have a second DC state, case C3 of the design review, in which NG and PG sit near VSS, both amplifier tails are off and OUT is at VDD. The DC solution of sample 13 at tt, 85 C lands in it (centre +499.97 mV, NG 18.9 mV above VSS, the signoff run), while the same sample at -40 and 27 C does not. The start-up aid that removes this state is part of the neuron bias issue, part 2.
+Every run of the tool and of signoff uses ngspice's behaviour ``hsa``, which the kit's mismatch needs: signoff/activation.toml sets it under ``[spice]``, and pastrimsizer/spice.py writes it into each run folder's .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads 127.519 mV, 1.10952 V/uA and 137.338 mV of worst deviation through both, and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour; tests/test_signoff_match.py holds both.
+
+Without the start-up aid the loops have a second DC state, case C3 of the design review, in which NG and PG sit near VSS, both amplifier tails are off and OUT is at VDD. The DC solution of sample 13 at tt, 85 C landed in it in the signoff run at commit fb4dbe5 (centre +499.97 mV, NG 18.9 mV above VSS). With the aid no sample of the signoff run has NG within 50 mV of VSS.
 
 The cell is extracted with parasitics "c" (capacitance only). A trimmed run on a netlist extracted with "rc" took about 60 minutes for one corner, because of the resistor mesh of the wiring and the gmin stepping above. studies/rc_against_c.sp compares the two at tt, 27 C, code 1, on netlists extracted at commit b881c88:
 
@@ -228,7 +301,7 @@ The wiring's resistance moves no figure by more than 0.1 mV, 0.1 nA or 0.3 ns, b
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 16 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG takes four PMOS rows and CPG two NMOS rows. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 15 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
 Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88).
 
@@ -237,7 +310,7 @@ Each net has its own track in the channel above its row, and nets that run betwe
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 8679 um2, against the 400 um2 stretch row |
+| Area | 10743 um2, against the 400 um2 stretch row |
 
 ## Results
 
@@ -245,21 +318,21 @@ All figures are from the signoff run, on the extracted netlist, with the centre 
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | **138.7** | -6.47 | 1.244 | 1.380 | 0.30 |
-| tt | 27 | 8 | 34.8 | 0.59 | 1.259 | 1.583 | 0.30 |
-| tt | 85 | 8 | 42.6 | 5.35 | 1.263 | 1.755 | 0.32 |
-| ss | -40 | 8 | **124.7** | **-14.24** | 1.254 | 1.371 | 0.92 |
-| ss | 27 | 8 | 34.8 | -4.19 | 1.273 | 1.572 | 0.31 |
-| ss | 85 | 8 | 49.9 | 1.66 | 1.280 | 1.741 | 0.32 |
-| ff | -40 | 7 | **152.6** | -8.48 | 1.234 | 1.395 | 0.29 |
-| ff | 27 | 7 | 49.1 | -3.01 | 1.246 | 1.600 | 0.32 |
-| ff | 85 | 7 | 37.2 | 2.39 | 1.248 | 1.778 | 0.34 |
-| sf | -40 | 8 | **93.1** | -9.88 | 1.229 | 1.339 | 0.91 |
-| sf | 27 | 8 | 39.1 | -2.79 | 1.243 | 1.546 | 0.31 |
-| sf | 85 | 8 | 46.5 | 1.83 | 1.248 | 1.721 | 0.32 |
-| fs | -40 | 7 | **180.3** | **-12.54** | 1.262 | 1.431 | 0.30 |
-| fs | 27 | 7 | **76.1** | -4.25 | 1.276 | 1.630 | 0.32 |
-| fs | 85 | 7 | 36.6 | 7.13 | 1.279 | 1.814 | 0.37 |
+| tt | -40 | 8 | **138.7** | -6.47 | 1.244 | 1.380 | 0.32 |
+| tt | 27 | 8 | 34.8 | 0.59 | 1.259 | 1.583 | 0.37 |
+| tt | 85 | 8 | 42.6 | 5.34 | 1.263 | 1.755 | 0.42 |
+| ss | -40 | 8 | **124.7** | **-14.24** | 1.254 | 1.371 | 0.33 |
+| ss | 27 | 8 | 34.8 | -4.19 | 1.273 | 1.572 | 0.36 |
+| ss | 85 | 8 | 49.9 | 1.66 | 1.280 | 1.741 | 0.41 |
+| ff | -40 | 7 | **152.6** | -8.48 | 1.234 | 1.395 | 0.33 |
+| ff | 27 | 7 | 49.1 | -3.01 | 1.246 | 1.600 | 0.39 |
+| ff | 85 | 7 | 37.2 | 2.38 | 1.248 | 1.779 | 0.46 |
+| sf | -40 | 8 | **93.1** | -9.88 | 1.229 | 1.339 | 0.28 |
+| sf | 27 | 8 | 39.1 | -2.80 | 1.243 | 1.546 | 0.36 |
+| sf | 85 | 8 | 46.5 | 1.82 | 1.248 | 1.722 | 0.40 |
+| fs | -40 | 7 | **180.3** | **-12.54** | 1.262 | 1.431 | 0.35 |
+| fs | 27 | 7 | **76.1** | -4.25 | 1.276 | 1.630 | 0.40 |
+| fs | 85 | 7 | 36.6 | 7.13 | 1.279 | 1.814 | 0.64 |
 
 ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
 
@@ -269,15 +342,17 @@ ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no pas
 | centre | within 10 mV | -14.24 mV (ss, -40 C) | missed, pending |
 | slope | 1.125 to 1.375 V/uA | 1.229 and 1.280 V/uA (sf, -40 C and ss, 85 C) | met |
 | supply_current | at most 2 uA | 1.814 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.92 us (ss, -40 C) | met |
-| worst_deviation_mc | at most 60 mV | 991.8 mV (tt, 85 C, sample 13) | missed, pending |
-| centre_mc | within 10 mV | 499.97 mV (tt, 85 C, sample 13) | missed, pending |
-| slope_mc | 1.125 to 1.375 V/uA | 0.0015 V/uA (tt, 85 C, sample 13) | missed, pending |
+| settling | at most 2 us | 0.64 us (fs, 85 C) | met |
+| startup_centre (the project's) | within 10 mV | -14.27 mV (ss, -40 C) | missed, pending |
+| startup_supply (the project's) | at most 2 uA | 1.816 uA (fs, 85 C) | met |
+| worst_deviation_mc | at most 60 mV | 169.4 mV (tt, -40 C, sample 6) | missed, pending |
+| centre_mc | within 10 mV | -166.73 mV (tt, -40 C, sample 6) | missed, pending |
+| slope_mc | 1.125 to 1.375 V/uA | 0.987 V/uA (tt, -40 C, sample 11) | missed, pending |
 | half_supply (stretch) | at most 30 mV | 406.5 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 8679 um2 | missed |
+| neuron_area (stretch) | at most 400 um2 | 10743 um2 | missed |
 
 The worst deviation is now set by the bend. With the centre and slope held, the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C), sample 13 at 85 C sits in the latched state described under Simulation notes, and sample 18 lies beyond the trim's reach. Without those two samples, slope_mc misses only at sample 17 (1.066 V/uA at -40 C and 1.108 V/uA at 27 C), and centre_mc reads -69.7 to +18.7 mV.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, so the samples of this run are not those of commit fb4dbe5. 11 of the 20 samples take code 0 or 15 at 27 C, at the ends of the trim's range. Without them centre_mc reads -16.0 to +10.8 mV, 5 of 27 values outside, and slope_mc misses only at sample 18 (1.084 V/uA at -40 C and 1.121 V/uA at 27 C).
 
-The fault of tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold. It keeps their ratio, so only the widths' own effect on gds moves the slope, and signoff catches it with 1.1205 V/uA at ff, 85 C, 2 of 21 items outside the slope row (1.248 V/uA without the patch, the signoff run).
+The fault of tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold. It keeps their ratio, so only the widths' own effect on gds moves the slope, and signoff catches it with 1.1203 V/uA at ff, 85 C, 2 of 21 items outside the slope row (1.248 V/uA without the patch, the signoff run). tests/test_faults.py checks that the patch changes M3 and M5 alone.
