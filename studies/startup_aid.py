@@ -4,8 +4,9 @@ loops are at their operating point.
 Part 1 runs the committed startup bench on the schematic with and without the aid at the 15 points (tt, ss, ff,
 sf and fs at -40, 27 and 85 C) and prints OUT's offset at the check time and the last time at which OUT stood
 more than 1 mV from its value then. Part 2 runs an operating point of the committed trimmed bench's circuit at
-code 8 and zero input at the same points and prints the current of the senses MSY and MSX together, of the follower MF, of the diode MSN and of all 16
-boost-tail fingers together, beside the current of the tails MAT and MBT that they stand beside.
+code 8 and zero input at the same points and prints the current of the senses MSY and MSX together, of the
+follower MF, of the diode MSN and of all 16 boost-tail fingers together, beside the current of the tails MAT and
+MBT that they stand beside.
 Run: .venv/bin/python studies/startup_aid.py  (about two minutes on two cores)
 """
 
