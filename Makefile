@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 PIP := .venv/bin/pip --quiet --disable-pip-version-check
-CELLS := neuron
+CELLS := neuron biasref
 
 .PHONY: all venv netlist layout test signoff clean
 

@@ -11,14 +11,21 @@ It lists the rows from the bottom up, one ``[[layout.row]]`` each::
     well = "n"
     slots = ["dummy", "M3_1", "M5_1", "M3_2", "dummy"]
 
-A row with ``well = "p"`` holds nfets on the substrate, and a row with
-``well = "n"`` holds pfets in the n-well. Every p row comes before every n row.
-A slot names a finger as its instance in the schematic without the leading X,
-or is ``"dummy"``. Every finger is placed exactly once, in the order given, and
-every row begins and ends with a dummy. A dummy takes the size of the nearest
-finger on its left (on its right at the start of a row) and has every terminal
-on the row's rail (VSS in a p row, VDD in an n row), so LVS drops it. The body
-of every finger must be on the rail of its row.
+A row with ``well = "p"`` holds nfets on the substrate, a row with
+``well = "r"`` holds segments of xhigh_po resistors on the substrate, and a row
+with ``well = "n"`` holds pfets in the n-well. The p and r rows share the
+substrate ring and may come in any order among themselves, and every one of
+them comes before every n row. A slot names a finger (a resistor's segment) as
+its instance in the schematic without the leading X, or is ``"dummy"``. Every
+finger is placed exactly once, in the order given, and every row begins and
+ends with a dummy. A dummy takes the size of the nearest finger on its left (on
+its right at the start of a row) and has every terminal on the row's rail (VSS
+in a p or r row, VDD in an n row), so LVS drops it. The body of every finger
+must be on the rail of its row.
+
+A resistor segment is drawn upright by Magic's own generator without a guard
+ring, with r0 at its lower end and r1 at its upper end. Its schematic line
+gives only l, because the width of sky130_fd_pr__res_xhigh_po_0p35 is fixed.
 
 The table may also name signal nets, such as ``signals = ["IN", "OUT"]``. Their
 tracks come next to the row's rail in each channel, with an empty track after
@@ -29,12 +36,15 @@ the signal runs beside no bias net.
 import subprocess
 from pathlib import Path
 
-from pastrimsizer.netlist import MIN_LENGTH, MIN_WIDTH, cell_files, project_root, read_text, read_toml, shown
+from pastrimsizer.netlist import (MIN_LENGTH, MIN_WIDTH, RES_MIN_LENGTH, RES_WIDTH, cell_files, project_root,
+                                  read_text, read_toml, shown)
 from pastrimsizer.tools import require, sky130a
 
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
-WELL_MODEL = {"p": "nfet", "n": "pfet"}
-RAIL = {"p": "VSS", "n": "VDD"}
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+WELL_MODEL = {"p": "nfet", "n": "pfet", "r": "res"}
+RAIL = {"p": "VSS", "n": "VDD", "r": "VSS"}
+REGION = {"p": "p", "r": "p", "n": "n"}
 JUNCTION = {"ad", "as", "pd", "ps"}
 
 # geometry in nm
@@ -54,8 +64,17 @@ BAR_CLEAR = 300
 CONTACT_END = 300
 WELL_OVER = 400
 REGION_GAP = 1100
+# The r1 stub runs beside the resistor, clear of the r0 pad, and the resistor keeps 480 nm from every
+# diffusion (poly.9), which is more than the ring and the tap bars leave a transistor.
+RESISTOR_JOG = 350
+RESISTOR_CLEAR = 200
 
 TERMINALS = ("drain", "gate", "source")
+RESISTOR_TERMINALS = ("r0", "r1")
+
+
+def terminals_of(device):
+    return RESISTOR_TERMINALS if device["model"] == "res" else TERMINALS
 
 
 def read_schematic(path, cell):
@@ -87,16 +106,36 @@ def read_schematic(path, cell):
     return ports, fingers
 
 
-def read_finger(words, where):
-    if len(words) < 6 or words[5] not in MODELS:
-        raise ValueError(f"{where}: expected X.. d g s b with one of {', '.join(MODELS)}")
+def read_sizes(words, where):
     sizes = {}
-    for word in words[6:]:
+    for word in words:
         key, _, value = word.partition("=")
         try:
             sizes[key.lower()] = float(value)
         except ValueError:
             raise ValueError(f"{where}: {word!r} is not a size in um") from None
+    return sizes
+
+
+def read_resistor(words, where):
+    sizes = read_sizes(words[5:], where)
+    if set(sizes) != {"l"}:
+        raise ValueError(f"{where}: a resistor segment takes l only (w is fixed at {RES_WIDTH:g} um)")
+    if sizes["l"] < RES_MIN_LENGTH:
+        raise ValueError(f"{where}: a resistor's l must be at least {RES_MIN_LENGTH} um")
+    r0, r1, body = words[1:4]
+    if body != "VSS":
+        raise ValueError(f"{where}: the body of a resistor must be on VSS, not on {body}")
+    return {"model": "res", "r0": r0, "r1": r1, "body": body, "w": RES_WIDTH, "l": sizes["l"]}
+
+
+def read_finger(words, where):
+    if len(words) >= 5 and words[4] == RESISTOR:
+        return read_resistor(words, where)
+    if len(words) < 6 or words[5] not in MODELS:
+        raise ValueError(f"{where}: expected X.. d g s b with one of {', '.join(MODELS)}, "
+                         f"or X.. r0 r1 b {RESISTOR}")
+    sizes = read_sizes(words[6:], where)
     # the junction areas and perimeters (ad, as, pd, ps) give the schematic its junction capacitance; the layout
     # draws the diffusions itself, so they are read and not used
     if not {"w", "l"} <= set(sizes) <= {"w", "l"} | JUNCTION:
@@ -123,7 +162,7 @@ def read_floorplan(path, fingers):
             raise ValueError(f"{where}: a row has exactly the keys well and slots")
         well, slots = row["well"], row["slots"]
         if well not in WELL_MODEL:
-            raise ValueError(f'{where}: well must be "p" (nfets) or "n" (pfets), not {well!r}')
+            raise ValueError(f'{where}: well must be "p" (nfets), "r" (resistors) or "n" (pfets), not {well!r}')
         if not isinstance(slots, list) or not all(isinstance(slot, str) for slot in slots):
             raise ValueError(f"{where}: slots must be a list of finger names and \"dummy\"")
         if len(slots) < 3 or slots[0] != "dummy" or slots[-1] != "dummy":
@@ -148,9 +187,9 @@ def read_floorplan(path, fingers):
     missing = [name for name in fingers if name not in placed]
     if missing:
         raise ValueError(f"{shown(path)}: the floorplan does not place {', '.join(missing)}")
-    wells = [row["well"] for row in rows]
-    if wells != sorted(wells, key="pn".index):
-        raise ValueError(f"{shown(path)}: every p row must come before every n row")
+    regions = [REGION[row["well"]] for row in rows]
+    if regions != sorted(regions, key="pn".index):
+        raise ValueError(f"{shown(path)}: every p and r row must come before every n row")
     return rows
 
 
@@ -160,7 +199,7 @@ def read_signals(path, fingers):
     signals = read_toml(path).get("layout", {}).get("signals", [])
     if not isinstance(signals, list) or not all(isinstance(net, str) for net in signals):
         raise ValueError(f"{shown(path)}: signals must be a list of net names")
-    nets = {finger[terminal] for finger in fingers.values() for terminal in TERMINALS}
+    nets = {finger[terminal] for finger in fingers.values() for terminal in terminals_of(finger)}
     unknown = [net for net in signals if net not in nets]
     if unknown:
         raise ValueError(f"{shown(path)}: the signal {unknown[0]} is not a net of any finger")
@@ -188,7 +227,7 @@ def row_devices(index, well, slots, fingers):
         neighbour = fingers[left[-1] if left else right[0]]
         rail = RAIL[well]
         devices.append({"name": f"dummy_{index}_{position}", "model": neighbour["model"],
-                        "drain": rail, "gate": rail, "source": rail, "body": rail,
+                        **{terminal: rail for terminal in terminals_of(neighbour)}, "body": rail,
                         "w": neighbour["w"], "l": neighbour["l"]})
     return devices
 
@@ -202,8 +241,12 @@ def device_cell(cell, device):
 def device_tcl(device_cells):
     lines = []
     for name, device in device_cells.items():
-        lines.append(f"set device [magic::gencell_makecell sky130::sky130_fd_pr__{device['model']}_01v8_lvt "
-                     f"w {device['w']:g} l {device['l']:g} nf 1 m 1 guard 0 topc 0]")
+        if device["model"] == "res":
+            lines.append(f"set device [magic::gencell_makecell sky130::{RESISTOR} "
+                         f"w {device['w']:g} l {device['l']:g} m 1 nx 1 guard 0 vias 1]")
+        else:
+            lines.append(f"set device [magic::gencell_makecell sky130::sky130_fd_pr__{device['model']}_01v8_lvt "
+                         f"w {device['w']:g} l {device['l']:g} nf 1 m 1 guard 0 topc 0]")
         lines.append("load $device")
         lines.append(f"save {name}")
     return lines
@@ -276,14 +319,34 @@ def device_geometry(layers):
         "metal1": (x - VIA // 2 - VIA_OVER, y - VIA // 2, x + VIA // 2 + VIA_OVER, y + VIA // 2),
         "metal2": (x - VIA // 2, y - VIA // 2 - VIA_OVER, x + VIA // 2, y + VIA // 2 + VIA_OVER),
         "stub": (x - STUB // 2, x + STUB // 2), "top": y}
+    return {"terminals": terminals, "footprint": footprint(layers, terminals)}
 
+
+def footprint(layers, terminals, margin=0):
     drawn = [rect for layer, rects in layers.items() if layer not in ("checkpaint", "nwell") for rect in rects]
     pads = [terminal[key] for terminal in terminals.values() for key in ("metal1", "metal2")]
     extent = bound(*drawn, *pads)
     centres = [sum(terminal["stub"]) // 2 for terminal in terminals.values()]
     half = VIA // 2 + VIA_OVER
-    footprint = (min(extent[0], min(centres) - half), extent[1], max(extent[2], max(centres) + half), extent[3])
-    return {"terminals": terminals, "footprint": footprint}
+    return (min(extent[0], min(centres) - half) - margin, extent[1] - margin,
+            max(extent[2], max(centres) + half) + margin, extent[3] + margin)
+
+
+def resistor_geometry(layers):
+    metal = merge(layers.get("metal1", []))
+    if len(metal) != 2:
+        raise ValueError(f"expected two metal1 terminals in a generated resistor, found {len(metal)}")
+    lower, upper = sorted(metal, key=lambda rect: rect[1])
+
+    terminals = {}
+    for terminal, rect in (("r0", lower), ("r1", upper)):
+        x, y = (rect[0] + rect[2]) // 2, (rect[1] + rect[3]) // 2
+        pad = (x - VIA // 2, y - VIA // 2 - VIA_OVER, x + VIA // 2, y + VIA // 2 + VIA_OVER)
+        outer = x - VIA // 2 if terminal == "r0" else x + RESISTOR_JOG - STUB // 2
+        metal2 = pad if terminal == "r0" else (pad[0], pad[1], outer + STUB, pad[3])
+        terminals[terminal] = {"via": square(x, y), "metal1": pad, "metal2": metal2,
+                               "stub": (outer, outer + STUB), "top": y}
+    return {"terminals": terminals, "footprint": footprint(layers, terminals, RESISTOR_CLEAR)}
 
 
 def moved(rect, x, y):
@@ -330,8 +393,8 @@ def plan(rows, geometry, ports, signals=()):
     pads = {}
     rings = {}
     y = 0
-    for well in "pn":
-        indices = [index for index, row in enumerate(rows) if row["well"] == well]
+    for region in "pn":
+        indices = [index for index, row in enumerate(rows) if REGION[row["well"]] == region]
         if not indices:
             continue
         bottom = y
@@ -342,8 +405,9 @@ def plan(rows, geometry, ports, signals=()):
                 # a tap bar between rows keeps every device within the latch-up distance of a tap
                 bars.append(y + BAR_CLEAR + RING_METAL // 2)
                 y += 2 * BAR_CLEAR + RING_METAL
+            well = rows[index]["well"]
             devices = rows[index]["devices"]
-            nets = list(dict.fromkeys(device[terminal] for device in devices for terminal in TERMINALS))
+            nets = list(dict.fromkeys(device[terminal] for device in devices for terminal in terminals_of(device)))
             order = track_order(nets, signals, RAIL[well])
             channel = {net: y + TRACK // 2 + k * PITCH for k, net in enumerate(order) if net is not None}
             tracks.append((well, channel))
@@ -355,7 +419,7 @@ def plan(rows, geometry, ports, signals=()):
                 draw_terminals(shapes, pads, geometry[device["cell"]]["terminals"], device, channel, x, origin_y)
             y += max(footprint[3] - footprint[1] for footprint in footprints)
         y += RING_CLEAR + RING_METAL // 2
-        rings[well] = (bottom, y, bars)
+        rings[region] = (bottom, y, bars)
         y += REGION_GAP
 
     # trunks join the channels of a net
@@ -390,8 +454,8 @@ def plan(rows, geometry, ports, signals=()):
             labels.setdefault(net, (x0, level - TRACK // 2, x0 + VIA, level + TRACK // 2))
 
     # rings and well
-    for well, (bottom, top, bars) in rings.items():
-        shapes += ring(0, bottom, ring_right, top, bars, well)
+    for region, (bottom, top, bars) in rings.items():
+        shapes += ring(0, bottom, ring_right, top, bars, region)
     if "n" in rings:
         bottom, top, bars = rings["n"]
         shapes.append(("nwell", (-WELL_OVER, bottom - WELL_OVER, ring_right + WELL_OVER, top + WELL_OVER)))
@@ -403,7 +467,7 @@ def plan(rows, geometry, ports, signals=()):
 
 
 def draw_terminals(shapes, pads, terminals, device, channel, x, y):
-    for terminal in TERMINALS:
+    for terminal in terminals_of(device):
         shape = terminals[terminal]
         net = device[terminal]
         level = channel[net]
@@ -495,7 +559,10 @@ def build(cell):
                                  "cd [file dirname [file normalize [info script]]]",
                                  *device_tcl(device_cells), "quit -noprompt"]) + "\n")
     run_magic(root, script, rcfile)
-    geometry = {name: device_geometry(read_mag(probe / f"{name}.mag")) for name in device_cells}
+    geometry = {}
+    for name, device in device_cells.items():
+        measure = resistor_geometry if device["model"] == "res" else device_geometry
+        geometry[name] = measure(read_mag(probe / f"{name}.mag"))
 
     instances, shapes, labels = plan(rows, geometry, ports, signals)
     script = layout / f"{cell}.tcl"

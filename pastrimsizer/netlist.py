@@ -8,6 +8,8 @@ import jinja2
 TEMPLATES = pathlib.Path(__file__).resolve().parent / "templates"
 MIN_LENGTH = 0.35
 MIN_WIDTH = 0.42
+RES_WIDTH = 0.35
+RES_MIN_LENGTH = 0.5
 TOML_PLACE = re.compile(r"\s*\(at line (\d+), column (\d+)\)$")
 
 
@@ -62,14 +64,19 @@ def check_devices(devices, where):
         missing = {"model", "w", "l", "fingers"} - device.keys()
         if missing:
             raise ValueError(f"{where}: device {name} lacks {', '.join(sorted(missing))}")
-        if device["model"] not in ("nfet", "pfet"):
+        if device["model"] not in ("nfet", "pfet", "res"):
             raise ValueError(f"{where}: device {name} has model {device['model']!r}")
         for key in ("w", "l"):
             if not is_number(device[key]):
                 raise ValueError(f"{where}: device {name} has {key} = {device[key]!r}, not a size in um")
-        if device["l"] < MIN_LENGTH:
+        if device["model"] == "res":
+            # res_xhigh_po is drawn at the kit's narrowest width only, whose model is sky130_fd_pr__res_xhigh_po_0p35
+            if device["w"] != RES_WIDTH or device["l"] < RES_MIN_LENGTH:
+                raise ValueError(f"{where}: resistor {name} must have w = {RES_WIDTH} and l of at least "
+                                 f"{RES_MIN_LENGTH} um")
+        elif device["l"] < MIN_LENGTH:
             raise ValueError(f"{where}: device {name} has l = {device['l']}, under {MIN_LENGTH} um")
-        if device["w"] < MIN_WIDTH:
+        elif device["w"] < MIN_WIDTH:
             raise ValueError(f"{where}: device {name} has w = {device['w']}, under {MIN_WIDTH} um")
         fingers = device["fingers"]
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
@@ -134,14 +141,16 @@ def environment():
 STARTUP_CHECK_US = 80
 
 
-def render_bench(bench, scan="up"):
+def render_bench(bench, scan="up", seeds=True):
+    """A bench deck; seeds=False leaves out the trimmed bench's nodesets, for the runs that show they change no
+    figure."""
     if scan not in ("up", "down"):
         raise ValueError(f"scan must be up or down, not {scan!r}")
-    return environment().get_template(f"{bench}.sp.j2").render(scan=scan, check_us=STARTUP_CHECK_US)
+    return environment().get_template(f"{bench}.sp.j2").render(scan=scan, check_us=STARTUP_CHECK_US, seeds=seeds)
 
 
-CELLS = ("neuron",)
-BENCHES = ("trimmed", "step", "loop", "startup")
+CELLS = ("neuron", "biasref")
+BENCHES = ("trimmed", "step", "loop", "startup", "psrr")
 
 
 def write_all():

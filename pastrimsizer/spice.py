@@ -14,6 +14,10 @@ FAILURE = re.compile(r"error|could not|no such|not available|failed|singular|abo
 # ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping; a gmin stepping that failed
 # is no failure of the run when a later method completes
 GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
+# a singular matrix in the direct iteration of an operating point that ngspice then finds by stepping is no failure
+# either; under the HSPICE behaviour it is seen in res_xhigh_po's inner nodes (doc/biasref.md, Simulation notes)
+SINGULAR = re.compile(r"^Warning: singular matrix:\s+check node \S+$")
+STARTING = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$", re.IGNORECASE)
 COMPLETED = re.compile(r"^Note: (Source|Dynamic gmin|True gmin|gmin) stepping completed", re.IGNORECASE)
 SETTINGS = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -63,6 +67,10 @@ def failed_lines(output):
         if not FAILURE.search(line) or line.startswith("Note"):
             continue
         if GMIN_FAILED.match(line) and any(COMPLETED.match(later) for later in lines[number + 1:]):
+            continue
+        following = [later for later in lines[number + 1:] if later]
+        if (SINGULAR.match(line) and following and STARTING.match(following[0])
+                and any(COMPLETED.match(later) for later in following[1:])):
             continue
         failures.append(line)
     return failures

@@ -50,3 +50,74 @@ def choose(table, count=16, folder=None):
     if "chosen_code" not in figures:
         raise RuntimeError("the code choice printed no code")
     return int(figures["chosen_code"][0])
+
+
+LEGS = 8
+
+
+def read_legs(path):
+    """Read a CSV of code,leg0..leg7 rows in scan order, each leg the current it sinks in uA. Any row that is
+    not a code and eight finite numbers fails."""
+    text = pathlib.Path(path).read_text()
+    rows = list(csv.reader(io.StringIO(text)))
+    header = ["code"] + [f"leg{leg}" for leg in range(LEGS)]
+    if not rows or [cell.strip() for cell in rows[0]] != header:
+        raise ValueError(f"{path}: the first row must be the header {','.join(header)}")
+    table = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != LEGS + 1:
+            raise ValueError(f"{path}: row {number} has {len(row)} fields, not {LEGS + 1}")
+        try:
+            code = int(row[0])
+            legs = [float(cell) for cell in row[1:]]
+        except ValueError as error:
+            raise ValueError(f"{path}: row {number} is not a code and {LEGS} currents: {row}") from error
+        if not all(math.isfinite(leg) for leg in legs):
+            raise ValueError(f"{path}: row {number} has a current that is not finite")
+        table.append((code, legs))
+    return table
+
+
+def legs_deck(table, fragment):
+    """A deck whose DC sweep visits the rows of a table of leg currents in uA, with each leg sinking its current
+    from its termination vlegN as biasref's legs do in the benches, and the fragment in its control section. The
+    sweep has two points at least, so that every figure is a vector, as in the benches."""
+    if not table:
+        raise ValueError("the table of leg currents is empty")
+    points = max(len(table), 2)
+    rows = [table[min(index, len(table) - 1)] for index in range(points)]
+    lines = ["leg currents from a table", "vrow row 0 0"]
+    for leg in range(LEGS):
+        pairs = ", ".join(f"{index}, {legs[leg]!r}u" for index, (_, legs) in enumerate(rows))
+        lines += [f"vleg{leg} out{leg} 0 0.5", f"bleg{leg} out{leg} 0 i = pwl(v(row), {pairs})"]
+    codes = ", ".join(f"{index}, {code}" for index, (code, _) in enumerate(rows))
+    lines += [f"bcode code 0 v = pwl(v(row), {codes})", "rcode code 0 1k", ".control",
+              f"dc vrow 0 {points - 1} 1", fragment, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def worst_legs(table, folder=None):
+    """The worst leg of each row, |I - 1 uA| in uA, from the benches' fragment run in ngspice."""
+    fragment = netlist.environment().get_template("worst_leg.ctl").render()
+    fragment += "\nlet count = length(worst)\nlet index = 0\nwhile index < count\n  let one = worst[index]\n" \
+                "  echo worst_leg_ua = $&one\n  let index = index + 1\nend\n"
+    with tempfile.TemporaryDirectory() as scratch:
+        figures = spice.run(legs_deck(table, fragment), folder or scratch)
+    worst = figures.get("worst_leg_ua", [])[:max(len(table), 2)][:len(table)]
+    if len(worst) != len(table):
+        raise RuntimeError(f"the worst-leg fragment printed {len(worst)} values for {len(table)} rows")
+    return worst
+
+
+def choose_bias(table, folder=None):
+    """The bias code that the benches' search takes from a table of leg currents: the code whose worst leg lies
+    nearest 1 uA, a tie going to the lower code, from the benches' fragments run in ngspice."""
+    environment = netlist.environment()
+    fragment = (environment.get_template("worst_leg.ctl").render() + "\nlet codes = floor(v(code) + 0.5)\n"
+                "let devs = worst\n" + environment.get_template("choose_code.ctl").render(count=32) +
+                "\necho chosen_code = $&chosen\n")
+    with tempfile.TemporaryDirectory() as scratch:
+        figures = spice.run(legs_deck(table, fragment), folder or scratch)
+    if "chosen_code" not in figures:
+        raise RuntimeError("the bias code choice printed no code")
+    return int(figures["chosen_code"][0])

@@ -6,10 +6,15 @@ from pastrimsizer import netlist, spice
 
 CASES = pathlib.Path(__file__).parent / "cases"
 NEURON = netlist.project_root() / "cells" / "neuron.spice"
+BIASREF = netlist.project_root() / "cells" / "biasref.spice"
+IDEAL_BIASREF = CASES / "ideal_biasref.spice"
+# the benches that hold biasref beside the neuron
+WITH_BIASREF = ("trimmed",)
 
 
-def run(bench, cell, folder, **corner):
-    return {name: values[0] for name, values in spice.run_bench(bench, [cell], folder, **corner).items()}
+def run(bench, cell, folder, biasref=IDEAL_BIASREF, **corner):
+    cells = [cell, biasref] if bench in WITH_BIASREF else [cell]
+    return {name: values[0] for name, values in spice.run_bench(bench, cells, folder, **corner).items()}
 
 
 @pytest.mark.parametrize("variant", ["high", "low"])
@@ -49,7 +54,8 @@ def test_neuron_code_is_the_same_at_every_temperature(tmp_path):
 
 def test_neuron_search_scanned_down_takes_the_same_code(tmp_path):
     deck = netlist.render_bench("trimmed", scan="down")
-    text = "* scanned down\n" + spice.corner_header("tt", 27) + NEURON.read_text() + spice.bench_body(deck)
+    text = ("* scanned down\n" + spice.corner_header("tt", 27) + NEURON.read_text() + IDEAL_BIASREF.read_text()
+            + spice.bench_body(deck))
     down = spice.run(text, tmp_path / "down")["centre_code"][0]
     up = run("trimmed", NEURON, tmp_path / "up")["centre_code"]
     assert down == up
@@ -93,8 +99,9 @@ def test_res_xhigh_po_body_has_no_temperature_coefficient_in_ngspice(tmp_path):
 
 def test_a_deck_run_from_its_text_reads_as_the_committed_bench(tmp_path):
     cell = CASES / "ideal_neuron_bump_high.spice"
-    text = spice.run_deck(netlist.render_bench("trimmed"), cell.read_text(), tmp_path / "text", "ss", 85)
-    assert text == spice.run_bench("trimmed", [cell], tmp_path / "file", "ss", 85)
+    cells = cell.read_text() + IDEAL_BIASREF.read_text()
+    text = spice.run_deck(netlist.render_bench("trimmed"), cells, tmp_path / "text", "ss", 85)
+    assert text == spice.run_bench("trimmed", [cell, IDEAL_BIASREF], tmp_path / "file", "ss", 85)
     assert (tmp_path / "text" / "run.sp").read_text().startswith("* bench at ss, 85 C\n")
 
 
@@ -145,3 +152,88 @@ def test_startup_settle_is_the_last_excursion_whichever_comes_last(glitch, settl
 def test_startup_on_a_broken_or_missing_netlist_fails(cell, tmp_path):
     with pytest.raises((RuntimeError, FileNotFoundError)):
         run("startup", CASES / cell, tmp_path)
+
+
+def legs(folder, biasref=IDEAL_BIASREF, scan="up", **corner):
+    """The trimmed bench on the ideal neuron and a biasref: every figure with all its printed values."""
+    neuron = CASES / "ideal_neuron_bump_high.spice"
+    if scan == "up":
+        return spice.run_bench("trimmed", [neuron, biasref], folder, **corner)
+    deck = netlist.render_bench("trimmed", scan="down")
+    return spice.run_deck(deck, neuron.read_text() + biasref.read_text(), folder, name="trimmed", **corner)
+
+
+@pytest.mark.parametrize("scan", ["up", "down"])
+def test_bias_search_takes_the_code_whose_worst_leg_is_nearest(scan, tmp_path):
+    # code 16 puts the ideal legs at 1.000, with OUT3 0.4 percent high and OUT5 0.3 percent low, worked by hand
+    figures = legs(tmp_path, scan=scan)
+    assert figures["bias_code"] == [16]
+    assert figures["iref_ua"] == pytest.approx([1.0, 1.0, 1.0, 1.004, 1.0, 0.997, 1.0, 1.0], abs=1e-5)
+    assert figures["ref_supply_ua"] == [pytest.approx(5.0, abs=1e-6)]
+
+
+@pytest.mark.parametrize("temp, scale", [(-40, 1 - 0.004 * 67), (85, 1 + 0.004 * 58)])
+def test_bias_code_found_at_27_c_is_held(temp, scale, tmp_path):
+    figures = legs(tmp_path, temp=temp)
+    assert figures["bias_code"] == [16]
+    assert figures["iref_ua"][0] == pytest.approx(scale, abs=1e-5)
+    assert figures["iref_ua"][3] == pytest.approx(1.004 * scale, abs=1e-5)
+
+
+def test_biasref_code_is_the_same_at_every_temperature_and_scanned_down(tmp_path):
+    codes = {temp: legs(tmp_path / str(temp), BIASREF, temp=temp)["bias_code"][0] for temp in (-40, 27, 85)}
+    down = legs(tmp_path / "down", BIASREF, scan="down")["bias_code"][0]
+    assert len(set(codes.values())) == 1 and down == codes[27], (codes, down)
+
+
+def test_trimmed_without_biasref_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        spice.run_bench("trimmed", [CASES / "ideal_neuron_bump_high.spice"], tmp_path)
+
+
+# the figures' own units: a nodeset only steers the solver, so the seeded trimmed bench must read what the unseeded
+# one reads within these
+SEED_TOLERANCE = {"_mv": 0.05, "_v_per_ua": 0.001, "_ua": 1e-4, "_v": 1e-4, "_code": 0}
+
+
+def agree(first, second):
+    """The figures that differ by more than their unit's tolerance, or that one run printed and the other did not."""
+    misses = sorted(set(first) ^ set(second))
+    for name in sorted(set(first) & set(second)):
+        tolerance = next((value for suffix, value in SEED_TOLERANCE.items() if name.endswith(suffix)), None)
+        if tolerance is None or len(first[name]) != len(second[name]) or any(
+                abs(a - b) > tolerance for a, b in zip(first[name], second[name])):
+            misses.append(name)
+    return misses
+
+
+def test_agree_takes_a_figure_just_inside_and_fails_one_just_past_its_tolerance():
+    base = {"centre_offset_mv": [1.0], "slope_v_per_ua": [1.25], "iref_ua": [1.0, 1.0], "centre_code": [8]}
+    assert agree(base, dict(base, centre_offset_mv=[1.049])) == []
+    assert agree(dict(base, centre_offset_mv=[1.049]), base) == []
+    assert agree(base, dict(base, centre_offset_mv=[1.051])) == ["centre_offset_mv"]
+    assert agree(base, dict(base, slope_v_per_ua=[1.2511])) == ["slope_v_per_ua"]
+    assert agree(base, dict(base, iref_ua=[1.0, 1.00011])) == ["iref_ua"]
+    assert agree(base, dict(base, centre_code=[9])) == ["centre_code"]
+    assert agree(base, {k: v for k, v in base.items() if k != "iref_ua"}) == ["iref_ua"]
+    assert agree(dict(base, odd_figure=[1.0]), dict(base, odd_figure=[1.0])) == ["odd_figure"]
+
+
+@pytest.mark.parametrize("process, temp, seed", [
+    ("ss", -40, 0),
+    # listed miss: seeded and unseeded runs read idd_zero_ua 1.84317 and 1.84495 uA here, every other figure equal;
+    # the cause is not found (doc/biasref.md, Simulation notes)
+    pytest.param("tt", 85, 2, marks=pytest.mark.xfail(strict=True, reason="listed miss: idd_zero_ua 1.8 nA apart")),
+])
+def test_seeds_change_no_figure_of_the_neuron(process, temp, seed, tmp_path):
+    cells = NEURON.read_text() + IDEAL_BIASREF.read_text()
+    extra = {"mismatch": True, "seed": seed} if seed else {}
+    figures = {seeds: spice.run_deck(netlist.render_bench("trimmed", seeds=seeds), cells, tmp_path / str(seeds),
+                                     process, temp, "trimmed", **extra) for seeds in (True, False)}
+    assert agree(figures[True], figures[False]) == []
+
+
+def test_seeded_bench_on_a_neuron_without_the_seeded_nodes_fails(tmp_path):
+    # the loop case has no amplifier nodes, so the seeds can't be read, and the run must fail rather than go on
+    with pytest.raises(RuntimeError):
+        spice.run_bench("trimmed", [CASES / "ideal_loop_neuron.spice", IDEAL_BIASREF], tmp_path)

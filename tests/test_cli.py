@@ -85,6 +85,7 @@ def test_netlist_of_a_sizes_file_that_is_not_text(tmp_path):
 def test_netlist_without_a_benches_folder(tmp_path):
     folder = project(tmp_path)
     sizes(folder, neuron_sizes())
+    shutil.copy(ROOT / "cells" / "biasref.toml", folder / "cells" / "biasref.toml")
     (folder / "benches").rmdir()
     line = error_line(command(folder, "netlist"))
     assert line == "pastrimsizer netlist: benches/trimmed.sp: No such file or directory"
@@ -93,11 +94,13 @@ def test_netlist_without_a_benches_folder(tmp_path):
 def test_netlist_needs_neither_the_tools_nor_the_kit(tmp_path):
     folder = project(tmp_path)
     sizes(folder, neuron_sizes())
+    shutil.copy(ROOT / "cells" / "biasref.toml", folder / "cells" / "biasref.toml")
     empty = tmp_path / "empty"
     empty.mkdir()
     result = command(folder, "netlist", PATH=str(empty), PDK_ROOT=str(empty))
     assert result.returncode == 0, result.stderr
-    assert (folder / "cells" / "neuron.spice").read_text() == (ROOT / "cells" / "neuron.spice").read_text()
+    for cell in ("neuron", "biasref"):
+        assert (folder / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
 
 
 def test_layout_of_a_cell_that_does_not_exist(tmp_path):

@@ -1,4 +1,5 @@
 """The planted faults change what they say they change, and nothing else."""
+import importlib.util
 import pathlib
 import shutil
 import subprocess
@@ -34,3 +35,38 @@ def test_slope_fault_widens_m3_and_m5_fourfold_and_leaves_the_programming_nmos(t
 def test_a_fault_patch_starts_by_saying_it_is_a_deliberate_test_bug():
     for patch in FAULTS.glob("*.patch"):
         assert patch.read_text().startswith("Deliberate test bug"), patch.name
+
+
+def patched_layout_module(tmp_path):
+    (tmp_path / "pastrimsizer").mkdir()
+    shutil.copy(ROOT / "pastrimsizer" / "layout.py", tmp_path / "pastrimsizer" / "layout.py")
+    result = subprocess.run(["git", "apply", str(FAULTS / "leg_open.patch")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    spec = importlib.util.spec_from_file_location("patched_layout", tmp_path / "pastrimsizer" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def drawn_vias(module, name):
+    terminal = {"metal1": (0, 0, 10, 10), "metal2": (0, 0, 10, 10), "via": (0, 0, 10, 10), "stub": (0, 10), "top": 5}
+    device = {"name": name, "model": "nfet", "drain": "OUT3", "gate": "NL", "source": "N3", "body": "VSS"}
+    shapes, pads = [], {}
+    module.draw_terminals(shapes, pads, {t: terminal for t in ("drain", "gate", "source")}, device,
+                          {"OUT3": 100, "NL": 200, "N3": 300}, 0, 0)
+    return [rect for layer, rect in shapes if layer == "via1"], pads
+
+
+def test_leg_fault_leaves_only_the_track_via_of_leg_3s_upper_drains_out(tmp_path):
+    from pastrimsizer import layout
+    patched = patched_layout_module(tmp_path)
+    vias, pads = drawn_vias(layout, "ML3A_2")
+    faulted_vias, faulted_pads = drawn_vias(patched, "ML3A_2")
+    # one via fewer, the one on the OUT3 track at level 100, and the same pads
+    assert len(faulted_vias) == len(vias) - 1
+    assert [via for via in vias if via not in faulted_vias] == [layout.square(5, 100)]
+    assert faulted_pads == pads
+    # every other finger, of leg 3's lower device or of another leg, is drawn as before
+    for name in ("ML3B_2", "ML2A_1", "MLDA_1", "M3_1"):
+        assert drawn_vias(patched, name) == drawn_vias(layout, name)

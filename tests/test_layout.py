@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from pastrimsizer import layout
+from pastrimsizer import layout, netlist
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 MIRROR_ROWS = """
 [[layout.row]]
 well = "p"
@@ -128,3 +129,112 @@ def test_finger_with_junction_areas_but_no_width_fails():
     words = "XMN1_1 OUT IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 ad=0.58".split()
     with pytest.raises(ValueError, match="a finger takes w and l"):
         layout.read_finger(words, "case")
+
+
+RESISTOR_ROWS = """
+[[layout.row]]
+well = "r"
+slots = {segments}
+
+[[layout.row]]
+well = "p"
+slots = {nfets}
+"""
+RESISTOR_NFETS = '["dummy", "MN1_1", "MN2_1", "MN2_2", "MN1_2", "dummy"]'
+
+
+def resistor_fingers():
+    ports, fingers = layout.read_schematic(CASES / "layout_resistor.spice", "layout_resistor")
+    assert ports == ["VDD", "VSS", "OUT"]
+    return fingers
+
+
+def resistor_floorplan(tmp_path, segments, nfets=RESISTOR_NFETS):
+    path = tmp_path / "layout_resistor.toml"
+    path.write_text(RESISTOR_ROWS.format(segments=segments, nfets=nfets))
+    return layout.read_floorplan(path, resistor_fingers())
+
+
+def test_resistor_line_is_read():
+    words = "XR2_1 C R2_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=16.0".split()
+    finger = layout.read_finger(words, "case")
+    assert finger == {"model": "res", "r0": "C", "r1": "R2_1", "body": "VSS", "w": 0.35, "l": 16.0}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XR2_1 C R2_1 VDD sky130_fd_pr__res_xhigh_po_0p35 l=16", "the body of a resistor must be on VSS, not on VDD"),
+    ("XR2_1 C R2_1 VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=16", "takes l only"),
+    ("XR2_1 C R2_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=0.2", "at least 0.5 um"),
+])
+def test_bad_resistor_line_fails(line, message):
+    with pytest.raises(ValueError, match=f"^case: .*{message}"):
+        layout.read_finger(line.split(), "case")
+
+
+def test_floorplan_of_the_resistor():
+    rows = layout.read_floorplan(CASES / "layout_resistor.toml", resistor_fingers())
+    assert [row["well"] for row in rows] == ["r", "p"]
+    first = rows[0]["devices"][0]
+    assert (first["model"], first["l"], first["r0"], first["r1"], first["body"]) == ("res", 4.0, "VSS", "VSS", "VSS")
+
+
+@pytest.mark.parametrize("segments, nfets, message", [
+    ('["dummy", "R1_1", "MN1_1", "R1_2", "dummy"]', '["dummy", "MN2_1", "MN2_2", "MN1_2", "dummy"]',
+     r"MN1_1 \(nfet\) can't stand in a row of well = \"r\""),
+    ('["dummy", "R1_1", "dummy"]', '["dummy", "MN1_1", "MN2_1", "MN2_2", "MN1_2", "R1_2", "dummy"]',
+     r"R1_2 \(res\) can't stand in a row of well = \"p\""),
+    ('["dummy", "R1_1", "dummy"]', RESISTOR_NFETS, "does not place R1_2"),
+])
+def test_bad_resistor_floorplan_fails(tmp_path, segments, nfets, message):
+    with pytest.raises(ValueError, match=message):
+        resistor_floorplan(tmp_path, segments, nfets)
+
+
+def test_resistor_row_after_an_n_row_fails(tmp_path):
+    path = tmp_path / "layout_mirror.toml"
+    path.write_text(MIRROR_ROWS.format(nfets='["dummy", "MN1_1", "MN2_1", "MN1_2", "MN2_2", "MN3_1", "dummy"]')
+                    + '\n[[layout.row]]\nwell = "r"\nslots = ["dummy", "R1_1", "dummy"]\n')
+    fingers = {**mirror_fingers(), "R1_1": layout.read_finger("XR1_1 OUT VSS VSS "
+                                                              "sky130_fd_pr__res_xhigh_po_0p35 l=4".split(), "case")}
+    with pytest.raises(ValueError, match="every p and r row must come before every n row"):
+        layout.read_floorplan(path, fingers)
+
+
+def test_resistor_gds(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    for suffix in (".spice", ".toml"):
+        shutil.copy(CASES / f"layout_resistor{suffix}", tmp_path / "cells")
+    monkeypatch.chdir(tmp_path)
+    assert layout.main("layout_resistor") == 0
+    assert (tmp_path / "build" / "gds" / "layout_resistor.gds").stat().st_size > 0
+    script = (tmp_path / "build" / "layout" / "layout_resistor.tcl").read_text()
+    assert "sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 4 " in script
+
+
+def floorplan_module():
+    import importlib.util
+    path = ROOT / "cells" / "biasref_floorplan.py"
+    spec = importlib.util.spec_from_file_location("biasref_floorplan", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_biasref_floorplan_is_what_its_generator_writes():
+    module = floorplan_module()
+    text = (ROOT / "cells" / "biasref.toml").read_text()
+    devices = netlist.read_sizes(ROOT / "cells" / "biasref.toml")["device"]
+    assert text.endswith(module.table(module.rows(devices)))
+
+
+@pytest.mark.parametrize("name, fingers, message", [
+    ("MS", 37, "even finger counts"),
+    ("MPL", 7, "two fingers of MPT"),
+    ("MS", 60, "more cell pairs"),
+])
+def test_biasref_floorplan_refuses_counts_it_can_not_place(name, fingers, message):
+    module = floorplan_module()
+    devices = netlist.read_sizes(ROOT / "cells" / "biasref.toml")["device"]
+    devices[name] = dict(devices[name], fingers=fingers)
+    with pytest.raises(ValueError, match=message):
+        module.rows(devices)

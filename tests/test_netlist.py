@@ -108,3 +108,21 @@ def test_a_gmin_stepping_that_nothing_completes_fails(tail):
 def test_a_completion_before_the_failure_does_not_excuse_it():
     log = "Note: Source stepping completed\nWarning: True gmin stepping failed\n"
     assert spice.failed_lines(log) == ["Warning: True gmin stepping failed"]
+
+
+SINGULAR_LOG = "Warning: singular matrix:  check node xref.xr2_3.x0.t2\n\nNote: Starting dynamic gmin stepping\n"
+
+
+def test_a_singular_matrix_that_gmin_stepping_then_completes_is_no_failure():
+    assert spice.failed_lines(SINGULAR_LOG + "Note: Dynamic gmin stepping completed\nva_v = 1\n") == []
+
+
+@pytest.mark.parametrize("log", [
+    SINGULAR_LOG + "Warning: Dynamic gmin stepping failed\n",
+    SINGULAR_LOG,
+    "Warning: singular matrix:  check node a\nva_v = 1\nNote: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node a\n",
+])
+def test_a_singular_matrix_that_no_stepping_completes_right_after_fails(log):
+    assert any(line.startswith("Warning: singular matrix") for line in spice.failed_lines(log))

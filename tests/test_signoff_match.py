@@ -33,8 +33,8 @@ def through_signoff(tmp_path_factory):
 
 
 def through_the_tool(folder):
-    figures = spice.run_bench("trimmed", [netlist.project_root() / "cells" / "neuron.spice"], folder, "tt", 27,
-                              mismatch=True, seed=SAMPLE)
+    cells = [netlist.project_root() / "cells" / f"{cell}.spice" for cell in ("neuron", "biasref")]
+    figures = spice.run_bench("trimmed", cells, folder, "tt", 27, mismatch=True, seed=SAMPLE)
     return {name: figures[name][0] for name in ROWS.values()}
 
 

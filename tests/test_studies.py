@@ -166,3 +166,24 @@ def test_state_deck_without_the_instance_fails():
     bench = states.netlist.render_bench("trimmed").replace(states.INSTANCE, "xdut vdd 0 in out ib mid neuron")
     with pytest.raises(ValueError, match="exactly once"):
         states.state_deck(bench, 1.0, 0.0)
+
+
+def test_biasref_premise_residue_takes_the_worse_end_either_way():
+    premise = study("biasref_premise")
+    results = {}
+    for temp, ptat, ctat in ((-40, 0.3, 0.45), (27, 0.4, 0.4), (85, 0.5, 0.33)):
+        results[("tt", "nom", temp)] = {"ptat_ua": ptat, "ctat_ua": ctat}
+    # weight 1: 0.75 and 0.83 against 0.8 at 27 C, so -6.25 and +3.75 percent
+    assert premise.residue(results, 1.0, [("tt", "nom")]) == pytest.approx(0.0625)
+    swapped = {("tt", "nom", -40): results[("tt", "nom", 85)], ("tt", "nom", 27): results[("tt", "nom", 27)],
+               ("tt", "nom", 85): results[("tt", "nom", -40)]}
+    assert premise.residue(swapped, 1.0, [("tt", "nom")]) == pytest.approx(0.0625)
+
+
+def test_biasref_corners_sense_needs_each_line_once():
+    corners = study("biasref_corners")
+    text = (STUDIES.parent / "cells" / "biasref.spice").read_text()
+    sensed = corners.sensed_cell(text, None)
+    assert sensed.count("VMS SXS SX 0") == 1
+    with pytest.raises(ValueError, match="no single line"):
+        corners.sensed_cell(text.replace("XMS_1 SX S VSS", "XMS_1 SY S VSS"), None)

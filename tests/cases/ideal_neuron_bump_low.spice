@@ -13,4 +13,25 @@ bout OUT VSS v = v(VDD)/(1 + exp(-i(vsense)/200n))
 + + 0.0125*(floor(v(C0)/v(VDD) + 0.5) + 2*floor(v(C1)/v(VDD) + 0.5) + 4*floor(v(C2)/v(VDD) + 0.5) + 8*floor(v(C3)/v(VDD) + 0.5) - 7)
 + + 0.001*(temper - 27)
 + + 0.045*exp(-((i(vsense) - 500n)/40n)**2) + -0.061*exp(-((i(vsense) + 300n)/40n)**2)
+* inner nodes of the real cell that the trimmed bench seeds with nodesets, here only tied to VSS, and the nodes held
+* by sources, which need a conductance for a nodeset
+rseedpt PT VSS 1Meg
+rseedng NG VSS 1Meg
+rseedpg PG VSS 1Meg
+rseedy Y VSS 1Meg
+rseedib IBIAS VSS 1Meg
+rseedy1 Y1 VSS 1Meg
+rseedx2 X2 VSS 1Meg
+rseedsn SN VSS 1Meg
+rseedvb1 VB1 VSS 1Meg
+rseedvb2 VB2 VSS 1Meg
+rseedsa SA VSS 1Meg
+rseedsb SB VSS 1Meg
+rseedda1 DA1 VSS 1Meg
+rseedda2 DA2 VSS 1Meg
+rseedda3 DA3 VSS 1Meg
+rseeddb1 DB1 VSS 1Meg
+rseeddb2 DB2 VSS 1Meg
+rseeddb3 DB3 VSS 1Meg
+rseeddb4 DB4 VSS 1Meg
 .ends neuron

@@ -23,11 +23,11 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 | Folder | Contents |
 |---|---|
 | `pastrimsizer/` | the Python package and its Jinja2 templates of netlists and benches |
-| `cells/` | the sizes file of each cell and its rendered schematic |
+| `cells/` | the sizes file of each cell and its rendered schematic, and biasref_floorplan.py, which writes the floorplan rows of cells/biasref.toml |
 | `benches/` | the rendered ngspice benches that signoff and the tool run |
 | `signoff/` | the sign-off configuration, the copied locked limits and the pending list |
 | `doc/` | the design document of each cell and the design review table |
-| `studies/` | scripts and decks of the design studies that doc/neuron.md quotes, run by hand and not by CI |
+| `studies/` | scripts and decks of the design studies that doc/neuron.md and doc/biasref.md quote, run by hand and not by CI |
 | `tests/` | pytest tests, the inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
 | `build/` | everything built, never committed |
 
@@ -36,7 +36,7 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 | Command | Does |
 |---|---|
 | `pastrimsizer netlist` | renders cells/*.spice from the sizes files and benches/*.sp from their templates |
-| `pastrimsizer layout neuron` | writes the Magic Tcl of the neuron and builds build/gds/neuron.gds |
+| `pastrimsizer layout CELL` | writes the Magic Tcl of a cell (`neuron` or `biasref`) and builds build/gds/CELL.gds |
 | `pastrimsizer loop [--jobs N]` | runs the loop-gain bench of the neuron's two programming loops on the schematic at all 15 corner and temperature points, prints both phase margins, B's DC loop gain and both gate margins, and exits 1 when a figure falls below the design's floor |
 
 The other commands of the plan (`size`, `sweep`, `trim`, `mc`, `views`) are not built yet and stand in signoff/pending.
