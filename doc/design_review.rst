@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -30,8 +30,8 @@ Findings of the plan's review
    * - R3
      - The plan searched the codes again at every temperature, which a die can't do, and the benches would have passed rows that a held code misses.
      - Serious
-     - The centre code is searched at 27 C and held at the run's temperature. The bias code of the reference follows the same rule when biasref is built (bias reference issue).
-     - tests/test_benches.py: the printed code of the neuron is equal at -40, 27 and 85 C at tt, and an ideal neuron that drifts by 1 mV/K reads -67 mV and +58 mV at -40 and 85 C with the code found at 27 C. The held-code drift of the built core is in doc/neuron.md.
+     - The centre code is searched at 27 C and held at the run's temperature. The bias code of biasref follows the same rule: the trimmed bench searches all 32 codes at 27 C before the centre search and holds the code at the run's temperature.
+     - tests/test_benches.py: the printed code of the neuron is equal at -40, 27 and 85 C at tt, and an ideal neuron that drifts by 1 mV/K reads -67 mV and +58 mV at -40 and 85 C with the code found at 27 C; biasref's printed bias code is equal at -40, 27 and 85 C at tt and when the search is scanned down, and an ideal biasref that drifts by 0.4 percent/K reads 0.732 and 1.232 uA at -40 and 85 C with the code found at 27 C. The held-code drift of the built core is in doc/neuron.md, and the residue of biasref in doc/biasref.md.
    * - R4
      - A straight 1.25 V/uA line is 57 mV above VDD times logistic at plus or minus 300 nA, and with no bend the worst deviation at ss reaches -62 to -69 mV.
      - Serious
@@ -45,13 +45,13 @@ Findings of the plan's review
    * - R6
      - ngspice 45 applies no temperature coefficient to the res_xhigh_po body, so a PTAT/R core simulates a narrower spread than the model card gives.
      - Serious for silicon, invisible to signoff
-     - The limitation is recorded here and in the reference's design document when it is built. The study bench that scales the resistor length by the model card's coefficient is part of the bias reference issue.
-     - tests/test_benches.py runs tests/cases/res_xhigh_po_temp.sp, which reads a 0.35 x 20 um res_xhigh_po at -40, 27 and 85 C, and fails if the values differ by more than 0.1 percent. The study at every corner is not covered yet (bias reference issue).
+     - The limitation is recorded here and in doc/biasref.md (Resistor coefficient). biasref's one mix is sized with the kit model as ngspice simulates it. The study bench that scales the resistor length by the model card's coefficient, and the MIX strap, are part 2 of the bias reference.
+     - tests/test_benches.py runs tests/cases/res_xhigh_po_temp.sp, which reads a 0.35 x 20 um res_xhigh_po at -40, 27 and 85 C, and fails if the values differ by more than 0.1 percent. The study at every corner is not covered yet (part 2 of the bias reference, brief:study:resistor_coefficient).
    * - R7
      - With a base of 21 units the reference trim step at the high end is 4.8 percent, and a numpy Monte Carlo of eight legs fails 84 percent of samples.
      - Costs budget
-     - A base of about 89 units and legs sized for a sigma of at most 0.6 percent (bias reference issue).
-     - Not covered yet (bias reference issue). The reference_current and reference_current_mc rows stand in signoff/pending.
+     - The compensated core and the cascoded trim give a range of 1.646 on a base of 48 units over a diode of 38 (steps of 2.08 to 1.27 percent), and the legs are 4/32 um of NMOS, 128 um2, with a sigma of 0.39 percent about their die's mean (doc/biasref.md, Trim budget).
+     - The reference_current_mc row in every signoff run (0.98677 to 1.02638 uA over 480 values, worst 2.64 percent at tt, -40 C, sample 5 in the signoff run at commit bc7d439), and the trim budget of doc/biasref.md with the mismatch study at tt, ff_rhigh and ss_rlow.
    * - R8
      - The feasibility note blamed follower leakage for the slope collapse at ff and fs hot.
      - Minor
@@ -133,8 +133,8 @@ Cases from the second review of the plan
    * - C4
      - The reference's trim range, sized from the nominal spread, leaves a die at the end of the spread with an unlucky core and no code.
      - Serious, holds for the plan
-     - Not built yet. The base and step of the reference's trim are sized from the spread at 27 C widened by 3 sigma of the core's and the trim mirror's mismatch.
-     - Not covered yet (bias reference issue), with the reference_current_mc row.
+     - The base and the step are sized so that the nominal dies at ss_rlow and ff_rhigh take codes 4 and 27, 7.6 and 5.2 percent inside the range's ends, and the core's and the CTAT mirror's devices were enlarged after review finding K1. In 20 mismatch samples at ff_rhigh the codes run 24 to 31, and at ss_rlow 2 to 7 (studies/biasref_corners.py at commit bc7d439).
+     - The reference_current_mc row in every signoff run, and studies/biasref_corners.py with ``--samples 20 --corner ff_rhigh`` and ``ss_rlow``, run by hand outside CI.
 
 Findings built in the regulated programming
 -------------------------------------------
@@ -166,8 +166,8 @@ Findings built in the regulated programming
    * - D4
      - The reference's current spans 0.831 to 1.229 of nominal at 27 C over the passive corners, and 31 steps of 1.1 percent cover 34 percent.
      - Serious
-     - Not built yet. The reference and its trim are the bias reference issue, which sizes the range over the whole spread plus 3 sigma of mismatch.
-     - Not covered yet (bias reference issue), with the reference_current rows at ss_rlow and ff_rhigh.
+     - The range of 1.646 spans the nominal codes 4 (ss_rlow) to 27 (ff_rhigh) with room on both sides (C4). The extracted cell reads 0.99244 to 1.01443 uA over 21 items, worst 1.44 percent at fs, 85 C over the 21 items of the reference_current row (the signoff run at commit bc7d439).
+     - The reference_current row at ss_rlow and ff_rhigh in every signoff run.
    * - D5
      - A patch that widens the unit shared by the replicas is hidden by the loop, and an MSB weight inverted to -16 to -1 units still lands within one step of the centre.
      - Serious for the slope fault
@@ -309,6 +309,96 @@ The first form of the aid had two senses gated by MID, from IBIAS and from Y, wi
      - Serious, not the aid's
      - None here. The held-code drift and the trim's range are the tracking centre trim issue.
      - The centre, startup_centre and centre_mc rows, which stand in signoff/pending.
+
+Feasibility run of the reference
+--------------------------------
+
+The plan's reference was run at schematic level before it was built (findings H1 to H4 of the plan's review). biasref answers them as below; "the signoff run" is the run at commit bc7d439, and the studies are those named in doc/biasref.md, run on the schematic of the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - One PTAT and CTAT mix leaves +3.03 percent of residue about 27 C at ff_rhigh, -40 C and fs_rhigh, 85 C with a follower-held CTAT branch.
+     - Serious
+     - The CTAT part is VGS of the core's diode over R2, held by amplifier A. One mix (R2 of 4 x 15.9 um) leaves at most 1.02 percent at the seven corners without mismatch, and the premise study found one weight that leaves 0.87 percent with an ideal trim.
+     - The reference_current row in every signoff run, and studies/biasref_corners.py and studies/biasref_premise.py.
+   * - H2
+     - The stacked follower of the CTAT branch sits in triode (5 to 27 mV) at ss and sf, -40 C.
+     - Serious
+     - Amplifier A's pair runs far below MN1's current density, so its tail keeps 97 to 152 mV at every point of the premise study, with no follower stacked under a PMOS diode.
+     - studies/biasref_premise.py prints the tail's voltage at all 21 points; the reference rows in every signoff run.
+   * - H3
+     - Half a step, the residue and 3 sigma of 8/20 um legs sum to 6.4 percent against 3.
+     - Serious
+     - Legs of 4/32 um (128 um2) with a sigma of 0.39 percent, a residue of at most 1.02 percent, and a half step of 1.04 to 0.63 percent; the terms do not meet in one die, and the worst leg is 2.64 percent off in the 20 samples of the signoff run (doc/biasref.md, Trim budget).
+     - The reference_current_mc row in every signoff run, and studies/biasref_legs.py for the legs' sigma.
+   * - H4
+     - With the model card's coefficient of res_xhigh_po no mix holds 3 percent.
+     - Serious for silicon, invisible to signoff
+     - None in part 1. The MIX strap and the study with the coefficient are part 2 of the bias reference (brief:study:resistor_coefficient).
+     - Not covered yet (part 2 of the bias reference).
+
+Review of the bias reference
+----------------------------
+
+The built reference departed from the plan's text in its CTAT branch (an amplifier), its trim (cascoded units), its start-up (a gate from a copy of the core current through R3) and its legs (NMOS, sinking). The change was reviewed after its first form had been drawn on the schematic, not before: its description, with the requirements and the plan, was given to a reviewer with no part in it, who rebuilt the cell from the description and broke it with ngspice runs at the lock's corners and in 20 samples at tt, ss_rlow and ff_rhigh. The fixes were checked with the runs named in their rows, not by a second reviewer. The figures of the failing cases are the reviewer's, on the rebuild of the first drawn form (bases of 44 units over a diode of 36, mirrors of two fingers of 4/4 um); the fixes name the runs at commit bc7d439.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At ff_rhigh the nominal die needed code 27 of 31, the untrimmed current had a sigma of 3.3 percent in 20 samples, and seed 1 ended on code 31 with its worst leg at 0.9579 uA at 27 C. The CTAT mirror MC, MPC carried 2.07 percent of that sigma and the core 1.68.
+     - Serious
+     - MC, MPC, MP1, MP2 and MPP grew to four fingers of 4/8 um (four times the gate area at the same W/L), and the base and diode became 48 over 38 units, so the nominal dies take codes 4 and 27 with 7.6 and 5.2 percent of room. In 20 samples at ff_rhigh the codes run 24 to 31 and the worst leg is 2.63 percent off.
+     - studies/biasref_corners.py --samples 20 --corner ff_rhigh, outside CI, and the reference_current_mc row.
+   * - K2
+     - The step is one unit over base plus code, 2.27 to 1.33 percent, so the half step reaches 1.13 percent at ss_rlow, against the plan's 0.75.
+     - Costs margin
+     - None in the trim's form: a 5-bit linear trim over a range of 1.65 can't have a smaller step at its low end. doc/biasref.md gives the half step at each end (1.04 and 0.63 percent now) in the budget.
+     - The trim budget of doc/biasref.md and the reference rows.
+   * - K3
+     - Under mismatch the residue about 27 C of single legs spans -2.19 to +1.78 percent at ss_rlow, mostly from the CTAT mirror.
+     - Costs margin
+     - The larger CTAT mirror of K1. The residue in 20 samples is at most 1.22 percent percent at tt, 1.75 at ff_rhigh and 1.35 at ss_rlow (the mismatch study), and the budget counts it.
+     - studies/biasref_corners.py with samples, and the reference_current_mc row.
+   * - K4
+     - With VK from a 0.42/16 um diode the base cascode MKB had 14 mV across it at sf, -40 C, in triode, and the step at the MSB was -0.37 LSB off.
+     - Costs margin
+     - MKD is 2/16 um, which lowers VK, and MPT is 16 fingers of 4/8 um, which raises PT. The trim ratio PT/S of the cell moves by at most 0.5 percent over temperature at every corner (the corners study).
+     - studies/biasref_corners.py (its chain column), and the reference rows.
+   * - K5
+     - A leg is one long device without cascode action and moves by about 3.8 percent per volt of its node; within 0.5 percent only above 0.39 V.
+     - Costs margin
+     - None in part 1. The benches terminate every leg at VDD/2, where the code is found, and doc/biasref.md states the compliance.
+     - Not covered: no bench moves the termination.
+   * - K6
+     - The legs sink current, while the plan's shaped legs are a trimmed leg plus a PTAT share sourced into a neuron's IBIAS; a sinking leg would need a PMOS mirror more per shaped leg, whose mismatch the budget lacks.
+     - Serious, holds for the plan
+     - None in part 1: sourced legs of the needed matching want a PMOS gate drive near 1 V at ss and sf, -40 C (studies/biasref_legs.py), which leaves the trim below them no headroom. The direction of the shaped legs and the mismatch of their PMOS stage are decided in part 2 of the bias reference, against the slope budget.
+     - Not covered yet (part 2 of the bias reference).
+   * - K7
+     - Amplifier A's gain of 25 to 45 leaves C 5 to 11 mV below NB, and its 1/2 um loads added 0.67 percent of untrimmed sigma.
+     - Minor
+     - MA3 and MA4 are 1/8 um.
+     - The reference rows in every signoff run.
+   * - K8
+     - With trapezoidal integration the current through an ideal termination rang between 0.975 and 1.027 uA with every node static.
+     - Minor
+     - studies/biasref_startup.py integrates with gear; the trimmed bench reads iref_ua from an operating point.
+     - studies/biasref_startup.py.
 
 Checked against the plan
 ------------------------
