@@ -106,7 +106,8 @@ def read_schematic(path, cell):
     return ports, fingers
 
 
-def read_sizes(words, where):
+def read_size_words(words, where):
+    """The key=value sizes of an instance line, in um; netlist.read_sizes reads a sizes file, this a schematic line."""
     sizes = {}
     for word in words:
         key, _, value = word.partition("=")
@@ -118,7 +119,7 @@ def read_sizes(words, where):
 
 
 def read_resistor(words, where):
-    sizes = read_sizes(words[5:], where)
+    sizes = read_size_words(words[5:], where)
     if set(sizes) != {"l"}:
         raise ValueError(f"{where}: a resistor segment takes l only (w is fixed at {RES_WIDTH:g} um)")
     if sizes["l"] < RES_MIN_LENGTH:
@@ -135,7 +136,7 @@ def read_finger(words, where):
     if len(words) < 6 or words[5] not in MODELS:
         raise ValueError(f"{where}: expected X.. d g s b with one of {', '.join(MODELS)}, "
                          f"or X.. r0 r1 b {RESISTOR}")
-    sizes = read_sizes(words[6:], where)
+    sizes = read_size_words(words[6:], where)
     # the junction areas and perimeters (ad, as, pd, ps) give the schematic its junction capacitance; the layout
     # draws the diffusions itself, so they are read and not used
     if not {"w", "l"} <= set(sizes) <= {"w", "l"} | JUNCTION:
