@@ -141,12 +141,15 @@ def environment():
 STARTUP_CHECK_US = 80
 
 
-def render_bench(bench, scan="up", seeds=True):
-    """A bench deck; seeds=False leaves out the trimmed bench's nodesets, for the runs that show they change no
-    figure."""
+def render_bench(bench, scan="up", seeds=True, sweep="ramp"):
+    """A bench deck. seeds=False leaves out the trimmed bench's nodesets, and sweep="dc" sweeps its input by a DC
+    sweep instead of the slow ramp, for the runs that show that neither changes a figure."""
     if scan not in ("up", "down"):
         raise ValueError(f"scan must be up or down, not {scan!r}")
-    return environment().get_template(f"{bench}.sp.j2").render(scan=scan, check_us=STARTUP_CHECK_US, seeds=seeds)
+    if sweep not in ("ramp", "dc"):
+        raise ValueError(f"sweep must be ramp or dc, not {sweep!r}")
+    return environment().get_template(f"{bench}.sp.j2").render(scan=scan, check_us=STARTUP_CHECK_US, seeds=seeds,
+                                                               sweep=sweep)
 
 
 CELLS = ("neuron", "biasref")

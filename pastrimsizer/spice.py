@@ -10,7 +10,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "nom", "high")
 RESCAP = {"low": "low", "nom": "typical", "high": "high"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"error|could not|no such|not available|failed|singular|aborted", re.IGNORECASE)
+FAILURE = re.compile(r"error|could not|no such|not available|failed|singular|aborted|too small", re.IGNORECASE)
 # ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping; a gmin stepping that failed
 # is no failure of the run when a later method completes
 GMIN_FAILED = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")

@@ -219,12 +219,7 @@ def test_agree_takes_a_figure_just_inside_and_fails_one_just_past_its_tolerance(
     assert agree(dict(base, odd_figure=[1.0]), dict(base, odd_figure=[1.0])) == ["odd_figure"]
 
 
-@pytest.mark.parametrize("process, temp, seed", [
-    ("ss", -40, 0),
-    # listed miss: seeded and unseeded runs read idd_zero_ua 1.84317 and 1.84495 uA here, every other figure equal;
-    # the cause is not found (doc/biasref.md, Simulation notes)
-    pytest.param("tt", 85, 2, marks=pytest.mark.xfail(strict=True, reason="listed miss: idd_zero_ua 1.8 nA apart")),
-])
+@pytest.mark.parametrize("process, temp, seed", [("ss", -40, 0), ("tt", 85, 2)])
 def test_seeds_change_no_figure_of_the_neuron(process, temp, seed, tmp_path):
     cells = NEURON.read_text() + IDEAL_BIASREF.read_text()
     extra = {"mismatch": True, "seed": seed} if seed else {}
@@ -237,3 +232,52 @@ def test_seeded_bench_on_a_neuron_without_the_seeded_nodes_fails(tmp_path):
     # the loop case has no amplifier nodes, so the seeds can't be read, and the run must fail rather than go on
     with pytest.raises(RuntimeError):
         spice.run_bench("trimmed", [CASES / "ideal_loop_neuron.spice", IDEAL_BIASREF], tmp_path)
+
+
+@pytest.mark.parametrize("process, temp, seed", [
+    ("tt", 27, 0), ("ff", -40, 0), ("fs", 85, 0), ("tt", 85, 7),
+    # listed miss: the DC sweep reads idd_zero_ua 1.67807 uA here, where the ramp and an operating point at zero
+    # input both read 1.67669 uA, as does the DC sweep with reltol 1e-5 (doc/neuron.md, Simulation notes)
+    pytest.param("tt", 27, 2, marks=pytest.mark.xfail(strict=True, reason="listed miss: idd_zero_ua 1.4 nA apart")),
+])
+def test_ramp_reads_as_the_dc_sweep(process, temp, seed, tmp_path):
+    cells = NEURON.read_text() + BIASREF.read_text()
+    extra = {"mismatch": True, "seed": seed} if seed else {}
+    figures = {sweep: spice.run_deck(netlist.render_bench("trimmed", sweep=sweep), cells, tmp_path / sweep, process,
+                                     temp, "trimmed", **extra) for sweep in ("ramp", "dc")}
+    assert agree(figures["ramp"], figures["dc"]) == []
+
+
+def test_ramp_reads_the_supply_of_the_operating_point_at_zero_input(tmp_path):
+    deck = netlist.render_bench("trimmed")
+    held = "* the legs of biasref at the run's own temperature"
+    assert held in deck
+    deck = deck.replace(held, "alter iin dc = 0\nop\nlet opidd = -1e6*i(vdd)\necho op_idd_ua = $&opidd\n" + held)
+    cells = NEURON.read_text() + BIASREF.read_text()
+    figures = spice.run_deck(deck, cells, tmp_path, "tt", 27, "trimmed", mismatch=True, seed=2)
+    assert figures["idd_zero_ua"][0] == pytest.approx(figures["op_idd_ua"][0], abs=1e-4)
+
+
+@pytest.mark.parametrize("sweep", ["ramp", "dc"])
+def test_a_sweep_that_loses_its_solution_fails_the_run(sweep, tmp_path):
+    cells = (CASES / "ideal_neuron_no_solution.spice").read_text() + IDEAL_BIASREF.read_text()
+    with pytest.raises(RuntimeError):
+        spice.run_deck(netlist.render_bench("trimmed", sweep=sweep), cells, tmp_path, "tt", 27, "trimmed")
+
+
+@pytest.mark.parametrize("stop, stops", [("100", False), ("99.9", True)])
+def test_a_ramp_that_stops_short_of_its_end_fails(stop, stops, tmp_path):
+    deck = netlist.render_bench("trimmed")
+    assert "tran 0.5 100 0 0.125\n" in deck
+    deck = deck.replace("tran 0.5 100 0 0.125\n", f"tran 0.5 {stop} 0 0.125\n")
+    cells = (CASES / "ideal_neuron_bump_high.spice").read_text() + IDEAL_BIASREF.read_text()
+    if stops:
+        with pytest.raises(RuntimeError, match="the input ramp stopped at 99.9"):
+            spice.run_deck(deck, cells, tmp_path, "tt", 27, "trimmed")
+    else:
+        assert spice.run_deck(deck, cells, tmp_path, "tt", 27, "trimmed")["centre_code"] == [7]
+
+
+def test_bench_refuses_an_unknown_sweep():
+    with pytest.raises(ValueError):
+        netlist.render_bench("trimmed", sweep="ac")

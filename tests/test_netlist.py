@@ -126,3 +126,8 @@ def test_a_singular_matrix_that_gmin_stepping_then_completes_is_no_failure():
 ])
 def test_a_singular_matrix_that_no_stepping_completes_right_after_fails(log):
     assert any(line.startswith("Warning: singular matrix") for line in spice.failed_lines(log))
+
+
+def test_a_transient_whose_timestep_falls_too_small_fails():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 0.5, timestep = 1.5625e-15: trouble with node \"a\"\n"
+    assert spice.failed_lines(log) == [log.strip()]
