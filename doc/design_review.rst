@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -399,6 +399,51 @@ The built reference departed from the plan's text in its CTAT branch (an amplifi
      - Minor
      - studies/biasref_startup.py integrates with gear; the trimmed bench reads iref_ua from an operating point.
      - studies/biasref_startup.py.
+
+Cost of a bench run
+-------------------
+
+The plan took the worst deviation over a DC sweep of the input. Finding T5 of the plan's second review found that sweep to start gmin stepping at every point under the HSPICE behaviour. The cause and the change below are in doc/neuron.md (Simulation notes), whose runs the rows name: "the study" is studies/sweep_cost.py at commit eb177f8, and "the CI runs" are .ci/run on clean clones of commits b76be00 (before) and eb177f8 (after). The change, an input sweep by a slow transient ramp with the code searches left as DC sweeps, was given with the requirements to a reviewer with no part in it, who broke it with ngspice runs on the schematic and on the extracted netlists of a signoff run, with the behaviour set. Its findings V1 to V5 are below; the reviewer's runs used the first form of the change, a ramp of 5 ms a point, and the fixes name the runs of the built form. The fixes were checked with those runs, not by a second reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - The trimmed run at tt, 27 C on the extracted cell started dynamic gmin stepping at all 217 of its DC points under ``set ngbehavior=hsa`` and took 20.8 to 28.6 s, against 2 steppings and 1.4 to 1.9 s without the behaviour, which must stay (G5). The reference's bias search in every run and its leg fault took the CI to 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores, the CI run of commit b76be00), close to the limit of 60 minutes on a 2-core machine.
+     - Costs budget
+     - Cause: the behaviour solves each DC point as a new operating point from the junction guesses, and amplifier B's PMOS mirror (MB3 to MB6, L 4 um) makes that direct iteration fail, so each point falls back to gmin stepping (the study, parts diode and neuron). The trimmed bench now sweeps its input as a transient ramp of 0.5 s a point with a corner at each of the 201 points, so that each step starts from the last solution; the code searches stay DC sweeps with nodesets. A trimmed run on the extracted cell at tt, 27 C took 45.3 CPU-seconds before and 8.9 after, and at ff_rhigh, -40 C 116.0 and 15.6 (the CI runs' decks of those items, run alone two at a time).
+     - tests/test_benches.py holds every figure of the ramp to the DC form on the schematic at three corners and two samples (one a listed miss, V1), and a sweep that loses its solution fails the run in both forms. The CI runs compare all 857 values of the spec check within the tolerances. The CI's cost before and after is in the README.
+   * - V1
+     - At tt, 85 C, sample 2 with the ideal reference, the seeded DC sweep read 1.84317 uA of supply current at zero input and the ramp 1.84495 uA, 1.78 nA apart against the comparison's 0.1 nA; the unseeded DC sweep reads 1.84495 uA. The voltages agree within 15 nV except SN (8.4 uV), and the seeded DC sweep's i(vdd) sits 1.6 to 2.1 nA off at every point, about reltol times 1.84 uA. With reltol 1e-5 the seeded DC sweep reads 1.84495 uA.
+     - Serious for the comparison
+     - Taken as the cause of the listed miss of the seeds' test, which now passes with the ramp and is no longer marked. The same happens between the ramp and the DC form at tt, 27 C, sample 2 (1.67669 against 1.67807 uA), where an operating point at zero input and the DC form with reltol 1e-5 both read the ramp's 1.67669 uA. The figure that moves is the DC sweep's, whose fresh solve of each point stops within reltol of the branch current.
+     - tests/test_benches.py: the seeds' test at ss, -40 C and tt, 85 C, sample 2; the comparison at tt, 27 C, sample 2 stays in as a listed miss; the ramp's supply current at that point against an operating point at zero input within 0.1 nA.
+   * - V2
+     - The code searches still step at most of their points in some runs and now take most of a run: at ff_rhigh, 27 C on the extracted netlist the bias search took 7.9 s with 13 steppings, the centre search 7.7 s with 16, and the ramp 4.5 s with 1.
+     - Costs budget
+     - Not taken. The searches are the same in the -40, 27 and 85 C runs of a corner, but signoff runs each corner and temperature as its own deck, so they can't be shared between them. A staircase of codes in a transient was tried and rejected: with 200 us a code it cost about as much as the seeded DC searches on the extracted netlist (3.1 and 3.5 s against 3.4 and 1.7 s at tt, 27 C) and read the centre at codes 8 and 15 2.1 and 2.7 mV off the DC search, and the chosen code at ff_rhigh, -40 C moved from 7 to 8 (runs during this issue). With the ramp the CI takes the CPU-minutes in the README, within the 2-core limit.
+     - The cost of each bench per run in doc/neuron.md (Cost of a run).
+   * - V3
+     - A transient that stops with "Timestep too small" at 0.65 s of a 1 s ramp still gave 201 points after ``linearize``, the points past the stop holding stale values, so the bench's check of 201 points no longer checks the sweep. The run failed only because "aborted" matches the runner's failure pattern, and its reason did not name the node.
+     - Minor
+     - The bench checks that the transient reached the ramp's end (100 s) before ``linearize`` and ends the run with an error otherwise. The runner's failure pattern takes "too small", so its reason names the timestep and the node.
+     - tests/test_benches.py: a ramp stopped at 99.9 s fails with the bench's message and one run to 100 s passes, and a neuron that loses its solution at +277 nA fails the run in both forms; tests/test_netlist.py: the timestep line is a failure.
+   * - V4
+     - Every ramp run printed "iin: dc value used for op instead of transient time=0 value", although the transient's operating point was solved at -1 uA (point 0 matched the DC sweep). A version that used the DC value would have started from zero input, and the worst deviation would have read about 490 mV.
+     - Minor
+     - The bench sets the source's DC value to -1 uA before the transient and back to 0 after it, so the two agree.
+     - The comparison of tests/test_benches.py, whose worst deviation would catch a start from zero input.
+   * - V5
+     - The comparison runs the DC form, which took 17.6 to 65.3 s a case on the schematic on a loaded machine against 8.9 to 12.8 s for the ramp, so five cases add 4 to 5 minutes to the tests.
+     - Minor
+     - In part. The comparison runs at tt, 27 C, ff, -40 C, fs, 85 C and two samples, where the DC form is cheaper than at ss, -40 C (about 100 s of the tests in all, the CI run of commit eb177f8). The reviewer's proposal of one deck that runs the searches once and then both sweeps was not taken: the DC sweep itself is the cost.
+     - The test durations of the CI run.
 
 Checked against the plan
 ------------------------

@@ -81,9 +81,9 @@ ngspice 45 applies no temperature coefficient to the res_xhigh_po body (finding 
 
 ## Simulation notes
 
-Under the HSPICE behaviour ngspice finds every point of a DC sweep with the whole operating-point ladder (a direct iteration from the junction guess, then gmin stepping), so a trimmed run with biasref beside the neuron took 49 s of wall time a run on 8 busy cores in a signoff run during the build, against 20 to 42 s before (finding T5). The trimmed bench therefore sets nodesets on the bias nodes of both cells (pastrimsizer/templates/seed.ctl): after a first operating point at 27 C, and again at the run's temperature after the searches, the nodes' voltages become the nodesets through `alterparam` and `reset`, and the codes are set again. A nodeset only steers the direct iteration and is released before the last one. The nodesets fail to steer at some runs on the extracted netlists, which then step at most of their DC points: 17 of the 102 trimmed runs of a signoff run during the build, with the bench's former shunt of 1e-15 S at every node, and 16 of 102 in the signoff run without it. At tt, 85 C the shunt was the cause (207 gmin steppings with it, 9 without, a run during the build), so the bench has no shunt now; the extraction is C only, and every seeded node is touched by a device. Why the other runs fail to steer is not found.
+Under the HSPICE behaviour ngspice finds every point of a DC sweep with the whole operating-point ladder (a direct iteration from the junction guesses, then gmin stepping), the cause of finding T5 (doc/neuron.md, Simulation notes). The neuron's input sweep is now a slow transient ramp, and the bias and centre searches remain DC sweeps of 32 and 16 points. They are steered by nodesets on the bias nodes of both cells (pastrimsizer/templates/seed.ctl): after a first operating point at 27 C, and again at the run's temperature after the searches, the nodes' voltages become the nodesets through `alterparam` and `reset`, and the codes are set again. A nodeset only steers the direct iteration and is released before the last one. The nodesets fail to steer the searches at some runs, which then step at most of their points: at ff_rhigh, -40 C on the extracted netlist the bias search stepped at 13 of its 32 codes and the centre search at 16 of 16 (the CI run of commit eb177f8). At tt, 85 C a shunt of 1e-15 S at every node was the cause (207 gmin steppings with it, 9 without, a run during the reference's build), so the bench has no shunt; the extraction is C only, and every seeded node is touched by a device. Why the other runs fail to steer is not found.
 
-tests/test_benches.py holds every figure of the seeded bench to the unseeded one within 0.05 mV, 0.001 V/uA and 1e-4 uA at ss, -40 C on the schematic. At tt, 85 C, sample 2 every figure agrees but idd_zero_ua, which reads 1.84317 uA seeded and 1.84495 uA unseeded; the test stays in as a listed miss, and the cause is not found. The signoff run (seeded, no shunt) reads the worst figure of every neuron row as the signoff run at commit 92eebdb quoted in signoff/pending (unseeded, with the shunt), and reference_current from 0.99244 to 1.01443 uA and reference_current_mc from 0.98677 to 1.02638 uA as a signoff run of the same cell during the build (seeded, with the shunt), to the digits shown. The remaining cost and its cause stay with the bench-cost issue: the signoff run took 18 min 14 s of wall time on 8 cores and 120.7 CPU-minutes (with a study niced beside it), so a 2-core machine would need about an hour for signoff alone.
+tests/test_benches.py holds every figure of the seeded bench to the unseeded one within 0.05 mV, 0.001 V/uA and 1e-4 uA at ss, -40 C and at tt, 85 C, sample 2 on the schematic. Before the ramp the second point was a listed miss: the seeded and unseeded DC sweeps read 1.84317 and 1.84495 uA of supply current at zero input. Its cause was found in the review of the ramp (finding V1): ngspice accepts a branch current once it moves by less than reltol times its value, and the seeded DC sweep stopped 1.8 nA from the answer that the unseeded sweep, the ramp and the seeded sweep with reltol 1e-5 all read. With the ramp both forms read 1.84495 uA.
 
 In a mismatch sample res_xhigh_po's inner node can make the direct iteration's matrix singular before gmin stepping finds the point (sample 8 at tt, 27 C in the mismatch study). The tool's runs treat that warning as no failure only when a stepping starts on the next line and completes (pastrimsizer/spice.py, tested in tests/test_netlist.py).
 

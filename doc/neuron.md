@@ -280,7 +280,35 @@ Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent 
 
 ## Simulation notes
 
-The kit's BSIM4 models leave every point of a DC sweep of the closed loops to ngspice's dynamic gmin stepping (217 times in the trimmed run at tt, 27 C of the signoff run). Neither tolerances, iteration limits, a shunt conductance, the KLU or sparse solver, bin boundaries nor device bypass avoided it in runs during the regulated-programming issue. A trimmed run on the extracted netlist took 35 s at tt, 27 C in the signoff run, with eight runs at once on eight cores, and a start-up run about 4 s. Some mismatch samples need source stepping after both gmin steppings fail. The tool's runs count the warning of a failed gmin stepping as no failure when a later method completes, and fail on every other such line.
+Under the HSPICE behaviour (``hsa``, below) ngspice solves every point of a DC sweep as a new operating point, with the whole ladder of a direct iteration from the junction guesses and then gmin stepping, instead of continuing from the last point's solution. One nfet_01v8_lvt diode swept over 100 currents with `.option noopiter` starts gmin stepping at all 100 points with the behaviour and at none without it. The neuron's direct iteration from the junction guesses fails because of amplifier B. Its input swept by DC at tt, 27 C, code 8, on the stand-ins, steps at every one of the 201 points as drawn, with NG held by a source, and with itl1 raised to 1000, and at only the first point with PG held, with both gates held, or without the behaviour. With amplifier B's PMOS mirror MB3 to MB6 at L 0.5 um instead of 4 um it steps at the first point only, but not with only MB3 and MB4 or only MB5 and MB6 shortened, nor with MB2's gate moved from Y to MID, which opens loop B. These runs are studies/sweep_cost.py (parts diode and neuron) at commit eb177f8:
+
+| Input sweep at tt, 27 C, code 8 | Gmin steppings | CPU (s) |
+|---|---|---|
+| As drawn | 201 | 13.1 |
+| As drawn, without the behaviour | 1 | 0.9 |
+| NG held | 201 | 9.8 |
+| PG held | 1 | 3.3 |
+| NG and PG held | 1 | 2.7 |
+| itl1 of 1000 | 201 | 48.6 |
+| NG held, MB3 to MB6 at L 0.5 um | 1 | 2.5 |
+| NG held, MB3 and MB4 at L 0.5 um | 201 | 12.3 |
+| NG held, MB5 and MB6 at L 0.5 um | 201 | 7.7 |
+| NG held, MB2's gate on MID | 201 | 9.2 |
+
+Earlier issues had tried tolerances, iteration limits, a shunt conductance, the KLU and sparse solvers, bin boundaries and device bypass without effect, because none of them changes where the behaviour starts each point. The cell is not changed for the simulator. The trimmed bench instead sweeps its input as a slow transient: a piecewise-linear current from -1 to +1 uA with a corner at every 10 nA point, 0.5 s a point (100 s in all), a largest step of 0.125 s, and `linearize` onto the 201 corners, where the solver lands because each is a breakpoint of the source. Each time step starts from the last solution, so the sweep needs one operating point instead of 201. The transient's operating point is solved at -1 uA, and a ramp that stops short of 100 s ends the run with an error, because `linearize` would still give 201 points. A ramp of 5 ms a point lagged the DC sweep at half supply, where the extracted cell is slowest: at fs, -40 C, 0.5 V it read 118.021 mV of worst deviation and -94.250 mV of centre, against 117.962 and -94.100 mV from the DC sweep (and the same from the DC sweep with reltol 1e-5), while ramps of 50 ms and 0.5 s a point read 117.973 and 117.969 mV (runs on the signoff run's deck of that item during this issue). The bias and centre searches stay DC sweeps of 32 and 16 points, steered by the nodesets of doc/biasref.md (Simulation notes). `render_bench("trimmed", sweep="dc")` renders the DC form for the comparisons below.
+
+The ramp against the DC sweep, the greatest difference of OUT over the 201 points, on the stand-ins at code 8 (studies/sweep_cost.py, part ramp, at commit eb177f8):
+
+| Point | Ramp of 0.5 s a point (mV) | Ramp of 5 ms a point (mV) | CPU, DC sweep (s) | CPU, ramp (s) |
+|---|---|---|---|---|
+| ss, -40 C | 0.007 | 0.007 | 12.4 | 0.9 |
+| fs, 85 C | 0.005 | 0.005 | 10.2 | 1.1 |
+| ff, -40 C | 0.007 | 0.007 | 18.8 | 1.2 |
+| tt, 27 C, sample 2 | 0.005 | 0.005 | 16.4 | 1.3 |
+| tt, 85 C, sample 7 | 0.005 | 0.005 | 15.4 | 1.3 |
+| fs, -40 C, 0.5 V | 0.006 | 0.011 | 17.1 | 1.3 |
+
+The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which is a listed miss: there the DC sweep reads 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
 
 Every run of the tool and of signoff uses ngspice's behaviour ``hsa``, which the kit's mismatch needs: signoff/activation.toml sets it under ``[spice]``, and pastrimsizer/spice.py writes it into each run folder's .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads 127.519 mV, 1.10952 V/uA and 137.338 mV of worst deviation through both, and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour; tests/test_signoff_match.py holds both.
 
@@ -298,6 +326,23 @@ The cell is extracted with parasitics "c" (capacitance only). A trimmed run on a
 | Fall to 10 percent after the step to -1 uA (us) | 4.2060 | 4.2062 |
 
 The wiring's resistance moves no figure by more than 0.1 mV, 0.1 nA or 0.3 ns, because the cell carries at most about 2 uA.
+
+### Cost of a run
+
+CPU-seconds of one ngspice run of each bench on the extracted netlists, the decks of the CI runs of commits b76be00 (before the ramp) and eb177f8 (after it) run again alone, two at a time on the 8-core machine. A deck that did not change reads 10 to 50 percent apart between two such runs (psrr, step, start-up), so the figures are good to about that. The loop bench runs only in the tests and in `pastrimsizer loop`, on the schematic.
+
+| Bench | Runs in a signoff run | CPU-seconds a run, before | After |
+|---|---|---|---|
+| trimmed, tt, 27 C | 102 in the spec check and 21 for each of the two faults, 144 in all | 45.3 | 8.9 |
+| trimmed, ff_rhigh, -40 C | | 116.0 | 15.6 |
+| trimmed, tt, 85 C, sample 7 | | 22.7 | 26.0 |
+| trimmed, fs, -40 C, 0.5 V | | 83.8 | 13.8 |
+| step, tt, 27 C | 21 | 2.5 | 2.7 |
+| startup, tt, 27 C | 21 | 2.3 | 2.6 |
+| psrr, tt | 7 | 3.1 | 4.6 |
+| loop, one point on the schematic | none (15 in a `pastrimsizer loop`) | | 0.8 (12.5 for the 15 points) |
+
+The trimmed run at tt, 85 C, sample 7 did not get cheaper: its searches found every code without stepping before as after, and they take 13 of its 17 s of wall time after the change (7.0 s for the bias search, 6.1 s for the centre search, 3.0 s for the ramp). What a trimmed run costs now lies mostly in its two DC searches, at about 0.1 to 0.4 s a code (finding V2 of the design review). A later bench or fault that adds trimmed runs should be budgeted at about 15 CPU-seconds a run, and 30 where mismatch is on.
 
 ## Layout
 
