@@ -427,7 +427,7 @@ The plan took the worst deviation over a DC sweep of the input. Finding T5 of th
    * - V2
      - The code searches still step at most of their points in some runs and now take most of a run: at ff_rhigh, 27 C on the extracted netlist the bias search took 7.9 s with 13 steppings, the centre search 7.7 s with 16, and the ramp 4.5 s with 1.
      - Costs budget
-     - Not taken. The searches are the same in the -40, 27 and 85 C runs of a corner, but signoff runs each corner and temperature as its own deck, so they can't be shared between them. A staircase of codes in a transient was tried and rejected: with 200 us a code it cost about as much as the seeded DC searches on the extracted netlist (3.1 and 3.5 s against 3.4 and 1.7 s at tt, 27 C) and read the centre at codes 8 and 15 2.1 and 2.7 mV off the DC search, and the chosen code at ff_rhigh, -40 C moved from 7 to 8 (runs during this issue). With the ramp the CI takes the CPU-minutes in the README, within the 2-core limit.
+     - Not taken. The searches are the same in the -40, 27 and 85 C runs of a corner, but signoff runs each corner and temperature as its own deck, so they can't be shared between them. A staircase of codes in a transient was tried and rejected: with 200 us a code it cost about as much as the seeded DC searches on the extracted netlist (3.1 and 3.5 s against 3.4 and 1.7 s at tt, 27 C) and read the centre at codes 8 and 15 2.1 and 2.7 mV off the DC search, and the chosen code at ff_rhigh, -40 C moved from 7 to 8 (runs during this issue). With the ramp .ci/run took 20 min 25 s on a clean clone pinned to 2 cores at commit 40d81b8 (the README), within the limit of 60 minutes.
      - The cost of each bench per run in doc/neuron.md (Cost of a run).
    * - V3
      - A transient that stops with "Timestep too small" at 0.65 s of a 1 s ramp still gave 201 points after ``linearize``, the points past the stop holding stale values, so the bench's check of 201 points no longer checks the sweep. The run failed only because "aborted" matches the runner's failure pattern, and its reason did not name the node.
