@@ -91,7 +91,7 @@ def legs_deck(table, fragment):
         pairs = ", ".join(f"{index}, {legs[leg]!r}u" for index, (_, legs) in enumerate(rows))
         lines += [f"vleg{leg} out{leg} 0 0.5", f"bleg{leg} out{leg} 0 i = pwl(v(row), {pairs})"]
     codes = ", ".join(f"{index}, {code}" for index, (code, _) in enumerate(rows))
-    lines += [f"bcode code 0 v = pwl(v(row), {codes})", "rcode code 0 1k", ".control",
+    lines += [f"bcode bcode 0 v = pwl(v(row), {codes})", "rcode bcode 0 1k", ".control",
               f"dc vrow 0 {points - 1} 1", fragment, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -112,10 +112,7 @@ def worst_legs(table, folder=None):
 def choose_bias(table, folder=None):
     """The bias code that the benches' search takes from a table of leg currents: the code whose worst leg lies
     nearest 1 uA, a tie going to the lower code, from the benches' fragments run in ngspice."""
-    environment = netlist.environment()
-    fragment = (environment.get_template("worst_leg.ctl").render() + "\nlet codes = floor(v(code) + 0.5)\n"
-                "let devs = worst\n" + environment.get_template("choose_code.ctl").render(count=32) +
-                "\necho chosen_code = $&chosen\n")
+    fragment = netlist.environment().get_template("bias_choice.ctl").render() + "\necho chosen_code = $&chosen\n"
     with tempfile.TemporaryDirectory() as scratch:
         figures = spice.run(legs_deck(table, fragment), folder or scratch)
     if "chosen_code" not in figures:

@@ -2,10 +2,7 @@
 set biastemp = $temp
 option temp=27
 dc vbcode {{ "0 31 1" if scan == "up" else "31 0 -1" }}
-{% include "worst_leg.ctl" %}
-let codes = floor(v(bcode) + 0.5)
-let devs = worst
-{% with count = 32 %}{% include "choose_code.ctl" %}{% endwith %}
+{% include "bias_choice.ctl" %}
 echo bias_code = $&chosen
 alter vbcode dc = $&chosen
 option temp=$biastemp
