@@ -342,7 +342,7 @@ CPU-seconds of one ngspice run of each bench on the extracted netlists, the deck
 | psrr, tt | 7 | 3.1 | 4.6 |
 | loop, one point on the schematic | none (15 in a `pastrimsizer loop`) | | 0.8 (12.5 for the 15 points) |
 
-The trimmed run at tt, 85 C, sample 7 did not get cheaper: its searches found every code without stepping before as after, and they take 13 of its 17 s of wall time after the change (7.0 s for the bias search, 6.1 s for the centre search, 3.0 s for the ramp). What a trimmed run costs now lies mostly in its two DC searches, at about 0.1 to 0.4 s a code (finding V2 of the design review). A later bench or fault that adds trimmed runs should be budgeted at about 15 CPU-seconds a run, and 30 where mismatch is on.
+The trimmed run at tt, 85 C, sample 7 did not get cheaper: its searches found every code without stepping before as after, and they take 13 of its 17 s of wall time after the change (7.0 s for the bias search, 6.1 s for the centre search, 3.0 s for the ramp, from a run of the same deck with a timestamp after each analysis, during this issue). What a trimmed run costs now lies mostly in its two DC searches, at about 0.1 to 0.4 s a code (finding V2 of the design review). A later bench or fault that adds trimmed runs should be budgeted at about 15 CPU-seconds a run, and 30 where mismatch is on.
 
 ## Layout
 
