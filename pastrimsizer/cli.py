@@ -32,6 +32,14 @@ def run(args):
         from pastrimsizer import loop
 
         return loop.main(jobs=args.jobs)
+    if args.command == "trim":
+        from pastrimsizer import trim
+
+        return trim.main(args.codes, args.corners, jobs=args.jobs)
+    if args.command == "sweep":
+        from pastrimsizer import sweep
+
+        return sweep.main(args.corners, args.temps, args.codes, args.extracted, jobs=args.jobs)
     raise AssertionError(f"no handler for {args.command}")
 
 
@@ -43,6 +51,20 @@ def main(argv=None):
     layout.add_argument("cell")
     loop = commands.add_parser("loop", help="print both loop gains of the neuron at every corner and temperature")
     loop.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+
+    trim = commands.add_parser("trim", help="search the bias and centre codes of the neuron at each corner at 27 C")
+    trim.add_argument("cell", choices=["neuron"])
+    trim.add_argument("--codes", required=True, help="the codes file to write, one row a corner")
+    trim.add_argument("--corners", default="tt,ss,ff,sf,fs", help="corners of the specification (default %(default)s)")
+    trim.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    sweep = commands.add_parser("sweep", help="every figure of the trimmed and step benches over corners and "
+                                "temperatures, one ngspice process a corner")
+    sweep.add_argument("cell", choices=["neuron"])
+    sweep.add_argument("--corners", default="tt,ss,ff,sf,fs", help="corners of the specification (default %(default)s)")
+    sweep.add_argument("--temps", default="-40,27,85", help="temperatures in C (default %(default)s)")
+    sweep.add_argument("--codes", help="a codes file that trim wrote, instead of searching the codes at 27 C")
+    sweep.add_argument("--extracted", action="store_true", help="run on the netlists that signoff extracted")
+    sweep.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
 
     args = parser.parse_args(argv)
     try:

@@ -152,6 +152,22 @@ def render_bench(bench, scan="up", seeds=True, sweep="ramp"):
                                                                sweep=sweep)
 
 
+def render_sweep(temps, codes=None, step=True, scan="up"):
+    """The deck of one corner for trim and sweep: the trimmed bench's circuit, the codes searched at 27 C (or
+    codes, a bias and a centre code, given), then the trimmed figures (and with step, the step bench's settling)
+    at each temperature with the codes held."""
+    if scan not in ("up", "down"):
+        raise ValueError(f"scan must be up or down, not {scan!r}")
+    if not temps:
+        raise ValueError("the sweep has no temperature")
+    if codes is not None:
+        bias, centre = codes
+        if not (0 <= bias <= 31 and 0 <= centre <= 15):
+            raise ValueError(f"codes {bias}, {centre} lie outside 0 to 31 and 0 to 15")
+    return environment().get_template("sweep.sp.j2").render(
+        temps=[f"{temp:g}" for temp in temps], codes=codes, step=step, scan=scan, seeds=True, sweep="ramp")
+
+
 CELLS = ("neuron", "biasref")
 BENCHES = ("trimmed", "step", "loop", "startup", "psrr")
 

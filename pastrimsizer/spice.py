@@ -76,8 +76,8 @@ def failed_lines(output):
     return failures
 
 
-def run(deck_text, folder):
-    """Run one deck in batch in its own folder and return the figures it printed."""
+def execute(deck_text, folder):
+    """Run one deck in batch in its own folder and return its log and exit status."""
     ngspice = require("ngspice")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -89,16 +89,26 @@ def run(deck_text, folder):
     )
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
+    return output, result.returncode
+
+
+def judged(output, returncode, folder):
+    """The figures that a run printed, or RuntimeError naming the first line that voids it."""
     failures = failed_lines(output)
-    if failures or result.returncode != 0:
-        reason = failures[0] if failures else f"ngspice exited {result.returncode}"
-        raise RuntimeError(f"ngspice reported: {reason}; see {folder / 'run.log'}")
+    if failures or returncode != 0:
+        reason = failures[0] if failures else f"ngspice exited {returncode}"
+        raise RuntimeError(f"ngspice reported: {reason}; see {pathlib.Path(folder) / 'run.log'}")
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures
+
+
+def run(deck_text, folder):
+    """Run one deck in batch in its own folder and return the figures it printed."""
+    return judged(*execute(deck_text, folder), folder)
 
 
 def run_bench(bench, cells, folder, process="tt", temp=27, **corner):
@@ -110,5 +120,10 @@ def run_bench(bench, cells, folder, process="tt", temp=27, **corner):
 
 def run_deck(deck_text, netlists, folder, process="tt", temp=27, name="bench", **corner):
     """Run the text of a bench deck on the text of cell netlists at one corner."""
+    return run(compose(deck_text, netlists, process, temp, name, **corner), folder)
+
+
+def compose(deck_text, netlists, process="tt", temp=27, name="bench", **corner):
+    """A bench deck with the corner's models and the cell netlists in place of its own includes."""
     text = f"* {name} at {process}, {temp} C\n" + corner_header(process, temp, **corner) + netlists
-    return run(text + bench_body(deck_text), folder)
+    return text + bench_body(deck_text)

@@ -118,3 +118,76 @@ def choose_bias(table, folder=None):
     if "chosen_code" not in figures:
         raise RuntimeError("the bias code choice printed no code")
     return int(figures["chosen_code"][0])
+
+
+CODES_HEADER = ["corner", "bias_code", "centre_code"]
+# the trimmed figures at 27 C that the codes file gives beside the codes
+AT_27 = ("worst_dev_mv", "centre_offset_mv", "slope_v_per_ua", "idd_zero_ua")
+SHOWN = AT_27 + ("iref_min_ua", "iref_max_ua")
+
+
+def read_codes(path, corner_names):
+    """The bias and centre codes of each corner asked, from a codes file that trim wrote. A garbled row, a code
+    outside its range, a corner given twice or a corner asked and not given fails with the file and the row."""
+    where = netlist.shown(path)
+    rows = list(csv.reader(io.StringIO(netlist.read_text(path))))
+    if not rows or [cell.strip() for cell in rows[0][:3]] != CODES_HEADER:
+        raise ValueError(f"{where}: row 1 must begin with the header {','.join(CODES_HEADER)}")
+    codes = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(rows[0]):
+            raise ValueError(f"{where}: row {number} has {len(row)} fields, not {len(rows[0])}")
+        corner = row[0].strip()
+        try:
+            bias, centre = int(row[1]), int(row[2])
+        except ValueError:
+            raise ValueError(f"{where}: row {number} ({corner}) holds codes that are not whole numbers: "
+                             f"{row[1].strip()}, {row[2].strip()}") from None
+        if not 0 <= bias <= 31:
+            raise ValueError(f"{where}: row {number} ({corner}) has bias code {bias}, outside 0 to 31")
+        if not 0 <= centre <= 15:
+            raise ValueError(f"{where}: row {number} ({corner}) has centre code {centre}, outside 0 to 15")
+        if corner in codes:
+            raise ValueError(f"{where}: row {number} gives corner {corner} a second time")
+        codes[corner] = (bias, centre)
+    for name in corner_names:
+        if name not in codes:
+            raise ValueError(f"{where}: no row for corner {name}")
+    return {name: codes[name] for name in corner_names}
+
+
+def shown_figures(point):
+    figures = {name: point[name] for name in AT_27}
+    figures["iref_min_ua"] = min(point["iref_ua"])
+    figures["iref_max_ua"] = max(point["iref_ua"])
+    return figures
+
+
+def write_codes(path, results):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CODES_HEADER + list(SHOWN))
+        for corner, result in results.items():
+            figures = shown_figures(result["points"][27.0])
+            writer.writerow([corner, *result["codes"]] + [repr(figures[name]) for name in SHOWN])
+
+
+def main(codes_path, corners_text, jobs=2):
+    from pastrimsizer import runner, sweep
+
+    corner_names = runner.parse_corners(corners_text, runner.read_corners())
+    netlists = runner.cell_netlists()
+    folder = netlist.project_root() / "build" / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    results = sweep.run_all(corner_names, sweep.TEMPS, folder, netlists, None, step=False, jobs=jobs)
+    write_codes(codes_path, results)
+    print(f"{'corner':8} {'bias':>4} {'centre':>6} {'temp':>5} " + " ".join(f"{name:>16}" for name in SHOWN))
+    for corner, result in results.items():
+        for temp, point in result["points"].items():
+            figures = shown_figures(point)
+            print(f"{corner:8} {result['codes'][0]:4d} {result['codes'][1]:6d} {temp:5g} "
+                  + " ".join(f"{figures[name]:16.6g}" for name in SHOWN))
+    print(f"wrote {netlist.shown(codes_path)}")
+    return 0

@@ -1,0 +1,11 @@
+runner test deck: an operating point and a reset, then one DC sweep of exactly 50 points, which prints its count
+v1 n 0 0
+r1 n 0 1k
+.control
+op
+reset
+dc v1 0 0.49 0.01
+let points = length(v(n))
+echo points = $&points
+.endc
+.end
