@@ -418,7 +418,7 @@ The plan took the worst deviation over a DC sweep of the input. Finding T5 of th
      - The trimmed run at tt, 27 C on the extracted cell started dynamic gmin stepping at all 217 of its DC points under ``set ngbehavior=hsa`` and took 20.8 to 28.6 s, against 2 steppings and 1.4 to 1.9 s without the behaviour, which must stay (G5). The reference's bias search in every run and its leg fault took the CI to 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores, the CI run of commit b76be00), close to the limit of 60 minutes on a 2-core machine.
      - Costs budget
      - Cause: the behaviour solves each DC point as a new operating point from the junction guesses, and amplifier B's PMOS mirror (MB3 to MB6, L 4 um) makes that direct iteration fail, so each point falls back to gmin stepping (the study, parts diode and neuron). The trimmed bench now sweeps its input as a transient ramp of 0.5 s a point with a corner at each of the 201 points, so that each step starts from the last solution; the code searches stay DC sweeps with nodesets. A trimmed run on the extracted cell at tt, 27 C took 45.3 CPU-seconds before and 8.9 after, and at ff_rhigh, -40 C 116.0 and 15.6 (the CI runs' decks of those items, run alone two at a time).
-     - tests/test_benches.py holds every figure of the ramp to the DC form on the schematic at three corners and two samples (one a listed miss, V1), and a sweep that loses its solution fails the run in both forms. The CI runs compare all 857 values of the spec check within the tolerances. The CI's cost before and after is in the README.
+     - tests/test_benches.py holds every figure of the ramp to the DC form on the schematic at three corners and two samples (one a listed miss, V1), and a sweep that loses its solution fails the run in both forms. The CI runs compare all 857 values of the spec check within the tolerances. The CI's cost before and after is in the README. The ratio of ``sweep``, one process a corner, to one process a point is measured by studies/sweep_speed.py and given in the README (Trim and sweep) with its runs at commit f82e83d: 0.620 of the CPU time, for the code searches saved and not for the model loads.
    * - V1
      - At tt, 85 C, sample 2 with the ideal reference, the seeded DC sweep read 1.84317 uA of supply current at zero input and the ramp 1.84495 uA, 1.78 nA apart against the comparison's 0.1 nA; the unseeded DC sweep reads 1.84495 uA. The voltages agree within 15 nV except SN (8.4 uV), and the seeded DC sweep's i(vdd) sits 1.6 to 2.1 nA off at every point, about reltol times 1.84 uA. With reltol 1e-5 the seeded DC sweep reads 1.84495 uA.
      - Serious for the comparison

@@ -40,7 +40,47 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 | `pastrimsizer netlist` | renders cells/*.spice from the sizes files and benches/*.sp from their templates |
 | `pastrimsizer layout CELL` | writes the Magic Tcl of a cell (`neuron` or `biasref`) and builds build/gds/CELL.gds |
 | `pastrimsizer loop [--jobs N]` | runs the loop-gain bench of the neuron's two programming loops on the schematic at all 15 corner and temperature points, prints both phase margins, B's DC loop gain and both gate margins, and exits 1 when a figure falls below the design's floor |
+| `pastrimsizer trim neuron --codes FILE [--corners LIST] [--jobs N]` | searches the bias code and then the centre code of each corner at 27 C, writes FILE with one row a corner, and prints the trimmed figures at -40, 27 and 85 C with the codes held |
+| `pastrimsizer sweep neuron [--corners LIST] [--temps LIST] [--codes FILE] [--extracted] [--jobs N]` | measures every figure of the trimmed and step benches at each corner and temperature with the codes held, and writes the table build/sweep/neuron.md and build/sweep/neuron.csv |
 
-The other commands of the plan (`size`, `sweep`, `trim`, `mc`, `views`) are not built yet and stand in signoff/pending.
+The other commands of the plan (`size`, `mc`, `views`) are not built yet and stand in signoff/pending.
+
+### Trim and sweep
+
+Both commands run one ngspice process a corner, on the deck of pastrimsizer/templates/sweep.sp.j2. The deck is the trimmed bench's circuit and control fragments, so the figures are measured as signoff measures them. At 27 C it searches the bias code over all 32 codes (the worst of the eight legs nearest 1 uA) and then the centre code over all 16 (OUT at zero input nearest VDD/2), a tie going to the lower code, with the benches' own code-choice fragment. It then sets each temperature with `option temp` and measures the figures with the codes held. `sweep` also puts the step bench's 50 fF on OUT and, after the trimmed figures of each temperature, its input step, and measures the settling. `--codes` gives the codes from a file that `trim` wrote instead of searching them.
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--corners` | corners of the specification, by the names in signoff/activation.limits.toml (tt, ss, ff, sf, fs, ss_rlow, ff_rhigh) | tt,ss,ff,sf,fs |
+| `--temps` | temperatures in C, -55 to 150 (`sweep` only; `trim` reports -40, 27 and 85 C) | -40,27,85 |
+| `--codes` | `trim`: the codes file to write. `sweep`: a codes file to read, which must give each corner asked | `sweep` searches |
+| `--extracted` | run on build/signoff/activation/netlists/neuron.spice and biasref.spice, which `signoff run` extracts (`sweep` only) | the schematics in cells/ |
+| `--jobs` | corners run at once, one ngspice thread each | 2 |
+
+Each corner runs in build/trim/CORNER or build/sweep/CORNER, which keeps the deck (run.sp) and ngspice's log (run.log). An ngspice error, a figure that a run did not print or printed another number of times than once a point, and an analysis of more than 20000 points each end the command with one line that names the run folder. ngspice counts the points and stops at the limit, which is set again after each reset in the deck. A codes file that is missing, garbled, short of a corner asked or holds a code outside 0 to 31 (bias) or 0 to 15 (centre) ends `sweep` with one line that names the file and the row.
+
+The codes file of `trim neuron --codes out/trim.csv --corners tt,ss,ff,sf,fs,ss_rlow,ff_rhigh` on the schematic at commit f82e83d:
+
+    corner,bias_code,centre_code,worst_dev_mv,centre_offset_mv,slope_v_per_ua,idd_zero_ua,iref_min_ua,iref_max_ua
+    tt,15,8,34.7563,0.589446,1.25929,1.58321,0.996989,0.996989
+    ss,14,8,34.8364,-4.19414,1.27287,1.57164,0.999978,0.999978
+    ff,16,7,49.1314,-3.01281,1.24559,1.59969,0.992393,0.992393
+    sf,19,8,39.0737,-2.79655,1.24341,1.54561,0.998102,0.998102
+    fs,12,7,76.059,-4.24762,1.27646,1.63042,1.00417,1.00417
+    ss_rlow,4,8,34.8364,-4.19414,1.27287,1.57164,0.999557,0.999557
+    ff_rhigh,27,7,49.1314,-3.01281,1.24559,1.59969,0.999977,0.999977
+
+build/sweep/neuron.md gives each figure's least and greatest value over the points, with the first point that reads it, its value at tt, 27 C, and the limit of the specification's row at the nominal supply without mismatch, and then every figure at every point. neuron.csv has one row a point, with each of the eight legs of biasref in a column of its own. The table judges nothing; the verdict is signoff's. Part of the table of `sweep neuron` (corners tt, ss, ff, sf and fs at -40, 27 and 85 C) on the schematic at commit f82e83d:
+
+| Figure | Least | At | Typical (tt, 27 C) | Greatest | At | Limit |
+|---|---|---|---|---|---|---|
+| worst_dev_mv | 34.756 | tt, 27 C | 34.756 | 180.29 | fs, -40 C | 0 to 60 (worst_deviation) |
+| centre_offset_mv | -14.243 | ss, -40 C | 0.58944 | 7.1252 | fs, 85 C | -10 to 10 (centre) |
+| slope_v_per_ua | 1.2293 | sf, -40 C | 1.2593 | 1.2797 | ss, 85 C | 1.125 to 1.375 (slope) |
+| idd_zero_ua | 1.339 | sf, -40 C | 1.5832 | 1.8139 | fs, 85 C | 0 to 2 (supply_current) |
+| iref_ua | 0.99239 | ff, 27 C | 0.99699 | 1.0144 | fs, 85 C | 0.97 to 1.03 (reference_current) |
+| settle_us | 0.10116 | sf, -40 C | 0.13116 | 0.17116 | fs, 85 C | 0 to 2 (settling) |
+
+One process a corner costs less than one process a point, but not for the model load, which takes 0.2 to 0.4 s of a run (design review, finding T5). It searches the codes once a corner instead of once a point. studies/sweep_speed.py runs the 5 corners x 3 temperatures both ways on the same deck and the same number of workers. At commit f82e83d, pinned to 2 cores (`taskset -c 0,1`, `--jobs 2`) on the 8-core machine, `sweep` took 49.6 s of wall time and 85.1 CPU-seconds, and one process a point 74.4 s and 137.2 CPU-seconds: a ratio of 0.667 in wall time and 0.620 in CPU time. A run of the same code just before that commit read 0.790 and 0.723, so the ratio is good to about 0.1. Both ways printed the same value of every figure and the same codes at all 15 points. The CPU-seconds of the run at f82e83d solve to about 5.2 s of code search and 4 s of measurement a point (15 searches and 15 measurements against 5 and 15), so the ten searches saved account for the whole difference, and the model loads saved for 2 to 4 s of it.
 
 The commands run from the project's root, as `.venv/bin/pastrimsizer` or `.venv/bin/python -m pastrimsizer`. A bad input ends a command with one line on stderr and exit status 1. The line names the file, and the line and column where the TOML parser gives them (`pastrimsizer netlist: cells/neuron.toml:1:11: Expected ']' at the end of a table declaration`). The same holds for a cell that has no files in cells/, a missing Magic and a PDK_ROOT that holds no sky130A. `netlist` needs neither the tools nor the kit. `loop` needs ngspice and the kit, and no command runs netgen.

@@ -344,6 +344,12 @@ CPU-seconds of one ngspice run of each bench on the extracted netlists, the deck
 
 The trimmed run at tt, 85 C, sample 7 did not get cheaper: its searches found every code without stepping before as after, and they take 13 of its 17 s of wall time after the change (7.0 s for the bias search, 6.1 s for the centre search, 3.0 s for the ramp, from a run of the same deck with a timestamp after each analysis, during this issue). What a trimmed run costs now lies mostly in its two DC searches, at about 0.1 to 0.4 s a code (finding V2 of the design review). A later bench or fault that adds trimmed runs should be budgeted at about 15 CPU-seconds a run, and 30 where mismatch is on.
 
+### Sweep over corners
+
+`pastrimsizer trim` and `pastrimsizer sweep` (README, Trim and sweep) run one deck a corner, rendered from pastrimsizer/templates/sweep.sp.j2 out of the trimmed bench's circuit and control fragments and the step bench's measurement. The codes are searched once at 27 C and held while each temperature is set by `option temp`. Before each temperature the deck seeds the nodesets at that temperature (seed.ctl), which ends in a reset. A reset takes the temperature back to the deck's own `.temp` and drops every `alter` and breakpoint, so the deck sets the temperature and the codes again after it. The step's input is swapped in with `alter @iin[pwl]` after the trimmed figures of each temperature, and the next reset brings the ramp back. In a deck that printed the number of points after each transient, at the five process corners on the schematic at commit f82e83d, the input ramp took 1403 points (1405 at ff, 27 C) and the step's transient 728, and the searches take 32 and 16. The runner stops any analysis at 20000 points and fails the run.
+
+tests/test_sweep.py holds the deck against fresh runs of the trimmed and step benches at ss and ff, -40 and 85 C on the schematic (codes equal, every figure within 0.05 mV, 0.001 V/uA, 1e-4 uA, 1e-4 V and 0.011 us), against `signoff sim` of both benches at ff, 85 C on the schematic within the same tolerances, and the search scanned down against the search scanned up at ss. studies/sweep_speed.py at commit f82e83d printed the same value of every figure at all 15 points from one process a corner and from one process a point.
+
 ## Layout
 
 The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 15 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
