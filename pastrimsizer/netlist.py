@@ -165,7 +165,7 @@ def render_sweep(temps, codes=None, step=True, scan="up"):
         if not (0 <= bias <= 31 and 0 <= centre <= 15):
             raise ValueError(f"codes {bias}, {centre} lie outside 0 to 31 and 0 to 15")
     return environment().get_template("sweep.sp.j2").render(
-        temps=[f"{temp:g}" for temp in temps], codes=codes, step=step, scan=scan, seeds=True, sweep="ramp")
+        temps=[repr(float(temp)) for temp in temps], codes=codes, step=step, scan=scan, seeds=True, sweep="ramp")
 
 
 CELLS = ("neuron", "biasref")

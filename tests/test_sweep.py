@@ -246,6 +246,15 @@ def test_codes_given_are_held_at_every_temperature(tmp_path):
         assert min(point["iref_ua"]) == pytest.approx(0.997 * scale, abs=1e-5)
 
 
+def test_a_temperature_of_many_digits_is_set_as_given(tmp_path):
+    temp = 26.123456789
+    found = sweep.run_corner("tt", runner.read_corners()["tt"], [temp], tmp_path, ideal("neighbour"),
+                             codes=(16, 8), step=False)
+    # the ideal biasref's legs at code 16 follow the temperature, worked by hand
+    scale = 1.0 * (1 + 0.004 * (temp - 27))
+    assert max(found["points"][temp]["iref_ua"]) == pytest.approx(1.004 * scale, abs=1e-6)
+
+
 def test_trim_writes_a_row_for_each_corner(tmp_path, monkeypatch, capsys):
     figures = {"worst_dev_mv": 35.0, "centre_offset_mv": 0.5, "slope_v_per_ua": 1.25, "idd_zero_ua": 1.6,
                "iref_ua": [0.99, 1.01]}
