@@ -17,6 +17,34 @@ def one_line(error):
     return " ".join(text.split())
 
 
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose error is one line on stderr and exit status 1, as for every other bad input."""
+
+    def error(self, message):
+        print(f"{self.prog}: {' '.join(message.split())}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+# options whose value may begin with a minus sign, such as --temps -40,27,85, which argparse would otherwise
+# take for an option of its own
+SIGNED = ("--temps",)
+
+
+def joined(argv):
+    """The arguments with each signed option and its value joined by '=', so that argparse takes the value."""
+    words = list(argv)
+    result = []
+    index = 0
+    while index < len(words):
+        if words[index] in SIGNED and index + 1 < len(words):
+            result.append(f"{words[index]}={words[index + 1]}")
+            index += 2
+        else:
+            result.append(words[index])
+            index += 1
+    return result
+
+
 def run(args):
     if args.command == "netlist":
         from pastrimsizer import netlist
@@ -44,8 +72,8 @@ def run(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pastrimsizer")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="pastrimsizer")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     commands.add_parser("netlist", help="render the cell schematics and bench decks from their templates")
     layout = commands.add_parser("layout", help="write the Magic Tcl of a cell and build its GDS")
     layout.add_argument("cell")
@@ -66,7 +94,7 @@ def main(argv=None):
     sweep.add_argument("--extracted", action="store_true", help="run on the netlists that signoff extracted")
     sweep.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
 
-    args = parser.parse_args(argv)
+    args = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
     try:
         return run(args)
     except INPUT_ERRORS as error:

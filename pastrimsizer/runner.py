@@ -57,9 +57,13 @@ def run(deck_text, folder, counts, limit=POINT_LIMIT):
 def read_corners(configuration=CONFIGURATION):
     """The corners of the specification by name, each as the keyword arguments of spice.corner_header."""
     path = netlist.project_root() / configuration
-    settings = netlist.read_toml(path)
+    if not path.is_file():
+        raise ValueError(f"{configuration} does not exist (the commands run from the project's root)")
     corners = {}
-    for entry in settings_with_includes(settings, path)["corner"]:
+    for entry in settings_with_includes(netlist.read_toml(path), path)["corner"]:
+        if not isinstance(entry.get("name"), str) or entry.get("process") not in spice.PROCESSES:
+            raise ValueError(f"{configuration} or its include has a corner without a name or a known process: "
+                             f"{entry}")
         corners[entry["name"]] = {"process": entry["process"], "vdd": entry.get("vdd", 1.0),
                                   "res": entry.get("res", "nom"), "cap": entry.get("cap", "nom")}
     return corners
@@ -129,4 +133,10 @@ def run_corners(decks, jobs):
         raise ValueError(f"--jobs must be at least 1, not {jobs!r}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner: pool.submit(function) for corner, function in decks}
+        # the first failure ends the command: the corners still queued are dropped and the running ones finish
+        for future in concurrent.futures.as_completed(futures.values()):
+            if future.exception() is not None:
+                for other in futures.values():
+                    other.cancel()
+                raise future.exception()
         return {corner: future.result() for corner, future in futures.items()}

@@ -17,7 +17,8 @@ TYPICAL = ("tt", 27.0)
 
 def counts(temps, step, searched):
     """How many times the sweep deck prints each figure."""
-    expected = {"bias_code": 1, "centre_code": 1, "point_temp": len(temps)}
+    expected = {"bias_code": 1, "centre_code": 1, "point_temp": len(temps), "held_bias_code": len(temps),
+                "held_centre_code": len(temps)}
     expected.update({name: len(temps) * (LEGS if name == "iref_ua" else 1) for name in TRIMMED})
     if step:
         expected.update({name: len(temps) for name in STEP})
@@ -37,7 +38,10 @@ def run_corner(corner, settings, temps, folder, netlists, codes=None, step=True,
         raise RuntimeError(f"the run in {folder} stepped {printed['point_temp']} C, not {list(temps)} C")
     found = (int(printed["bias_code"][0]), int(printed["centre_code"][0]))
     if codes is not None and found != tuple(codes):
-        raise RuntimeError(f"the run in {folder} held codes {found}, not the codes given {tuple(codes)}")
+        raise RuntimeError(f"the run in {folder} took codes {found}, not the codes given {tuple(codes)}")
+    held = list(zip(printed["held_bias_code"], printed["held_centre_code"]))
+    if any(pair != found for pair in held):
+        raise RuntimeError(f"the run in {folder} held codes {held} at {list(temps)} C, not {found}")
     names = TRIMMED + (STEP if step else ())
     points = {}
     for index, temp in enumerate(temps):
@@ -147,7 +151,7 @@ def markdown(results, table, limit_table, description):
 
 def write_csv(path, rows):
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]), lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
 
@@ -157,7 +161,7 @@ def main(corners_text=DEFAULT_CORNERS, temps_text="-40,27,85", codes_path=None, 
 
     corner_names = runner.parse_corners(corners_text, runner.read_corners())
     temps = runner.parse_temps(temps_text)
-    codes = trim.read_codes(codes_path, corner_names) if codes_path else None
+    codes = trim.read_codes(codes_path, corner_names) if codes_path is not None else None
     netlists = runner.cell_netlists(extracted)
     folder = netlist.project_root() / "build" / "sweep"
     folder.mkdir(parents=True, exist_ok=True)
@@ -165,7 +169,7 @@ def main(corners_text=DEFAULT_CORNERS, temps_text="-40,27,85", codes_path=None, 
     figures = TRIMMED + STEP
     table = summary(results, figures)
     source = "the netlists that signoff extracted" if extracted else "the schematics in cells/"
-    found = f"the codes of {netlist.shown(codes_path)}" if codes_path else "the codes searched at 27 C"
+    found = f"the codes of {netlist.shown(codes_path)}" if codes is not None else "the codes searched at 27 C"
     description = (f"Corners {', '.join(corner_names)} at {', '.join(f'{temp:g}' for temp in temps)} C on {source}, "
                    f"with {found}, from one ngspice process a corner.")
     write_csv(folder / "neuron.csv", point_rows(results))

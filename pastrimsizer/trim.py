@@ -2,6 +2,7 @@ import csv
 import io
 import math
 import pathlib
+import re
 import tempfile
 
 from pastrimsizer import netlist, spice
@@ -121,16 +122,23 @@ def choose_bias(table, folder=None):
 
 
 CODES_HEADER = ["corner", "bias_code", "centre_code"]
+WHOLE = re.compile(r"-?[0-9]+")
 # the trimmed figures at 27 C that the codes file gives beside the codes
 AT_27 = ("worst_dev_mv", "centre_offset_mv", "slope_v_per_ua", "idd_zero_ua")
 SHOWN = AT_27 + ("iref_min_ua", "iref_max_ua")
+# the centre at the ends of the trim's range at 27 C, from the search
+RANGE = ("centre_code0_mv", "centre_code15_mv")
 
 
 def read_codes(path, corner_names):
     """The bias and centre codes of each corner asked, from a codes file that trim wrote. A garbled row, a code
     outside its range, a corner given twice or a corner asked and not given fails with the file and the row."""
+    if not str(path):
+        raise ValueError("the codes file is named by an empty path")
     where = netlist.shown(path)
-    rows = list(csv.reader(io.StringIO(netlist.read_text(path))))
+    # a spreadsheet may begin the file with a byte-order mark, and blank rows carry nothing
+    text = netlist.read_text(path).removeprefix("\ufeff")
+    rows = [row for row in csv.reader(io.StringIO(text)) if any(cell.strip() for cell in row)]
     if not rows or [cell.strip() for cell in rows[0][:3]] != CODES_HEADER:
         raise ValueError(f"{where}: row 1 must begin with the header {','.join(CODES_HEADER)}")
     codes = {}
@@ -138,11 +146,11 @@ def read_codes(path, corner_names):
         if len(row) != len(rows[0]):
             raise ValueError(f"{where}: row {number} has {len(row)} fields, not {len(rows[0])}")
         corner = row[0].strip()
-        try:
-            bias, centre = int(row[1]), int(row[2])
-        except ValueError:
+        fields = [row[1].strip(), row[2].strip()]
+        if not all(WHOLE.fullmatch(field) for field in fields):
             raise ValueError(f"{where}: row {number} ({corner}) holds codes that are not whole numbers: "
-                             f"{row[1].strip()}, {row[2].strip()}") from None
+                             f"{fields[0]}, {fields[1]}")
+        bias, centre = int(fields[0]), int(fields[1])
         if not 0 <= bias <= 31:
             raise ValueError(f"{where}: row {number} ({corner}) has bias code {bias}, outside 0 to 31")
         if not 0 <= centre <= 15:
@@ -163,21 +171,33 @@ def shown_figures(point):
     return figures
 
 
-def write_codes(path, results):
+def writable(path):
+    """The path of a codes file to write, checked before any run: not empty, not a folder, in a folder that exists
+    or can be made."""
+    if not str(path):
+        raise ValueError("the codes file is named by an empty path")
     path = pathlib.Path(path)
+    if path.is_dir():
+        raise ValueError(f"{netlist.shown(path)} is a folder, not a codes file")
     path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(CODES_HEADER + list(SHOWN))
+    return path
+
+
+def write_codes(path, results):
+    with open(writable(path), "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(CODES_HEADER + list(SHOWN) + list(RANGE))
         for corner, result in results.items():
             figures = shown_figures(result["points"][27.0])
-            writer.writerow([corner, *result["codes"]] + [repr(figures[name]) for name in SHOWN])
+            writer.writerow([corner, *result["codes"]] + [repr(figures[name]) for name in SHOWN]
+                            + [repr(result["searched"][name]) for name in RANGE])
 
 
 def main(codes_path, corners_text, jobs=2):
     from pastrimsizer import runner, sweep
 
     corner_names = runner.parse_corners(corners_text, runner.read_corners())
+    writable(codes_path)
     netlists = runner.cell_netlists()
     folder = netlist.project_root() / "build" / "trim"
     folder.mkdir(parents=True, exist_ok=True)

@@ -88,6 +88,52 @@ def test_jobs_below_one_fail(jobs):
 
 # corners and temperatures
 
+def test_the_specification_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ValueError, match="the commands run from the project's root"):
+        runner.read_corners()
+
+
+def test_a_corner_without_a_known_process_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "activation.toml").write_text('[[corner]]\nname = "tt"\nvdd = 1.0\n')
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ValueError, match="without a name or a known process"):
+        runner.read_corners()
+
+
+def test_the_first_failure_drops_the_corners_still_queued():
+    started = []
+
+    def failing():
+        started.append("first")
+        raise RuntimeError("the run in build/sweep/tt failed")
+
+    def passing(name):
+        started.append(name)
+        return name
+
+    decks = [("tt", failing)] + [(name, functools.partial(passing, name)) for name in ("ss", "ff", "sf")]
+    with pytest.raises(RuntimeError, match="build/sweep/tt"):
+        runner.run_corners(decks, 1)
+    assert started == ["first"]
+
+
+def test_an_option_value_with_a_minus_sign_is_taken(capsys):
+    # the temperatures are read before the corner is refused, so the corner's message shows they were taken
+    assert cli.main(["sweep", "neuron", "--temps", "-40,27,85", "--corners", "xx"]) == 1
+    assert capsys.readouterr().err.splitlines()[0].startswith("pastrimsizer sweep: unknown corner xx")
+
+
+@pytest.mark.parametrize("words", [["sweep", "neuron", "--jobs", "x"], ["trim", "neuron"],
+                                   ["sweep", "neuron", "--temps"]])
+def test_a_bad_argument_gives_one_line_and_status_1(words, capsys):
+    with pytest.raises(SystemExit) as leaving:
+        cli.main(words)
+    assert leaving.value.code == 1
+    assert len(capsys.readouterr().err.splitlines()) == 1
+
+
 def test_corners_of_the_specification_are_read():
     corners = runner.read_corners()
     assert list(corners) == ["tt", "ss", "ff", "sf", "fs", "ss_rlow", "ff_rhigh"]
@@ -133,6 +179,8 @@ def test_codes_at_the_ends_of_both_ranges_are_read():
     ("codes_centre_negative.csv", "row 3 (ss) has centre code -1, outside 0 to 15"),
     ("codes_garbled.csv", "row 3 (ss) holds codes that are not whole numbers: 14, eight"),
     ("codes_fractional.csv", "row 3 (ss) holds codes that are not whole numbers: 14.0, 8"),
+    ("codes_plus_sign.csv", "row 3 (ss) holds codes that are not whole numbers: +14, 8"),
+    ("codes_underscore.csv", "row 3 (ss) holds codes that are not whole numbers: 1_4, 8"),
     ("codes_headless.csv", "row 1 must begin with the header corner,bias_code,centre_code"),
     ("codes_short_row.csv", "row 3 has 3 fields, not 4"),
     ("codes_duplicate.csv", "row 3 gives corner tt a second time"),
@@ -141,6 +189,11 @@ def test_a_bad_codes_file_fails_naming_the_file_and_the_row(name, message):
     with pytest.raises(ValueError) as error:
         trim.read_codes(CASES / name, ["tt"])
     assert str(error.value) == f"tests/cases/{name}: {message}"
+
+
+@pytest.mark.parametrize("name", ["codes_bom.csv", "codes_blank_rows.csv"])
+def test_a_byte_order_mark_and_blank_rows_are_read_past(name):
+    assert trim.read_codes(CASES / name, ["ss", "tt"]) == {"ss": (14, 8), "tt": (15, 8)}
 
 
 def test_a_codes_file_short_of_a_corner_fails():
@@ -160,6 +213,22 @@ def test_a_missing_codes_file_fails():
 def test_sweep_stops_on_a_bad_codes_file_with_one_line(name, message, capsys):
     assert cli.main(["sweep", "neuron", "--corners", "tt,ss", "--codes", f"tests/cases/{name}"]) == 1
     assert capsys.readouterr().err.splitlines() == [f"pastrimsizer sweep: {message}"]
+
+
+def test_an_empty_codes_path_fails_with_one_line(capsys):
+    assert cli.main(["sweep", "neuron", "--corners", "tt", "--codes", ""]) == 1
+    assert capsys.readouterr().err.splitlines() == ["pastrimsizer sweep: the codes file is named by an empty path"]
+
+
+@pytest.mark.parametrize("where, message", [("", "the codes file is named by an empty path"),
+                                            ("tests/cases", "tests/cases is a folder, not a codes file")])
+def test_trim_refuses_a_codes_path_it_cannot_write_before_any_run(where, message, monkeypatch, capsys):
+    def no_run(*arguments, **keywords):
+        raise AssertionError("trim ran before it checked its codes path")
+
+    monkeypatch.setattr(sweep, "run_all", no_run)
+    assert cli.main(["trim", "neuron", "--corners", "tt", "--codes", where]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"pastrimsizer trim: {message}"]
 
 
 def test_render_refuses_codes_just_past_their_ranges():
@@ -246,6 +315,22 @@ def test_codes_given_are_held_at_every_temperature(tmp_path):
         assert min(point["iref_ua"]) == pytest.approx(0.997 * scale, abs=1e-5)
 
 
+def test_a_deck_that_does_not_hold_the_codes_given_fails(tmp_path, monkeypatch):
+    # a deliberate test bug, applied to a copy of the rendered deck: the centre source is set to code 3 at each
+    # temperature instead of the code given
+    rendered = netlist.render_sweep
+
+    def misheld(*arguments, **keywords):
+        deck = rendered(*arguments, **keywords)
+        assert "alter vcode dc = $centrecode" in deck
+        return deck.replace("alter vcode dc = $centrecode", "alter vcode dc = 3")
+
+    monkeypatch.setattr(netlist, "render_sweep", misheld)
+    with pytest.raises(RuntimeError, match=r"held codes \[\(16\.0, 3\.0\)\] at \[27\.0\] C, not \(16, 9\)"):
+        sweep.run_corner("tt", runner.read_corners()["tt"], [27.0], tmp_path, ideal("neighbour"), codes=(16, 9),
+                         step=False)
+
+
 def test_a_temperature_of_many_digits_is_set_as_given(tmp_path):
     temp = 26.123456789
     found = sweep.run_corner("tt", runner.read_corners()["tt"], [temp], tmp_path, ideal("neighbour"),
@@ -258,9 +343,11 @@ def test_a_temperature_of_many_digits_is_set_as_given(tmp_path):
 def test_trim_writes_a_row_for_each_corner(tmp_path, monkeypatch, capsys):
     figures = {"worst_dev_mv": 35.0, "centre_offset_mv": 0.5, "slope_v_per_ua": 1.25, "idd_zero_ua": 1.6,
                "iref_ua": [0.99, 1.01]}
-    made = {"tt": {"codes": (15, 8), "points": {-40.0: figures, 27.0: figures, 85.0: figures}},
+    searched = {"centre_code0_mv": -61.2, "centre_code8_mv": 0.6, "centre_code15_mv": 54.7}
+    made = {"tt": {"codes": (15, 8), "points": {-40.0: figures, 27.0: figures, 85.0: figures},
+                   "searched": searched},
             "ss": {"codes": (14, 7), "points": {-40.0: figures, 27.0: dict(figures, worst_dev_mv=36.0),
-                                                85.0: figures}}}
+                                                85.0: figures}, "searched": searched}}
     monkeypatch.setattr(sweep, "run_all", lambda *arguments, **keywords: made)
     monkeypatch.setattr(runner, "cell_netlists", lambda extracted=False: "")
     path = tmp_path / "out" / "trim.csv"
@@ -270,6 +357,8 @@ def test_trim_writes_a_row_for_each_corner(tmp_path, monkeypatch, capsys):
         rows = list(csv.DictReader(handle))
     assert [float(row["worst_dev_mv"]) for row in rows] == [35.0, 36.0]
     assert [float(row["iref_min_ua"]) for row in rows] == [0.99, 0.99]
+    assert [float(row["centre_code15_mv"]) for row in rows] == [54.7, 54.7]
+    assert "\r" not in path.read_text()
     assert len(capsys.readouterr().out.splitlines()) == 1 + 6 + 1
 
 
