@@ -57,18 +57,20 @@ Both commands run one ngspice process a corner, on the deck of pastrimsizer/temp
 | `--extracted` | run on build/signoff/activation/netlists/neuron.spice and biasref.spice, which `signoff run` extracts (`sweep` only) | the schematics in cells/ |
 | `--jobs` | corners run at once, one ngspice thread each | 2 |
 
-Each corner runs in build/trim/CORNER or build/sweep/CORNER, which keeps the deck (run.sp) and ngspice's log (run.log). An ngspice error, a figure that a run did not print or printed another number of times than once a point, and an analysis of more than 20000 points each end the command with one line that names the run folder. ngspice counts the points and stops at the limit, which is set again after each reset in the deck. A codes file that is missing, garbled, short of a corner asked or holds a code outside 0 to 31 (bias) or 0 to 15 (centre) ends `sweep` with one line that names the file and the row.
+Each corner runs in build/trim/CORNER or build/sweep/CORNER, which keeps the deck (run.sp) and ngspice's log (run.log). At each temperature the deck reads back the codes that its sources hold. An ngspice error, a figure that a run did not print or printed another number of times than once a point, codes held other than those found or given, and an analysis of more than 20000 points each end the command with one line that names the run folder, and the corners still queued are dropped. ngspice counts the points and stops at the limit, which is set again after each reset in the deck. A codes file that is missing, garbled, short of a corner asked or holds a code outside 0 to 31 (bias) or 0 to 15 (centre) ends `sweep` with one line that names the file and the row. `trim` checks the path that it will write before it runs.
 
-The codes file of `trim neuron --codes out/trim.csv --corners tt,ss,ff,sf,fs,ss_rlow,ff_rhigh` on the schematic at commit f82e83d:
+The codes file gives each corner's codes, the trimmed figures at 27 C and the centre at codes 0 and 15 at 27 C, the ends of the trim's range. That of `trim neuron --codes out/trim.csv --corners tt,ss,ff,sf,fs,ss_rlow,ff_rhigh` on the schematic at commit 9af2550:
 
-    corner,bias_code,centre_code,worst_dev_mv,centre_offset_mv,slope_v_per_ua,idd_zero_ua,iref_min_ua,iref_max_ua
-    tt,15,8,34.7563,0.589446,1.25929,1.58321,0.996989,0.996989
-    ss,14,8,34.8364,-4.19414,1.27287,1.57164,0.999978,0.999978
-    ff,16,7,49.1314,-3.01281,1.24559,1.59969,0.992393,0.992393
-    sf,19,8,39.0737,-2.79655,1.24341,1.54561,0.998102,0.998102
-    fs,12,7,76.059,-4.24762,1.27646,1.63042,1.00417,1.00417
-    ss_rlow,4,8,34.8364,-4.19414,1.27287,1.57164,0.999557,0.999557
-    ff_rhigh,27,7,49.1314,-3.01281,1.24559,1.59969,0.999977,0.999977
+    corner,bias_code,centre_code,worst_dev_mv,centre_offset_mv,slope_v_per_ua,idd_zero_ua,iref_min_ua,iref_max_ua,centre_code0_mv,centre_code15_mv
+    tt,15,8,34.7563,0.589446,1.25929,1.58321,0.996989,0.996989,-61.2128,54.7054
+    ss,14,8,34.8364,-4.19414,1.27287,1.57164,0.999978,0.999978,-70.4029,54.174
+    ff,16,7,49.1314,-3.01281,1.24559,1.59969,0.992393,0.992393,-53.1112,53.6625
+    sf,19,8,39.0737,-2.79655,1.24341,1.54561,0.998102,0.998102,-48.2358,37.251
+    fs,12,7,76.059,-4.24762,1.27646,1.63042,1.00417,1.00417,-77.327,77.9419
+    ss_rlow,4,8,34.8364,-4.19414,1.27287,1.57164,0.999557,0.999557,-70.4029,54.174
+    ff_rhigh,27,7,49.1314,-3.01281,1.24559,1.59969,0.999977,0.999977,-53.1112,53.6625
+
+`sweep --codes` reads the first three columns. A byte-order mark and blank rows are passed over, and a code must be written as plain digits.
 
 build/sweep/neuron.md gives each figure's least and greatest value over the points, with the first point that reads it, its value at tt, 27 C, and the limit of the specification's row at the nominal supply without mismatch, and then every figure at every point. neuron.csv has one row a point, with each of the eight legs of biasref in a column of its own. The table judges nothing; the verdict is signoff's. Part of the table of `sweep neuron` (corners tt, ss, ff, sf and fs at -40, 27 and 85 C) on the schematic at commit f82e83d:
 

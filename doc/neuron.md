@@ -350,6 +350,8 @@ The trimmed run at tt, 85 C, sample 7 did not get cheaper: its searches found ev
 
 tests/test_sweep.py holds the deck against fresh runs of the trimmed and step benches at ss and ff, -40 and 85 C on the schematic (codes equal, every figure within 0.05 mV, 0.001 V/uA, 1e-4 uA, 1e-4 V and 0.011 us), against `signoff sim` of both benches at ff, 85 C on the schematic within the same tolerances, and the search scanned down against the search scanned up at ss. studies/sweep_speed.py at commit f82e83d printed the same value of every figure at all 15 points from one process a corner and from one process a point.
 
+`sweep neuron --extracted` on the netlists of the CI run of commit 0d13b9d (a clean clone, `signoff run` inside .ci/run), run in the same clone, gives every value of the rows worst_deviation, centre, slope, supply_current, reference_current and settling that the CI run's spec table holds at the 15 points of the five process corners, 90 values in all, within the print's last digit (0.0001 mV of worst deviation, 0.00011 mV of centre, 1e-5 V/uA of slope, and exactly for the rest).
+
 ## Layout
 
 The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 15 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
