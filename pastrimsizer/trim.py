@@ -138,13 +138,16 @@ def read_codes(path, corner_names):
     where = netlist.shown(path)
     # a spreadsheet may begin the file with a byte-order mark, and blank rows carry nothing
     text = netlist.read_text(path).removeprefix("\ufeff")
-    rows = [row for row in csv.reader(io.StringIO(text)) if any(cell.strip() for cell in row)]
-    if not rows or [cell.strip() for cell in rows[0][:3]] != CODES_HEADER:
-        raise ValueError(f"{where}: row 1 must begin with the header {','.join(CODES_HEADER)}")
+    reader = csv.reader(io.StringIO(text))
+    # each row numbered by the line of the file on which it ends
+    rows = [(reader.line_num, row) for row in reader if any(cell.strip() for cell in row)]
+    if not rows or [cell.strip() for cell in rows[0][1][:3]] != CODES_HEADER:
+        raise ValueError(f"{where}: the first row must begin with the header {','.join(CODES_HEADER)}")
+    width = len(rows[0][1])
     codes = {}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(rows[0]):
-            raise ValueError(f"{where}: row {number} has {len(row)} fields, not {len(rows[0])}")
+    for number, row in rows[1:]:
+        if len(row) != width:
+            raise ValueError(f"{where}: row {number} has {len(row)} fields, not {width}")
         corner = row[0].strip()
         fields = [row[1].strip(), row[2].strip()]
         if not all(WHOLE.fullmatch(field) for field in fields):

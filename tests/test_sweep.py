@@ -181,7 +181,8 @@ def test_codes_at_the_ends_of_both_ranges_are_read():
     ("codes_fractional.csv", "row 3 (ss) holds codes that are not whole numbers: 14.0, 8"),
     ("codes_plus_sign.csv", "row 3 (ss) holds codes that are not whole numbers: +14, 8"),
     ("codes_underscore.csv", "row 3 (ss) holds codes that are not whole numbers: 1_4, 8"),
-    ("codes_headless.csv", "row 1 must begin with the header corner,bias_code,centre_code"),
+    ("codes_headless.csv", "the first row must begin with the header corner,bias_code,centre_code"),
+    ("codes_blank_rows_short.csv", "row 5 has 3 fields, not 4"),
     ("codes_short_row.csv", "row 3 has 3 fields, not 4"),
     ("codes_duplicate.csv", "row 3 gives corner tt a second time"),
 ])
