@@ -61,9 +61,9 @@ def run(args):
 
         return loop.main(jobs=args.jobs)
     if args.command == "trim":
-        from pastrimsizer import trim
+        from pastrimsizer import sweep
 
-        return trim.main(args.codes, args.corners, jobs=args.jobs)
+        return sweep.trim_main(args.codes, args.corners, jobs=args.jobs)
     if args.command == "sweep":
         from pastrimsizer import sweep
 

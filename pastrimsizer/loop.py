@@ -5,11 +5,11 @@ cell variant neuron_loop, rendered from the neuron's template with both amplifie
 out, so it runs on the schematic only and not in signoff, which judges the cell itself.
 """
 
-import concurrent.futures
+import functools
 import pathlib
 import sys
 
-from pastrimsizer import netlist, spice
+from pastrimsizer import netlist, runner, spice
 
 TEMPERATURES = (-40, 27, 85)
 POINTS = tuple((process, temp) for process in spice.PROCESSES for temp in TEMPERATURES)
@@ -68,10 +68,8 @@ def table(results):
 def run_all(cell_path, folder, points=POINTS, jobs=2):
     """Every point in a run folder of its own, one ngspice process per worker."""
     folder = pathlib.Path(folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {point: pool.submit(run_point, cell_path, folder / f"{point[0]}_{point[1]}", *point)
-                   for point in points}
-        return {point: futures[point].result() for point in points}
+    return runner.run_corners([(point, functools.partial(run_point, cell_path, folder / f"{point[0]}_{point[1]}",
+                                                         *point)) for point in points], jobs)
 
 
 def main(jobs=2):

@@ -152,6 +152,11 @@ def render_bench(bench, scan="up", seeds=True, sweep="ramp"):
                                                                sweep=sweep)
 
 
+# the codes of biasref's 5-bit bias trim and of the neuron's 4-bit centre trim
+BIAS_CODES = 32
+CENTRE_CODES = 16
+
+
 def render_sweep(temps, codes=None, step=True, scan="up"):
     """The deck of one corner for trim and sweep: the trimmed bench's circuit, the codes searched at 27 C (or
     codes, a bias and a centre code, given), then the trimmed figures (and with step, the step bench's settling)
@@ -162,8 +167,8 @@ def render_sweep(temps, codes=None, step=True, scan="up"):
         raise ValueError("the sweep has no temperature")
     if codes is not None:
         bias, centre = codes
-        if not (0 <= bias <= 31 and 0 <= centre <= 15):
-            raise ValueError(f"codes {bias}, {centre} lie outside 0 to 31 and 0 to 15")
+        if not (0 <= bias < BIAS_CODES and 0 <= centre < CENTRE_CODES):
+            raise ValueError(f"codes {bias}, {centre} lie outside 0 to {BIAS_CODES - 1} and 0 to {CENTRE_CODES - 1}")
     return environment().get_template("sweep.sp.j2").render(
         temps=[repr(float(temp)) for temp in temps], codes=codes, step=step, scan=scan, seeds=True, sweep="ramp")
 

@@ -60,7 +60,7 @@ def read_corners(configuration=CONFIGURATION):
     if not path.is_file():
         raise ValueError(f"{configuration} does not exist (the commands run from the project's root)")
     corners = {}
-    for entry in settings_with_includes(netlist.read_toml(path), path)["corner"]:
+    for entry in settings_with_includes(netlist.read_toml(path))["corner"]:
         if not isinstance(entry.get("name"), str) or entry.get("process") not in spice.PROCESSES:
             raise ValueError(f"{configuration} or its include has a corner without a name or a known process: "
                              f"{entry}")
@@ -72,15 +72,14 @@ def read_corners(configuration=CONFIGURATION):
 def read_rows(configuration=CONFIGURATION):
     """The rows of the specification and of the project, each a table with its name, figure and limits."""
     path = netlist.project_root() / configuration
-    return settings_with_includes(netlist.read_toml(path), path)["spec"]
+    return settings_with_includes(netlist.read_toml(path))["spec"]
 
 
-def settings_with_includes(settings, path):
+def settings_with_includes(settings):
     merged = {"corner": list(settings.get("corner", [])), "spec": list(settings.get("spec", []))}
     included = settings.get("include")
     if included:
-        inner_path = netlist.project_root() / included
-        inner = settings_with_includes(netlist.read_toml(inner_path), inner_path)
+        inner = settings_with_includes(netlist.read_toml(netlist.project_root() / included))
         merged["corner"] += inner["corner"]
         merged["spec"] += inner["spec"]
     return merged

@@ -2,7 +2,7 @@ import csv
 import functools
 import math
 
-from pastrimsizer import netlist, runner, spice
+from pastrimsizer import netlist, runner, spice, trim
 
 TRIMMED = ("worst_dev_mv", "centre_offset_mv", "slope_v_per_ua", "idd_zero_ua", "in_min_v", "in_max_v",
            "pg_margin_v", "ng_margin_v", "x_offset_mv", "y_offset_mv", "ibias_ua", "iref_ua", "ref_supply_ua")
@@ -157,8 +157,6 @@ def write_csv(path, rows):
 
 
 def main(corners_text=DEFAULT_CORNERS, temps_text="-40,27,85", codes_path=None, extracted=False, jobs=2):
-    from pastrimsizer import trim
-
     corner_names = runner.parse_corners(corners_text, runner.read_corners())
     temps = runner.parse_temps(temps_text)
     codes = trim.read_codes(codes_path, corner_names) if codes_path is not None else None
@@ -179,4 +177,23 @@ def main(corners_text=DEFAULT_CORNERS, temps_text="-40,27,85", codes_path=None, 
         greatest, gcorner, gtemp = entry["greatest"]
         print(f"{name:18} {least:10.5g} ({lcorner}, {ltemp:g} C) to {greatest:10.5g} ({gcorner}, {gtemp:g} C)")
     print(f"wrote {netlist.shown(folder / 'neuron.md')} and {netlist.shown(folder / 'neuron.csv')}")
+    return 0
+
+
+def trim_main(codes_path, corners_text=DEFAULT_CORNERS, jobs=2):
+    """The trim command: the codes of each corner searched at 27 C, written to the codes file."""
+    corner_names = runner.parse_corners(corners_text, runner.read_corners())
+    trim.writable(codes_path)
+    netlists = runner.cell_netlists()
+    folder = netlist.project_root() / "build" / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    results = run_all(corner_names, TEMPS, folder, netlists, None, step=False, jobs=jobs)
+    trim.write_codes(codes_path, results)
+    print(f"{'corner':8} {'bias':>4} {'centre':>6} {'temp':>5} " + " ".join(f"{name:>16}" for name in trim.SHOWN))
+    for corner, result in results.items():
+        for temp, point in result["points"].items():
+            figures = trim.shown_figures(point)
+            print(f"{corner:8} {result['codes'][0]:4d} {result['codes'][1]:6d} {temp:5g} "
+                  + " ".join(f"{figures[name]:16.6g}" for name in trim.SHOWN))
+    print(f"wrote {netlist.shown(codes_path)}")
     return 0

@@ -154,10 +154,12 @@ def read_codes(path, corner_names):
             raise ValueError(f"{where}: row {number} ({corner}) holds codes that are not whole numbers: "
                              f"{fields[0]}, {fields[1]}")
         bias, centre = int(fields[0]), int(fields[1])
-        if not 0 <= bias <= 31:
-            raise ValueError(f"{where}: row {number} ({corner}) has bias code {bias}, outside 0 to 31")
-        if not 0 <= centre <= 15:
-            raise ValueError(f"{where}: row {number} ({corner}) has centre code {centre}, outside 0 to 15")
+        if not 0 <= bias < netlist.BIAS_CODES:
+            raise ValueError(f"{where}: row {number} ({corner}) has bias code {bias}, outside 0 to "
+                             f"{netlist.BIAS_CODES - 1}")
+        if not 0 <= centre < netlist.CENTRE_CODES:
+            raise ValueError(f"{where}: row {number} ({corner}) has centre code {centre}, outside 0 to "
+                             f"{netlist.CENTRE_CODES - 1}")
         if corner in codes:
             raise ValueError(f"{where}: row {number} gives corner {corner} a second time")
         codes[corner] = (bias, centre)
@@ -194,23 +196,3 @@ def write_codes(path, results):
             figures = shown_figures(result["points"][27.0])
             writer.writerow([corner, *result["codes"]] + [repr(figures[name]) for name in SHOWN]
                             + [repr(result["searched"][name]) for name in RANGE])
-
-
-def main(codes_path, corners_text, jobs=2):
-    from pastrimsizer import runner, sweep
-
-    corner_names = runner.parse_corners(corners_text, runner.read_corners())
-    writable(codes_path)
-    netlists = runner.cell_netlists()
-    folder = netlist.project_root() / "build" / "trim"
-    folder.mkdir(parents=True, exist_ok=True)
-    results = sweep.run_all(corner_names, sweep.TEMPS, folder, netlists, None, step=False, jobs=jobs)
-    write_codes(codes_path, results)
-    print(f"{'corner':8} {'bias':>4} {'centre':>6} {'temp':>5} " + " ".join(f"{name:>16}" for name in SHOWN))
-    for corner, result in results.items():
-        for temp, point in result["points"].items():
-            figures = shown_figures(point)
-            print(f"{corner:8} {result['codes'][0]:4d} {result['codes'][1]:6d} {temp:5g} "
-                  + " ".join(f"{figures[name]:16.6g}" for name in SHOWN))
-    print(f"wrote {netlist.shown(codes_path)}")
-    return 0
