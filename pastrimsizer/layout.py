@@ -13,15 +13,17 @@ It lists the rows from the bottom up, one ``[[layout.row]]`` each::
 
 A row with ``well = "p"`` holds nfets on the substrate, a row with
 ``well = "r"`` holds segments of xhigh_po resistors on the substrate, and a row
-with ``well = "n"`` holds pfets in the n-well. The p and r rows share the
-substrate ring and may come in any order among themselves, and every one of
-them comes before every n row. A slot names a finger (a resistor's segment) as
+with ``well = "n"`` holds pfets in the n-well. A row with ``well = "w"`` and
+``body = "NET"`` holds pfets whose bodies are on NET, in an n-well island of
+its own with an n-tap ring tied to NET, which stands among the substrate rows.
+The p, r and w rows share the substrate ring and may come in any order among
+themselves, and every one of them comes before every n row. A slot names a finger (a resistor's segment) as
 its instance in the schematic without the leading X, or is ``"dummy"``. Every
 finger is placed exactly once, in the order given, and every row begins and
 ends with a dummy. A dummy takes the size of the nearest finger on its left (on
 its right at the start of a row) and has every terminal on the row's rail (VSS
 in a p or r row, VDD in an n row), so LVS drops it. The body of every finger
-must be on the rail of its row.
+must be on the rail of its row, which is the body net of a w row.
 
 A resistor segment is drawn upright by Magic's own generator without a guard
 ring, with r0 at its lower end and r1 at its upper end. Its schematic line
@@ -42,9 +44,9 @@ from pastrimsizer.tools import require, sky130a
 
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "nfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
-WELL_MODEL = {"p": "nfet", "n": "pfet", "r": "res"}
+WELL_MODEL = {"p": "nfet", "n": "pfet", "r": "res", "w": "pfet"}
 RAIL = {"p": "VSS", "n": "VDD", "r": "VSS"}
-REGION = {"p": "p", "r": "p", "n": "n"}
+REGION = {"p": "p", "r": "p", "n": "n", "w": "p"}
 JUNCTION = {"ad", "as", "pd", "ps"}
 
 # geometry in nm
@@ -64,6 +66,10 @@ BAR_CLEAR = 300
 CONTACT_END = 300
 WELL_OVER = 400
 REGION_GAP = 1100
+# An island's n-tap ring stands this far inside the substrate ring or tap bar around it, centre to centre: half
+# the p+ tap, 700 nm from the p+ tap to the n-well, 330 nm of n-well beyond the n-tap and half the n-tap.
+ISLAND_INSET = 1200
+ISLAND_WELL_OVER = 415
 # The r1 stub runs beside the resistor, clear of the r0 pad, and the resistor keeps 480 nm from every
 # diffusion (poly.9), which is more than the ring and the tap bars leave a transistor.
 RESISTOR_JOG = 350
@@ -159,11 +165,18 @@ def read_floorplan(path, fingers):
     rows = []
     for index, row in enumerate(table["row"], 1):
         where = f"{shown(path)}: layout row {index}"
-        if not isinstance(row, dict) or set(row) != {"well", "slots"}:
-            raise ValueError(f"{where}: a row has exactly the keys well and slots")
+        if not isinstance(row, dict) or not {"well", "slots"} <= set(row) <= {"well", "slots", "body"}:
+            raise ValueError(f"{where}: a row has the keys well and slots, and body for a well of its own")
         well, slots = row["well"], row["slots"]
         if well not in WELL_MODEL:
-            raise ValueError(f'{where}: well must be "p" (nfets), "r" (resistors) or "n" (pfets), not {well!r}')
+            raise ValueError(f'{where}: well must be "p" (nfets), "r" (resistors), "n" (pfets) or "w" (pfets in a '
+                             f'well of their own), not {well!r}')
+        if (well == "w") != ("body" in row):
+            raise ValueError(f'{where}: a row of well = "w", and only such a row, names its body net')
+        rail = row["body"] if well == "w" else RAIL[well]
+        if well == "w" and (not isinstance(rail, str) or rail in RAIL.values()):
+            raise ValueError(f"{where}: the body of a well of its own must be a net other than VDD and VSS, "
+                             f"not {rail!r}")
         if not isinstance(slots, list) or not all(isinstance(slot, str) for slot in slots):
             raise ValueError(f"{where}: slots must be a list of finger names and \"dummy\"")
         if len(slots) < 3 or slots[0] != "dummy" or slots[-1] != "dummy":
@@ -179,11 +192,11 @@ def read_floorplan(path, fingers):
             finger = fingers[slot]
             if finger["model"] != WELL_MODEL[well]:
                 raise ValueError(f"{where}: {slot} ({finger['model']}) can't stand in a row of well = \"{well}\"")
-            if finger["body"] != RAIL[well]:
-                raise ValueError(f"{where}: the body of {slot} is on {finger['body']}, not on {RAIL[well]}")
+            if finger["body"] != rail:
+                raise ValueError(f"{where}: the body of {slot} is on {finger['body']}, not on {rail}")
         if not any(slot != "dummy" for slot in slots):
             raise ValueError(f"{where}: a row holds at least one finger")
-        rows.append({"well": well, "devices": row_devices(index, well, slots, fingers)})
+        rows.append({"well": well, "rail": rail, "devices": row_devices(index, rail, slots, fingers)})
 
     missing = [name for name in fingers if name not in placed]
     if missing:
@@ -217,7 +230,7 @@ def track_order(nets, signals, first=None):
     return head + loud + ([None] if loud and quiet else []) + quiet
 
 
-def row_devices(index, well, slots, fingers):
+def row_devices(index, rail, slots, fingers):
     devices = []
     for position, slot in enumerate(slots):
         if slot != "dummy":
@@ -226,7 +239,6 @@ def row_devices(index, well, slots, fingers):
         left = [name for name in slots[:position] if name != "dummy"]
         right = [name for name in slots[position + 1:] if name != "dummy"]
         neighbour = fingers[left[-1] if left else right[0]]
-        rail = RAIL[well]
         devices.append({"name": f"dummy_{index}_{position}", "model": neighbour["model"],
                         **{terminal: rail for terminal in terminals_of(neighbour)}, "body": rail,
                         "w": neighbour["w"], "l": neighbour["l"]})
@@ -370,29 +382,46 @@ def ring(x0, y0, x1, y1, bars, well):
     return shapes
 
 
+def island(x0, y0, x1, y1):
+    """The n-well of a row with a body of its own and its n-tap ring. The ring's right side has no metal1 and no
+    mcon, because the row's tracks leave the island across it on metal1 towards the trunks."""
+    shapes = ring(x0, y0, x1, y1, [], "n")
+    right = (x1 - RING_METAL // 2, y0 - RING_METAL // 2, x1 + RING_METAL // 2, y1 + RING_METAL // 2)
+    shapes = [(layer, rect) for layer, rect in shapes if not (layer in ("metal1", "mcon") and inside(rect, right))]
+    shapes.append(("nwell", (x0 - ISLAND_WELL_OVER, y0 - ISLAND_WELL_OVER, x1 + ISLAND_WELL_OVER,
+                             y1 + ISLAND_WELL_OVER)))
+    return shapes
+
+
+def inside(rect, outer):
+    return outer[0] <= rect[0] and outer[1] <= rect[1] and rect[2] <= outer[2] and rect[3] <= outer[3]
+
+
 def plan(rows, geometry, ports, signals=()):
     instances = []
     shapes = []
     first = RING_METAL // 2 + RING_CLEAR
 
-    # fingers along each row
+    # fingers along each row; a row in a well of its own starts inside its island
     offsets = []
     right = first
     for row in rows:
-        x = first
+        x = first + (ISLAND_INSET if row["well"] == "w" else 0)
         row_offsets = []
         for device in row["devices"]:
             footprint = geometry[device["cell"]]["footprint"]
             row_offsets.append(x - footprint[0])
             x = x - footprint[0] + footprint[2]
-            right = max(right, x)
             x += FINGER_GAP
+        row["end"] = x - FINGER_GAP
+        right = max(right, row["end"] + (first + ISLAND_WELL_OVER if row["well"] == "w" else 0))
         offsets.append(row_offsets)
 
     # rows and their channels, bottom up
     tracks = []
     pads = {}
     rings = {}
+    islands = []
     y = 0
     for region in "pn":
         indices = [index for index, row in enumerate(rows) if REGION[row["well"]] == region]
@@ -406,12 +435,17 @@ def plan(rows, geometry, ports, signals=()):
                 # a tap bar between rows keeps every device within the latch-up distance of a tap
                 bars.append(y + BAR_CLEAR + RING_METAL // 2)
                 y += 2 * BAR_CLEAR + RING_METAL
-            well = rows[index]["well"]
+            well, rail = rows[index]["well"], rows[index]["rail"]
+            rail_x = 0
+            if well == "w":
+                island_bottom = y + ISLAND_INSET - (RING_METAL // 2 + BAR_CLEAR)
+                y = island_bottom + first
+                rail_x = ISLAND_INSET
             devices = rows[index]["devices"]
             nets = list(dict.fromkeys(device[terminal] for device in devices for terminal in terminals_of(device)))
-            order = track_order(nets, signals, RAIL[well])
+            order = track_order(nets, signals, rail)
             channel = {net: y + TRACK // 2 + k * PITCH for k, net in enumerate(order) if net is not None}
-            tracks.append((well, channel))
+            tracks.append((rail, rail_x, channel))
             y += (len(order) - 1) * PITCH + TRACK + CLEAR
             footprints = [geometry[device["cell"]]["footprint"] for device in devices]
             for device, x, footprint in zip(devices, offsets[index], footprints):
@@ -419,13 +453,17 @@ def plan(rows, geometry, ports, signals=()):
                 instances.append((device["name"], device["cell"], x, origin_y))
                 draw_terminals(shapes, pads, geometry[device["cell"]]["terminals"], device, channel, x, origin_y)
             y += max(footprint[3] - footprint[1] for footprint in footprints)
+            if well == "w":
+                island_top = y + first
+                islands.append((ISLAND_INSET, island_bottom, rows[index]["end"] + first, island_top))
+                y = island_top + ISLAND_INSET - (RING_METAL // 2 + BAR_CLEAR)
         y += RING_CLEAR + RING_METAL // 2
         rings[region] = (bottom, y, bars)
         y += REGION_GAP
 
     # trunks join the channels of a net
     appearances = {}
-    for number, (well, channel) in enumerate(tracks):
+    for number, (rail, rail_x, channel) in enumerate(tracks):
         for net in channel:
             appearances.setdefault(net, []).append(number)
     trunk_nets = [net for net, numbers in appearances.items() if len(numbers) > 1]
@@ -433,7 +471,7 @@ def plan(rows, geometry, ports, signals=()):
     trunk_order = track_order(trunk_nets[::-1], signals)[::-1]
     trunk_x = {net: right + CLEAR + VIA // 2 + k * PITCH for k, net in enumerate(trunk_order) if net is not None}
     for net, x in trunk_x.items():
-        levels = [tracks[number][1][net] for number in appearances[net]]
+        levels = [tracks[number][2][net] for number in appearances[net]]
         shapes.append(("metal2", (x - VIA // 2, min(levels) - VIA // 2 - VIA_OVER,
                                   x + VIA // 2, max(levels) + VIA // 2 + VIA_OVER)))
         shapes += [("via1", square(x, level)) for level in levels]
@@ -441,14 +479,14 @@ def plan(rows, geometry, ports, signals=()):
 
     # tracks
     labels = {}
-    for well, channel in tracks:
+    for rail, rail_x, channel in tracks:
         for net, level in channel.items():
             rects = sorted(pads[(level, net)])
             shapes += [("metal2", rect) for rect in rects]
             for previous, following in zip(rects, rects[1:]):
                 if following[0] - previous[2] < SPACE:
                     shapes.append(("metal2", (previous[2], level - VIA // 2, following[0], level + VIA // 2)))
-            x0 = 0 if net == RAIL[well] else rects[0][0]
+            x0 = rail_x if net == rail else rects[0][0]
             x1 = trunk_x[net] + VIA // 2 + VIA_OVER if net in trunk_x else rects[-1][2]
             x1 = max(x1, x0 + TRACK_LENGTH)
             shapes.append(("metal1", (x0, level - TRACK // 2, x1, level + TRACK // 2)))
@@ -460,6 +498,8 @@ def plan(rows, geometry, ports, signals=()):
     if "n" in rings:
         bottom, top, bars = rings["n"]
         shapes.append(("nwell", (-WELL_OVER, bottom - WELL_OVER, ring_right + WELL_OVER, top + WELL_OVER)))
+    for x0, y0, x1, y1 in islands:
+        shapes += island(x0, y0, x1, y1)
 
     missing = [port for port in ports if port not in labels]
     if missing:

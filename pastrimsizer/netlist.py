@@ -174,7 +174,7 @@ def render_sweep(temps, codes=None, step=True, scan="up"):
 
 
 CELLS = ("neuron", "biasref")
-BENCHES = ("trimmed", "step", "loop", "startup", "psrr")
+BENCHES = ("trimmed", "step", "loop", "startup", "psrr", "offset")
 
 
 def write_all():

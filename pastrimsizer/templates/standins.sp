@@ -1,8 +1,9 @@
-* stand-ins for biasref, which is not built yet (pending rows brief:standin:ibias and brief:standin:mid): MID from a divider
-* of two 500 kohm resistors on a leg supply of their own, and IBIAS from a shaped source on that supply,
+* stand-ins for biasref's outputs, which it does not give yet (pending rows brief:standin:ibias, brief:standin:mid and
+* brief:standin:fbb): FBB (7/8 of the supply) and MID (1/2) from one 1 Mohm divider on a leg supply of their own,
+* and IBIAS from a shaped source on that supply,
 * a flat part plus a PTAT part written with the simulator's temperature, so neither counts in i(vdd); like the
 * PMOS output of a mirror, the source gives out within 0.1 V of the leg supply instead of driving IBIAS above it
-.param ibias_ua = 0.7
+.param ibias_ua = 0.76
 .param ptat_share = 0.65
 {% if ramp is defined and ramp -%}
 * the leg supply ramps from 0 with VDD, so MID and IBIAS come up alongside it
@@ -10,7 +11,8 @@ vleg leg 0 dc {vdd} pwl(0 0 1u {vdd})
 {%- else -%}
 vleg leg 0 {vdd}
 {%- endif %}
-rmid1 leg mid 500k
+rfbb leg fbb 125k
+rmid1 fbb mid 375k
 rmid2 mid 0 500k
 bibias leg ibs i = {ibias_ua}*1u*(1 - {ptat_share} + {ptat_share}*(temper + 273.15)/300.15)*min(1, max(0, (v(leg) - v(ibs))/0.1))
 vibias ibs ib 0

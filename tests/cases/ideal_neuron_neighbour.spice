@@ -1,7 +1,7 @@
 * ideal neuron for the trim tests: VDD times logistic(Iin/200 nA) and 15.625 mV per code about code 7.6, so that
 * code 8 (6.25 mV above VDD/2) is better than its neighbour code 7 (9.375 mV below); no temperature term
 * and 1 uA drawn from VDD
-.subckt neuron VDD VSS IN OUT IBIAS MID C0 C1 C2 C3
+.subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3
 vsense IN VSS 0
 * the programming loops' nodes at fixed, unequal distances: PG 0.2 V below VDD, NG 0.35 V above VSS,
 * X (the IBIAS node) 2 mV and Y 3 mV above MID
@@ -14,7 +14,6 @@ bout OUT VSS v = v(VDD)/(1 + exp(-i(vsense)/200n))
 + + 0.015625*(floor(v(C0)/v(VDD) + 0.5) + 2*floor(v(C1)/v(VDD) + 0.5) + 4*floor(v(C2)/v(VDD) + 0.5) + 8*floor(v(C3)/v(VDD) + 0.5) - 7.6)
 * inner nodes of the real cell that the trimmed bench seeds with nodesets, here only tied to VSS, and the nodes held
 * by sources, which need a conductance for a nodeset
-rseedpt PT VSS 1Meg
 rseedng NG VSS 1Meg
 rseedpg PG VSS 1Meg
 rseedy Y VSS 1Meg

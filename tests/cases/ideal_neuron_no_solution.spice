@@ -1,6 +1,6 @@
 * ideal neuron for bench tests: VDD times logistic(Iin/200 nA), 12.5 mV per code about code 7, 1 mV/K about 27 C,
 * 1 uA drawn from VDD, and a node that has no solution once OUT passes 0.8 V (about +277 nA of input)
-.subckt neuron VDD VSS IN OUT IBIAS MID C0 C1 C2 C3
+.subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3
 vsense IN VSS 0
 * the programming loops' nodes at fixed, unequal distances: PG 0.2 V below VDD, NG 0.35 V above VSS,
 * X (the IBIAS node) 2 mV and Y 3 mV above MID
@@ -14,7 +14,6 @@ bout OUT VSS v = v(VDD)/(1 + exp(-i(vsense)/200n))
 + + 0.001*(temper - 27)
 * inner nodes of the real cell that the trimmed bench seeds with nodesets, here only tied to VSS, and the nodes held
 * by sources, which need a conductance for a nodeset
-rseedpt PT VSS 1Meg
 rseedng NG VSS 1Meg
 rseedpg PG VSS 1Meg
 rseedy Y VSS 1Meg
