@@ -47,6 +47,7 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 WELL_MODEL = {"p": "nfet", "n": "pfet", "r": "res", "w": "pfet"}
 RAIL = {"p": "VSS", "n": "VDD", "r": "VSS"}
 REGION = {"p": "p", "r": "p", "n": "n", "w": "p"}
+SUPPLIES = ("VSS", "VDD")
 JUNCTION = {"ad", "as", "pd", "ps"}
 
 # geometry in nm
@@ -203,7 +204,7 @@ def read_floorplan(path, fingers):
         raise ValueError(f"{shown(path)}: the floorplan does not place {', '.join(missing)}")
     regions = [REGION[row["well"]] for row in rows]
     if regions != sorted(regions, key="pn".index):
-        raise ValueError(f"{shown(path)}: every p and r row must come before every n row")
+        raise ValueError(f"{shown(path)}: every p, r and w row must come before every n row")
     return rows
 
 
@@ -223,10 +224,13 @@ def read_signals(path, fingers):
 def track_order(nets, signals, first=None):
     """The nets of a channel in the order of their tracks, None for a track left empty: first (the
     row's rail) where the channel has it, then the signal nets, then an empty track where other nets
-    follow, then the others in the order given."""
+    follow, then a supply where the channel has one, as a shield between the signals and the bias
+    nets, then the others in the order given."""
     head = [first] if first in nets else []
     loud = [net for net in nets if net in signals and net not in head]
     quiet = [net for net in nets if net not in signals and net not in head]
+    if loud:
+        quiet = [net for net in quiet if net in SUPPLIES] + [net for net in quiet if net not in SUPPLIES]
     return head + loud + ([None] if loud and quiet else []) + quiet
 
 

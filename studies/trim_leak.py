@@ -1,9 +1,15 @@
-"""Study: what the trim devices and M3 pass with their gates at VDD (VSG = 0) and their drains at VDD/2, at fs and
-ff, 27 and 85 C, against the standing current. The trim devices are the 15 leg units MU0 to MU3 and the 8 units of
-MTP, sized from cells/neuron.toml; M3 is its four fingers.
-Run: .venv/bin/python studies/trim_leak.py  (a few seconds)
+"""Study: what the centre trim's units and M3 pass at fs and ff, 27 and 85 C, against the standing current.
+
+Part 1 holds every finger with its gate at VDD (VSG = 0) and its drain at VDD/2, once with its well at VDD and once
+at FBB (7/8 of VDD), and prints the current of the 15 main units MT0 to MT3, of the 15 units of branch Y (MY8 and
+MY7) and of M3's four fingers, sized from cells/neuron.toml. Part 2 runs operating points of the trimmed bench's
+circuit at zero input with the code held at 0, 8 and 15, on a copy of cells/neuron.spice with a zero-volt source
+in the drain of every finger of MT0 to MT3 and M3, and prints PG and the current of the main units and of M3 beside
+the stand-in's IBIAS.
+Run: .venv/bin/python studies/trim_leak.py  (a few seconds on two cores)
 """
 
+import concurrent.futures
 import pathlib
 import sys
 import tempfile
@@ -12,34 +18,115 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
 POINTS = (("fs", 27), ("fs", 85), ("ff", 27), ("ff", 85))
-GROUPS = {"trim": ("MU0", "MU1", "MU2", "MU3", "MTP"), "m3": ("M3",)}
+GROUPS = {"trim": ("MT0", "MT1", "MT2", "MT3"), "copy": ("MY8", "MY7"), "m3": ("M3",)}
+WELLS = ("vdd", "fbb")
+SENSED = ("trim", "m3")
+CODES = (0, 8, 15)
+CODE_SOURCE = "vcode code 0 "
 
 
-def deck(devices):
-    """Every finger of each group from VDD into a drain source of its own at VDD/2, gates at VDD."""
-    lines = ["trim devices at VSG = 0", "vdd vdd 0 1.0"]
+def pfet_fingers(devices, names):
+    """(name, finger, device) for every finger of the named devices, each of which must be a pfet."""
+    fingers = []
+    for name in names:
+        device = devices[name]
+        if device["model"] != "pfet":
+            raise ValueError(f"device {name} is not a pfet")
+        fingers += [(name, finger, device) for finger in range(1, device["fingers"] + 1)]
+    return fingers
+
+
+def leak_deck(devices):
+    """Every finger of each group from VDD into a drain source at VDD/2 of its group and well, gate at VDD."""
+    lines = ["trim units and M3 at VSG = 0", "vdd vdd 0 {vdd}", "vfbb fbb 0 {0.875*vdd}"]
     for group, names in GROUPS.items():
-        lines.append(f"v{group} {group} 0 0.5")
-        for name in names:
-            device = devices[name]
-            if device["model"] != "pfet":
-                raise ValueError(f"device {name} is not a pfet")
-            for finger in range(1, device["fingers"] + 1):
-                lines.append(f"x{name}_{finger} {group} vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt "
+        for well in WELLS:
+            drain = f"{group}_{well}"
+            lines.append(f"v{drain} {drain} 0 {{0.5*vdd}}")
+            for name, finger, device in pfet_fingers(devices, names):
+                lines.append(f"x{name.lower()}_{finger}_{well} {drain} vdd vdd {well} sky130_fd_pr__pfet_01v8_lvt "
                              f"w={device['w']} l={device['l']}")
-    lines += [".control", "op"] + [f"let {group} = 1e9*abs(i(v{group}))\necho {group}_na = ${group}"
-                                   .replace(f"${group}", f"$&{group}") for group in GROUPS] + [".endc", ".end"]
+    lines += [".control", "op"]
+    for group in GROUPS:
+        for well in WELLS:
+            lines += [f"let leak = 1e9*i(v{group}_{well})", f"echo {group}_{well}_na = $&leak"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def sensed_cell(cell_text, devices):
+    """The schematic with a zero-volt source from the drain of every finger of MT0 to MT3 and M3 to IN."""
+    names = [name for group in SENSED for name in GROUPS[group]]
+    wanted = {f"X{name}_{finger}" for name, finger, _ in pfet_fingers(devices, names)}
+    sensed = set()
+    lines = []
+    for line in cell_text.splitlines():
+        words = line.split()
+        if words[:1] and words[0] in wanted and words[1:2] == ["IN"]:
+            instance = words[0]
+            if instance in sensed:
+                raise ValueError(f"the cell has finger {instance} twice")
+            sensed.add(instance)
+            lines += [f"V{instance[1:]} D{instance[1:]} IN 0", " ".join([instance, f"D{instance[1:]}"] + words[2:])]
+        else:
+            lines.append(line)
+    missing = sorted(wanted - sensed)
+    if missing:
+        raise ValueError(f"the cell lacks the finger lines {', '.join(missing)} with their drains on IN")
+    return "\n".join(lines) + "\n"
+
+
+def operating_deck(bench_text, devices):
+    """The trimmed bench's circuit with its control section replaced by an operating point at zero input at each
+    code, which prints PG, the current of the sensed fingers of each group out of their drains and IBIAS."""
+    if bench_text.count(".control") != 1:
+        raise ValueError("the bench does not have exactly one .control section")
+    head = bench_text[:bench_text.index(".control")]
+    if sum(line.startswith(CODE_SOURCE) for line in head.splitlines()) != 1:
+        raise ValueError(f"the bench has no single line starting {CODE_SOURCE!r}")
+    lines = [".control", "alter iin dc = 0"]
+    for code in CODES:
+        lines += [f"alter vcode dc = {code}", "op", "let pgv = v(xdut.pg)", f"echo code{code}_pg_v = $&pgv",
+                  "let ibias = 1e9*i(vibias)", f"echo code{code}_ibias_na = $&ibias"]
+        for group in SENSED:
+            total = " + ".join(f"i(v.xdut.v{name.lower()}_{finger})"
+                               for name, finger, _ in pfet_fingers(devices, GROUPS[group]))
+            lines += [f"let current = 1e9*({total})", f"echo code{code}_{group}_na = $&current"]
+    lines += [".endc", ".end"]
+    return head + "\n".join(lines) + "\n"
+
+
 def main():
-    devices = netlist.read_sizes(netlist.project_root() / "cells" / "neuron.toml")["device"]
-    text = deck(devices)
-    with tempfile.TemporaryDirectory() as scratch:
-        print("point      trim devices (nA)   M3 (nA)")
-        for process, temp in POINTS:
-            figures = spice.run_deck(text, "", pathlib.Path(scratch) / f"{process}{temp}", process, temp)
-            print(f"{process} {temp:3d} C  {figures['trim_na'][0]:14.4f}  {figures['m3_na'][0]:10.4f}")
+    root = netlist.project_root()
+    devices = netlist.read_sizes(root / "cells" / "neuron.toml")["device"]
+    leak = leak_deck(devices)
+    operating = operating_deck(netlist.render_bench("trimmed"), devices)
+    cells = sensed_cell((root / "cells" / "neuron.spice").read_text(), devices) + \
+        (root / "cells" / "biasref.spice").read_text()
+    with tempfile.TemporaryDirectory() as scratch, concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        scratch = pathlib.Path(scratch)
+        leaks = {point: pool.submit(spice.run_deck, leak, "", scratch / f"leak_{point[0]}{point[1]}", *point)
+                 for point in POINTS}
+        operating_points = {point: pool.submit(spice.run_deck, operating, cells,
+                                               scratch / f"op_{point[0]}{point[1]}", *point) for point in POINTS}
+        leaks = {point: future.result() for point, future in leaks.items()}
+        operating_points = {point: future.result() for point, future in operating_points.items()}
+
+    print("VSG = 0, drains at VDD/2 (nA), each group with its well at VDD and at FBB; IBIAS at code 8")
+    print("point      MT0 to MT3, 15 units   MY8 and MY7, 15 units   M3, 4 fingers          IBIAS")
+    for point in POINTS:
+        figures = leaks[point]
+        columns = "  ".join(f"{figures[f'{group}_vdd_na'][0]:10.4f} {figures[f'{group}_fbb_na'][0]:10.4f}"
+                            for group in GROUPS)
+        print(f"{point[0]} {point[1]:3d} C  {columns}  {operating_points[point]['code8_ibias_na'][0]:9.2f}")
+    print("zero input, PG at its operating point: PG (V), MT0 to MT3 and M3 (nA), IBIAS (nA), MT0 to MT3 in "
+          "percent of IBIAS")
+    for point in POINTS:
+        figures = operating_points[point]
+        for code in CODES:
+            trim, ibias = figures[f"code{code}_trim_na"][0], figures[f"code{code}_ibias_na"][0]
+            print(f"{point[0]} {point[1]:3d} C  code {code:2d}  {figures[f'code{code}_pg_v'][0]:7.4f}  "
+                  f"{trim:9.3f}  {figures[f'code{code}_m3_na'][0]:9.3f}  {ibias:9.3f}  {100 * trim / ibias:6.2f}")
     return 0
 
 

@@ -33,11 +33,11 @@ def test_trimmed_figures_of_an_ideal_neuron(variant, tmp_path):
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
 def test_stand_in_ibias_is_flat_plus_ptat(temp, tmp_path):
-    # 0.7 uA at 27 C, 65 percent of it proportional to absolute temperature, worked by hand
-    expected = 0.7 * (0.35 + 0.65 * (temp + 273.15) / 300.15)
+    # 0.76 uA at 27 C, 65 percent of it proportional to absolute temperature, worked by hand
+    expected = 0.76 * (0.35 + 0.65 * (temp + 273.15) / 300.15)
     figures = run("trimmed", CASES / "ideal_neuron_bump_high.spice", tmp_path, temp=temp)
     assert figures["ibias_ua"] == pytest.approx(expected, rel=1e-4)
-    assert figures["ibias_ua"] == pytest.approx({-40: 0.5984, 27: 0.7, 85: 0.7879}[temp], abs=1e-4)
+    assert figures["ibias_ua"] == pytest.approx({-40: 0.6497, 27: 0.76, 85: 0.8555}[temp], abs=1e-4)
 
 
 @pytest.mark.parametrize("temp, offset", [(-40, -67), (85, 58)])
@@ -281,3 +281,31 @@ def test_a_ramp_that_stops_short_of_its_end_fails(stop, stops, tmp_path):
 def test_bench_refuses_an_unknown_sweep():
     with pytest.raises(ValueError):
         netlist.render_bench("trimmed", sweep="ac")
+
+
+def offset_run(cell, offset, folder):
+    """The offset bench with offset_na given as signoff gives a value of its row's at table."""
+    netlists = f".param offset_na={offset}\n" + cell.read_text() + IDEAL_BIASREF.read_text()
+    return {name: values[0] for name, values in
+            spice.run_deck(netlist.render_bench("offset"), netlists, folder).items()}
+
+
+# the ideal neuron's centre moves 15.625 mV a code about code 7.6, and 30 nA into IN moves it by
+# 1000*(1/(1 + exp(-0.15)) - 0.5) = 37.430 mV, so code 5 leaves -3.195 mV at +30 nA and code 10 +0.070 mV at -30 nA
+@pytest.mark.parametrize("offset, code, centre", [(30, 5, -3.195), (-30, 10, 0.070)])
+def test_offset_bench_trims_an_ideal_neuron_with_the_offset_in_place(offset, code, centre, tmp_path):
+    figures = offset_run(CASES / "ideal_neuron_neighbour.spice", offset, tmp_path)
+    assert figures["offset_na"] == pytest.approx(offset, abs=1e-6)
+    assert figures["centre_code"] == code
+    assert figures["offset_centre_mv"] == pytest.approx(centre, abs=0.01)
+
+
+def test_offset_bench_without_its_offset_fails(tmp_path):
+    netlists = (CASES / "ideal_neuron_neighbour.spice").read_text() + IDEAL_BIASREF.read_text()
+    with pytest.raises(RuntimeError):
+        spice.run_deck(netlist.render_bench("offset"), netlists, tmp_path)
+
+
+def test_offset_bench_on_a_broken_netlist_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        offset_run(CASES / "broken_neuron.spice", 30, tmp_path)

@@ -70,3 +70,20 @@ def test_leg_fault_leaves_only_the_track_via_of_leg_3s_upper_drains_out(tmp_path
     # every other finger, of leg 3's lower device or of another leg, is drawn as before
     for name in ("ML3B_2", "ML2A_1", "MLDA_1", "M3_1"):
         assert drawn_vias(patched, name) == drawn_vias(layout, name)
+
+
+def test_msb_fault_moves_only_the_units_of_c3_from_in_to_branch_y(tmp_path, monkeypatch):
+    shutil.copytree(ROOT / "pastrimsizer" / "templates", tmp_path / "pastrimsizer" / "templates")
+    result = subprocess.run(["git", "apply", str(FAULTS / "msb_inverted.patch")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    monkeypatch.setattr(netlist, "TEMPLATES", tmp_path / "pastrimsizer" / "templates")
+    faulted = netlist.render_cell("neuron").splitlines()
+    monkeypatch.undo()
+    intact = netlist.render_cell("neuron").splitlines()
+    assert len(faulted) == len(intact)
+    changed = [(before, after) for before, after in zip(intact, faulted) if before != after]
+    assert len(changed) == 8
+    for before, after in changed:
+        assert before.startswith("XMT3_") and before.split()[1] == "IN"
+        assert after.split()[1] == "Y" and after.split()[2:] == before.split()[2:]

@@ -81,6 +81,9 @@ def test_mirror_gds(tmp_path, monkeypatch):
     (["VSS", "OUT", "IN"], ["IN", "OUT"], "VSS", ["VSS", "OUT", "IN"]),
     (["NG", "IN", "PG"], ["IN"], "VSS", ["IN", None, "NG", "PG"]),
     (["NG", "IN", "PG"], [], None, ["NG", "IN", "PG"]),
+    (["W3", "IN", "PG", "VDD"], ["IN"], "W3", ["W3", "IN", None, "VDD", "PG"]),
+    (["PG", "VDD", "IN"], [], None, ["PG", "VDD", "IN"]),
+    (["VSS", "OUT", "PG", "VDD", "NG"], ["OUT"], "VSS", ["VSS", "OUT", None, "VDD", "PG", "NG"]),
 ])
 def test_signal_tracks_come_after_the_rail_and_before_an_empty_track(nets, signals, first, order):
     assert layout.track_order(nets, signals, first) == order
@@ -196,7 +199,7 @@ def test_resistor_row_after_an_n_row_fails(tmp_path):
                     + '\n[[layout.row]]\nwell = "r"\nslots = ["dummy", "R1_1", "dummy"]\n')
     fingers = {**mirror_fingers(), "R1_1": layout.read_finger("XR1_1 OUT VSS VSS "
                                                               "sky130_fd_pr__res_xhigh_po_0p35 l=4".split(), "case")}
-    with pytest.raises(ValueError, match="every p and r row must come before every n row"):
+    with pytest.raises(ValueError, match="every p, r and w row must come before every n row"):
         layout.read_floorplan(path, fingers)
 
 
@@ -238,3 +241,88 @@ def test_biasref_floorplan_refuses_counts_it_can_not_place(name, fingers, messag
     devices[name] = dict(devices[name], fingers=fingers)
     with pytest.raises(ValueError, match=message):
         module.rows(devices)
+
+
+ISLAND_ROWS = """
+[[layout.row]]
+well = "p"
+slots = ["dummy", "MN_1", "dummy"]
+
+[[layout.row]]
+{island}
+
+[[layout.row]]
+well = "n"
+slots = ["dummy", "MS_1", "dummy"]
+"""
+
+
+def island_fingers():
+    ports, fingers = layout.read_schematic(CASES / "layout_island.spice", "layout_island")
+    assert ports == ["VDD", "VSS", "IN", "OUT", "EN"]
+    return fingers
+
+
+def island_floorplan(tmp_path, island, rows=ISLAND_ROWS):
+    path = tmp_path / "layout_island.toml"
+    path.write_text(rows.format(island=island))
+    return layout.read_floorplan(path, island_fingers())
+
+
+def test_floorplan_of_a_row_in_a_well_of_its_own():
+    rows = layout.read_floorplan(CASES / "layout_island.toml", island_fingers())
+    assert [(row["well"], row["rail"]) for row in rows] == [("p", "VSS"), ("w", "WB"), ("n", "VDD")]
+    dummy = rows[1]["devices"][0]
+    assert {dummy[terminal] for terminal in (*layout.TERMINALS, "body")} == {"WB"}
+    assert (dummy["model"], dummy["w"], dummy["l"]) == ("pfet", 1.0, 4)
+
+
+@pytest.mark.parametrize("island, message", [
+    ('well = "w"\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', 'a row of well = "w", and only such a row, names'),
+    ('well = "p"\nbody = "WB"\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', 'and only such a row, names'),
+    ('well = "w"\nbody = "VDD"\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', "a net other than VDD and VSS"),
+    ('well = "w"\nbody = 3\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', "a net other than VDD and VSS"),
+    ('well = "w"\nbody = "WX"\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', "the body of MA_1 is on WB, not on WX"),
+    ('well = "w"\nbody = "WB"\nwidth = 3\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', "a row has the keys well"),
+])
+def test_bad_row_in_a_well_of_its_own_fails(tmp_path, island, message):
+    with pytest.raises(ValueError, match=message):
+        island_floorplan(tmp_path, island)
+
+
+def test_nfet_in_a_well_of_its_own_fails(tmp_path):
+    rows = ISLAND_ROWS.replace('[[layout.row]]\nwell = "p"\nslots = ["dummy", "MN_1", "dummy"]\n', "")
+    with pytest.raises(ValueError, match=r"MN_1 \(nfet\) can't stand in a row of well = \"w\""):
+        island_floorplan(tmp_path, 'well = "w"\nbody = "WB"\nslots = ["dummy", "MA_1", "MN_1", "MA_2", "dummy"]', rows)
+
+
+def test_row_in_a_well_of_its_own_after_an_n_row_fails(tmp_path):
+    rows = ISLAND_ROWS.replace("[[layout.row]]\n{island}\n", "") + '\n[[layout.row]]\n{island}\n'
+    with pytest.raises(ValueError, match="every p, r and w row must come before every n row"):
+        island_floorplan(tmp_path, 'well = "w"\nbody = "WB"\nslots = ["dummy", "MA_1", "MA_2", "dummy"]', rows)
+
+
+def test_island_ring_leaves_metal_off_its_right_side_only():
+    shapes = layout.island(1200, 5000, 9000, 8000)
+    metal = [rect for layer, rect in shapes if layer in ("metal1", "mcon")]
+    # the tracks leave across the right side at x = 9000 on metal1, so nothing of metal1 or mcon stands there
+    # between the top and bottom sides
+    assert not [rect for rect in metal if rect[0] > 8000 and rect[1] > 5200 and rect[3] < 7800]
+    assert [rect for rect in metal if rect[2] < 1400 and rect[1] < 5200 and rect[3] > 7800]
+    taps = [rect for layer, rect in shapes if layer == "nsubdiff"]
+    assert any(rect[0] > 8800 and rect[1] < 5000 and rect[3] > 8000 for rect in taps)
+    wells = [rect for layer, rect in shapes if layer == "nwell"]
+    assert wells == [(1200 - layout.ISLAND_WELL_OVER, 5000 - layout.ISLAND_WELL_OVER,
+                      9000 + layout.ISLAND_WELL_OVER, 8000 + layout.ISLAND_WELL_OVER)]
+
+
+def test_island_gds(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    for suffix in (".spice", ".toml"):
+        shutil.copy(CASES / f"layout_island{suffix}", tmp_path / "cells")
+    monkeypatch.chdir(tmp_path)
+    assert layout.main("layout_island") == 0
+    assert (tmp_path / "build" / "gds" / "layout_island.gds").stat().st_size > 0
+    script = (tmp_path / "build" / "layout" / "layout_island.tcl").read_text()
+    # the substrate's n-well island and the n region's well, each painted once
+    assert script.count("paint nwell") == 2

@@ -138,20 +138,89 @@ def test_compensation_cap_deck_drives_the_gate_at_ng(device, terminal):
     assert "vng ng 0 dc 0.4 ac 1" in text and terminal in text
 
 
-def test_trim_leak_deck_holds_every_finger_of_the_trim_and_m3():
+def test_trim_leak_deck_holds_every_finger_of_each_group_with_each_well():
     leak = study("trim_leak")
-    devices = aid_sizes()
-    text = leak.deck(devices)
-    trim = sum(devices[name]["fingers"] for name in leak.GROUPS["trim"])
-    assert sum(line.startswith("x") and line.split()[1] == "trim" for line in text.splitlines()) == trim == 23
-    assert sum(line.startswith("x") and line.split()[1] == "m3" for line in text.splitlines()) == 4
+    text = leak.leak_deck(aid_sizes())
+    fingers = [line.split() for line in text.splitlines() if line.startswith("x")]
+    for group, count in (("trim", 15), ("copy", 15), ("m3", 4)):
+        for well in ("vdd", "fbb"):
+            drains = [words for words in fingers if words[1] == f"{group}_{well}"]
+            assert len(drains) == count
+            assert all(words[2:5] == ["vdd", "vdd", well] for words in drains)
+    assert "vfbb fbb 0 {0.875*vdd}" in text.splitlines()
 
 
 def test_trim_leak_deck_of_an_nfet_fails():
     leak = study("trim_leak")
-    devices = dict(aid_sizes(), MTP={"model": "nfet", "w": 0.5, "l": 4, "fingers": 8})
-    with pytest.raises(ValueError, match="MTP is not a pfet"):
-        leak.deck(devices)
+    devices = dict(aid_sizes(), MY7={"model": "nfet", "w": 1.0, "l": 4, "fingers": 7})
+    with pytest.raises(ValueError, match="MY7 is not a pfet"):
+        leak.leak_deck(devices)
+
+
+def neuron_schematic():
+    return (STUDIES.parent / "cells" / "neuron.spice").read_text()
+
+
+def test_trim_leak_sensed_cell_puts_a_source_in_the_drain_of_every_finger():
+    leak = study("trim_leak")
+    text = leak.sensed_cell(neuron_schematic(), aid_sizes())
+    sources = [line for line in text.splitlines() if line.startswith(("VMT", "VM3_"))]
+    assert len(sources) == 19
+    assert "VMT3_8 DMT3_8 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
+    assert "XMT0_1 DMT0_1 PG VDD W0 " in text and "XM3_1 DM3_1 PG VDD VDD " in text
+    assert not any(line.startswith(("XMT", "XM3_")) and line.split()[1] == "IN" for line in text.splitlines())
+    # the copy on branch Y is not sensed
+    assert "XMY8_1 Y PG VDD FBB " in text
+
+
+def test_trim_leak_sensed_cell_that_lacks_a_finger_fails():
+    leak = study("trim_leak")
+    cell = neuron_schematic().replace("XMT3_8 ", "XMT3_9 ")
+    with pytest.raises(ValueError, match="lacks the finger lines XMT3_8 with"):
+        leak.sensed_cell(cell, aid_sizes())
+
+
+def test_trim_leak_sensed_cell_of_an_nfet_fails():
+    leak = study("trim_leak")
+    devices = dict(aid_sizes(), M3={"model": "nfet", "w": 4, "l": 0.7, "fingers": 4})
+    with pytest.raises(ValueError, match="M3 is not a pfet"):
+        leak.sensed_cell(neuron_schematic(), devices)
+
+
+def test_trim_leak_operating_deck_reads_every_sensed_finger_at_each_code():
+    leak = study("trim_leak")
+    text = leak.operating_deck(leak.netlist.render_bench("trimmed"), aid_sizes())
+    assert text.count(".control") == 1 and "tran " not in text and "dc vcode" not in text
+    for code in (0, 8, 15):
+        assert f"alter vcode dc = {code}" in text.splitlines()
+        assert f"echo code{code}_trim_na = $&current" in text and f"echo code{code}_m3_na = $&current" in text
+    assert text.count("i(v.xdut.vmt") == 3 * 15 and text.count("i(v.xdut.vm3_") == 3 * 4
+
+
+def test_trim_leak_operating_deck_without_the_code_source_fails():
+    leak = study("trim_leak")
+    bench = leak.netlist.render_bench("trimmed").replace("vcode code 0 8", "vcode code 1 8")
+    with pytest.raises(ValueError, match="no single line starting 'vcode code 0 '"):
+        leak.operating_deck(bench, aid_sizes())
+
+
+def test_trim_range_deck_holds_each_code():
+    trim_range = study("trim_range")
+    text = trim_range.range_deck(trim_range.netlist.render_bench("trimmed"))
+    assert text.count(".control") == 1 and "tran " not in text and "dc vcode" not in text
+    assert "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron" in text.splitlines()
+    for code in (0, 8, 15):
+        assert f"alter vcode dc = {code}" in text.splitlines()
+        assert f"echo centre_code{code}_mv = $&centre" in text.splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [("vcode code 0 8", "vcode code 1 8", "no single line starting 'vcode"),
+                                               (".control", "* no control", "exactly one .control section")])
+def test_trim_range_deck_of_a_bench_without_the_expected_line_fails(old, new, message):
+    trim_range = study("trim_range")
+    bench = trim_range.netlist.render_bench("trimmed").replace(old, new)
+    with pytest.raises(ValueError, match=message):
+        trim_range.range_deck(bench)
 
 
 def test_state_deck_holds_the_gates_for_the_first_operating_point():
