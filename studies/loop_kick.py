@@ -14,6 +14,9 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
+# the trimmed bench holds biasref beside the neuron
+BIASREF = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "biasref.spice").read_text()
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
 SOURCE = "/300.15)*min(1"
@@ -37,7 +40,7 @@ def kick_deck(bench_text):
 
 
 def main(cell_path):
-    cell = pathlib.Path(cell_path).read_text()
+    cell = pathlib.Path(cell_path).read_text() + BIASREF
     deck = kick_deck(netlist.render_bench("trimmed"))
     points = [(process, temp) for process in PROCESSES for temp in TEMPS]
     with tempfile.TemporaryDirectory() as scratch, concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

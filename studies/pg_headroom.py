@@ -17,6 +17,9 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
+# the trimmed bench holds biasref beside the neuron
+BIASREF = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "biasref.spice").read_text()
+
 # (width of a finger, length) of M3 and M5, four fingers each
 SIZINGS = ((4.0, 0.7), (2.0, 0.7), (1.4, 0.5), (3.0, 1.0))
 SEEDS = range(1, 21)
@@ -48,6 +51,7 @@ def main():
               "least, greatest, latched seeds")
         for width, length in SIZINGS:
             cell = netlist.render_cell("neuron", changes={name: {"w": width, "l": length} for name in ("M3", "M5")})
+            cell += BIASREF
             base = scratch / f"{width}_{length}"
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 hot = pool.submit(run, cell, base / "fs85", "fs", 85)

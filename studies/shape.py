@@ -17,6 +17,9 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
+# the trimmed bench holds biasref beside the neuron
+BIASREF = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "biasref.spice").read_text()
+
 POINTS = [(process, temp) for process in spice.PROCESSES for temp in (-40, 27, 85)]
 # (label, PTAT share, length of M4, M6 and M6B or None for the committed one)
 VARIANTS = (
@@ -44,7 +47,7 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         for label, share, length in VARIANTS:
             changes = {name: {"l": length} for name in ("M4", "M6", "M6B")} if length else None
-            cell = netlist.render_cell("neuron", changes=changes)
+            cell = netlist.render_cell("neuron", changes=changes) + BIASREF
             bench = deck(share)
             folder = pathlib.Path(scratch) / re.sub(r"\W+", "_", label)
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

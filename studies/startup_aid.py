@@ -18,6 +18,9 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
+# the trimmed bench holds biasref beside the neuron
+BIASREF = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "biasref.spice").read_text()
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
 AID = ("MSY", "MSX", "MF", "MSN", "MATS", "MBTS")
@@ -57,7 +60,7 @@ def currents_deck(bench_text):
 
 def main():
     sizes = netlist.read_sizes(netlist.project_root() / "cells" / "neuron.toml")["device"]
-    cell = netlist.render_cell("neuron")
+    cell = netlist.render_cell("neuron") + BIASREF
     cells = {"with": cell, "without": without_aid(cell, sizes)}
     startup = netlist.render_bench("startup")
     ops = currents_deck(netlist.render_bench("trimmed"))

@@ -13,6 +13,9 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
+# the trimmed bench holds biasref beside the neuron
+BIASREF = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "biasref.spice").read_text()
+
 STATES = {"PG at VDD, NG at VSS": (1.0, 0.0), "PG and NG at VSS": (0.0, 0.0), "PG at VSS, NG at VDD": (0.0, 1.0)}
 POINTS = tuple((process, temp) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 85))
 FIGURES = "* figures at the run's own temperature"
@@ -37,7 +40,7 @@ def state_deck(bench_text, pg, ng):
 
 
 def main(cell_path):
-    cell = pathlib.Path(cell_path).read_text()
+    cell = pathlib.Path(cell_path).read_text() + BIASREF
     bench = netlist.render_bench("trimmed")
     jobs = [(state, point) for state in STATES for point in POINTS]
     with tempfile.TemporaryDirectory() as scratch, concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -142,7 +142,8 @@ def test_trim_leak_deck_holds_every_finger_of_each_group_with_each_well():
     leak = study("trim_leak")
     text = leak.leak_deck(aid_sizes())
     fingers = [line.split() for line in text.splitlines() if line.startswith("x")]
-    for group, count in (("trim", 15), ("copy", 15), ("m3", 4)):
+    # the cell's units are two fingers each
+    for group, count in (("trim", 30), ("copy", 30), ("m3", 4)):
         for well in ("vdd", "fbb"):
             drains = [words for words in fingers if words[1] == f"{group}_{well}"]
             assert len(drains) == count
@@ -165,8 +166,8 @@ def test_trim_leak_sensed_cell_puts_a_source_in_the_drain_of_every_finger():
     leak = study("trim_leak")
     text = leak.sensed_cell(neuron_schematic(), aid_sizes())
     sources = [line for line in text.splitlines() if line.startswith(("VMT", "VM3_"))]
-    assert len(sources) == 19
-    assert "VMT3_8 DMT3_8 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
+    assert len(sources) == 34
+    assert "VMT3_16 DMT3_16 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
     assert "XMT0_1 DMT0_1 PG VDD W0 " in text and "XM3_1 DM3_1 PG VDD VDD " in text
     assert not any(line.startswith(("XMT", "XM3_")) and line.split()[1] == "IN" for line in text.splitlines())
     # the copy on branch Y is not sensed
@@ -175,7 +176,7 @@ def test_trim_leak_sensed_cell_puts_a_source_in_the_drain_of_every_finger():
 
 def test_trim_leak_sensed_cell_that_lacks_a_finger_fails():
     leak = study("trim_leak")
-    cell = neuron_schematic().replace("XMT3_8 ", "XMT3_9 ")
+    cell = neuron_schematic().replace("XMT3_8 ", "XMT3_99 ")
     with pytest.raises(ValueError, match="lacks the finger lines XMT3_8 with"):
         leak.sensed_cell(cell, aid_sizes())
 
@@ -194,7 +195,7 @@ def test_trim_leak_operating_deck_reads_every_sensed_finger_at_each_code():
     for code in (0, 8, 15):
         assert f"alter vcode dc = {code}" in text.splitlines()
         assert f"echo code{code}_trim_na = $&current" in text and f"echo code{code}_m3_na = $&current" in text
-    assert text.count("i(v.xdut.vmt") == 3 * 15 and text.count("i(v.xdut.vm3_") == 3 * 4
+    assert text.count("i(v.xdut.vmt") == 3 * 30 and text.count("i(v.xdut.vm3_") == 3 * 4
 
 
 def test_trim_leak_operating_deck_without_the_code_source_fails():
@@ -256,3 +257,40 @@ def test_biasref_corners_sense_needs_each_line_once():
     assert sensed.count("VMS SXS SX 0") == 1
     with pytest.raises(ValueError, match="no single line"):
         corners.sensed_cell(text.replace("XMS_1 SX S VSS", "XMS_1 SY S VSS"), None)
+
+
+def test_trim_tracking_shift_moves_the_gate_of_every_m4_finger_and_nothing_else():
+    tracking = study("trim_tracking")
+    cell = (STUDIES.parent / "cells" / "neuron.spice").read_text()
+    before = cell.splitlines()
+    after = tracking.shifted(cell, -0.8).splitlines()
+    assert len(after) == len(before) + 1
+    source = after.index("VNG_SHIFT NG_SHIFT NG -0.8m")
+    assert source < after.index(".ends neuron")
+    fingers = [line for line in after if line.startswith("XM4_")]
+    assert len(fingers) == sum(line.startswith("XM4_") for line in before) == 4
+    assert all(line.split()[2] == "NG_SHIFT" for line in fingers)
+    changed = [(old, new) for old, new in zip(before, after[:source] + after[source + 1:]) if old != new]
+    assert [new for _, new in changed] == fingers
+    assert all(new.replace(" NG_SHIFT ", " NG ") == old for old, new in changed)
+
+
+def test_trim_tracking_shift_of_a_cell_without_m4_fails():
+    tracking = study("trim_tracking")
+    cell = (STUDIES.parent / "cells" / "neuron.spice").read_text().replace("XM4_", "XM9_")
+    with pytest.raises(ValueError, match="no finger of M4"):
+        tracking.shifted(cell, 0.8)
+
+
+def test_trim_tracking_drift_is_taken_against_the_unshifted_cell():
+    tracking = study("trim_tracking")
+    results = {}
+    for shift in tracking.SHIFTS_MV:
+        centres = (-5.0, -1.0, 5.0) if shift == 1.6 else (-3.0, -1.0, 2.0)
+        for temp, centre in zip(tracking.TEMPS, centres):
+            results["body", "tt", shift, temp] = {"centre_offset_mv": [centre], "centre_code8_mv": [-1.0 - 25 * shift],
+                                                  "centre_code": [8.0]}
+    rows = {row[0]: row for row in tracking.tracking(results, "body", "tt")}
+    # the shifted cell drifts by -4 and +6 mV, the unshifted one by -2 and +3 mV, against an added offset of -40 mV
+    assert rows[1.6][4] == [-2.0, 3.0] and rows[0.0][4] == [0.0, 0.0]
+    assert rows[1.6][5] == pytest.approx([5.0, -7.5]) and rows[0.0][5] == [None, None]

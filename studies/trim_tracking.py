@@ -1,0 +1,116 @@
+"""Study: how a trimmed-out offset drifts with the centre code held, for the body trim of the committed cell beside
+the current trim of commit 70c1a40. A source in series with the gate of every finger of M4 raises that gate above
+NG by a fixed shift, as a threshold mismatch of M4 would. For each shift the trimmed bench of the cell's own commit
+searches the bias and centre codes at 27 C and holds them at -40, 27 and 85 C. The study prints the untrimmed
+centre (code 8 at 27 C), the code, the trimmed centre at each temperature, its drift from 27 C less the drift of
+the unshifted cell at the same corner, and that drift as a share of the offset that the shift adds at code 8.
+NG's least voltage over the runs shows whether any run stood in the latched state of the loops.
+Run: .venv/bin/python studies/trim_tracking.py [PROCESS ...]  (default tt; about four minutes a process on two
+cores; run folders in build/studies/trim_tracking/)
+"""
+
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from pastrimsizer import netlist, spice  # noqa: E402
+
+OLD_COMMIT = "70c1a40"
+SHIFTS_MV = (-1.6, -0.8, 0.0, 0.8, 1.6)
+TEMPS = (-40, 27, 85)
+M4_FINGER = re.compile(r"^XM4_\d+\s")
+GATE = "NG_SHIFT"
+
+
+def shifted(cell_text, shift_mv):
+    """The cell with the gate of every finger of M4 on a node of its own, held shift_mv above NG by a source."""
+    if GATE in cell_text:
+        raise ValueError(f"the cell already has a node {GATE}")
+    lines = cell_text.splitlines()
+    fingers = [index for index, line in enumerate(lines) if M4_FINGER.match(line)]
+    if not fingers:
+        raise ValueError("the cell has no finger of M4")
+    for index in fingers:
+        fields = lines[index].split()
+        if fields[2] != "NG":
+            raise ValueError(f"{fields[0]} has its gate on {fields[2]}, not on NG")
+        lines[index] = " ".join(fields[:2] + [GATE] + fields[3:])
+    lines.insert(fingers[-1] + 1, f"V{GATE} {GATE} NG {shift_mv:g}m")
+    return "\n".join(lines) + "\n"
+
+
+def git_show(path):
+    return subprocess.run(["git", "show", f"{OLD_COMMIT}:{path}"], cwd=netlist.project_root(), check=True,
+                          capture_output=True, text=True).stdout
+
+
+def sources():
+    """The neuron, biasref and trimmed bench of the working tree and of the old commit, by trim."""
+    root = netlist.project_root()
+    return {
+        "body": ((root / "cells" / "neuron.spice").read_text(), (root / "cells" / "biasref.spice").read_text(),
+                 (root / "benches" / "trimmed.sp").read_text()),
+        "current": (git_show("cells/neuron.spice"), git_show("cells/biasref.spice"), git_show("benches/trimmed.sp")),
+    }
+
+
+def tracking(results, trim, process):
+    """For each shift: untrimmed centre, code, trimmed centres, their drift relative to the unshifted cell, and the
+    drift in percent of the offset that the shift adds at code 8 (None for no shift)."""
+    def centre(shift, temp):
+        return results[trim, process, shift, temp]["centre_offset_mv"][0]
+
+    nominal = results[trim, process, 0.0, 27]["centre_code8_mv"][0]
+    rows = []
+    for shift in SHIFTS_MV:
+        codes = {results[trim, process, shift, temp]["centre_code"][0] for temp in TEMPS}
+        if len(codes) != 1:
+            raise RuntimeError(f"{trim} trim, {process}, shift {shift:g} mV: the held code differs between "
+                               f"temperatures ({sorted(codes)})")
+        untrimmed = results[trim, process, shift, 27]["centre_code8_mv"][0]
+        centres = [centre(shift, temp) for temp in TEMPS]
+        drifts = [(centre(shift, temp) - centre(shift, 27)) - (centre(0.0, temp) - centre(0.0, 27))
+                  for temp in TEMPS if temp != 27]
+        added = untrimmed - nominal
+        shares = [100 * drift / added if shift else None for drift in drifts]
+        rows.append((shift, untrimmed, int(codes.pop()), centres, drifts, shares))
+    return rows
+
+
+def main(processes):
+    for process in processes:
+        if process not in spice.PROCESSES:
+            raise SystemExit(f"trim_tracking: unknown process corner {process!r}")
+    base = netlist.project_root() / "build" / "studies" / "trim_tracking"
+    texts = sources()
+    jobs = [(trim, process, shift, temp) for process in processes for trim in texts for shift in SHIFTS_MV
+            for temp in TEMPS]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {}
+        for trim, process, shift, temp in jobs:
+            cell, biasref, bench = texts[trim]
+            folder = base / f"{trim}_{process}_{shift:+g}mV_{temp}C"
+            futures[trim, process, shift, temp] = pool.submit(
+                spice.run_deck, bench, shifted(cell, shift) + biasref, folder, process, temp)
+        results = {job: future.result() for job, future in futures.items()}
+
+    print("trim     point  shift (mV)  code 8 (mV)  code  centre -40, 27, 85 C (mV)   drift less nominal's "
+          "-40, 85 C (mV)  share -40, 85 C (%)")
+    for process in processes:
+        for trim in texts:
+            for shift, untrimmed, code, centres, drifts, shares in tracking(results, trim, process):
+                share = "".join(f"{value:8.1f}" if value is not None else f"{'-':>8}" for value in shares)
+                print(f"{trim:8} {process:5} {shift:+10.2f} {untrimmed:12.2f} {code:5d}  "
+                      f"{centres[0]:8.2f} {centres[1]:8.2f} {centres[2]:8.2f}    {drifts[0]:8.2f} {drifts[1]:8.2f}"
+                      f"       {share}")
+    least = min(figures["ng_margin_v"][0] for figures in results.values())
+    print(f"NG's least voltage over the {len(results)} runs: {least:.4f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:] or ["tt"]))
