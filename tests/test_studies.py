@@ -142,8 +142,8 @@ def test_trim_leak_deck_holds_every_finger_of_each_group_with_each_well():
     leak = study("trim_leak")
     text = leak.leak_deck(aid_sizes())
     fingers = [line.split() for line in text.splitlines() if line.startswith("x")]
-    # the cell's units are two fingers each
-    for group, count in (("trim", 30), ("copy", 30), ("m3", 4)):
+    # the cell's units are three fingers each
+    for group, count in (("trim", 45), ("copy", 45), ("m3", 4)):
         for well in ("vdd", "fbb"):
             drains = [words for words in fingers if words[1] == f"{group}_{well}"]
             assert len(drains) == count
@@ -166,8 +166,8 @@ def test_trim_leak_sensed_cell_puts_a_source_in_the_drain_of_every_finger():
     leak = study("trim_leak")
     text = leak.sensed_cell(neuron_schematic(), aid_sizes())
     sources = [line for line in text.splitlines() if line.startswith(("VMT", "VM3_"))]
-    assert len(sources) == 34
-    assert "VMT3_16 DMT3_16 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
+    assert len(sources) == 49
+    assert "VMT3_24 DMT3_24 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
     assert "XMT0_1 DMT0_1 PG VDD W0 " in text and "XM3_1 DM3_1 PG VDD VDD " in text
     assert not any(line.startswith(("XMT", "XM3_")) and line.split()[1] == "IN" for line in text.splitlines())
     # the copy on branch Y is not sensed
@@ -195,7 +195,7 @@ def test_trim_leak_operating_deck_reads_every_sensed_finger_at_each_code():
     for code in (0, 8, 15):
         assert f"alter vcode dc = {code}" in text.splitlines()
         assert f"echo code{code}_trim_na = $&current" in text and f"echo code{code}_m3_na = $&current" in text
-    assert text.count("i(v.xdut.vmt") == 3 * 30 and text.count("i(v.xdut.vm3_") == 3 * 4
+    assert text.count("i(v.xdut.vmt") == 3 * 45 and text.count("i(v.xdut.vm3_") == 3 * 4
 
 
 def test_trim_leak_operating_deck_without_the_code_source_fails():
