@@ -1,11 +1,11 @@
 """Study: what the centre trim's units and M3 pass at fs and ff, 27 and 85 C, against the standing current.
 
 Part 1 holds every finger with its gate at VDD (VSG = 0) and its drain at VDD/2, once with its well at VDD and once
-at FBB (7/8 of VDD), and prints the current of the 15 main units MT0 to MT3, of the 15 units of branch Y (MY8 and
-MY7) and of M3's four fingers, sized from cells/neuron.toml. Part 2 runs operating points of the trimmed bench's
-circuit at zero input with the code held at 0, 8 and 15, on a copy of cells/neuron.spice with a zero-volt source
-in the drain of every finger of MT0 to MT3 and M3, and prints PG and the current of the main units and of M3 beside
-the stand-in's IBIAS.
+at FBB (7/8 of VDD), and prints the current of the 15 main units (MT0 to MT3 and ML0 to ML3), of the 15 units of
+branch Y (MY8, MZ8, MY7 and MZ7) and of M3's four fingers, sized from cells/neuron.toml. Part 2 runs operating points
+of the trimmed bench's circuit at zero input with the code held at 0, 8 and 15, on a copy of cells/neuron.spice with a
+zero-volt source in the drain of every finger of the main units and of M3, and prints PG and the current of the main
+units and of M3 beside the stand-in's IBIAS.
 Run: .venv/bin/python studies/trim_leak.py  (a few seconds on two cores)
 """
 
@@ -18,7 +18,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import netlist, spice  # noqa: E402
 
 POINTS = (("fs", 27), ("fs", 85), ("ff", 27), ("ff", 85))
-GROUPS = {"trim": ("MT0", "MT1", "MT2", "MT3"), "copy": ("MY8", "MY7"), "m3": ("M3",)}
+GROUPS = {"trim": ("MT0", "MT1", "MT2", "MT3", "ML0", "ML1", "ML2", "ML3"), "copy": ("MY8", "MZ8", "MY7", "MZ7"),
+          "m3": ("M3",)}
 WELLS = ("vdd", "fbb")
 SENSED = ("trim", "m3")
 CODES = (0, 8, 15)
@@ -55,7 +56,7 @@ def leak_deck(devices):
 
 
 def sensed_cell(cell_text, devices):
-    """The schematic with a zero-volt source from the drain of every finger of MT0 to MT3 and M3 to IN."""
+    """The schematic with a zero-volt source from the drain of every finger of the main units and of M3 to IN."""
     names = [name for group in SENSED for name in GROUPS[group]]
     wanted = {f"X{name}_{finger}" for name, finger, _ in pfet_fingers(devices, names)}
     sensed = set()
@@ -113,13 +114,13 @@ def main():
         operating_points = {point: future.result() for point, future in operating_points.items()}
 
     print("VSG = 0, drains at VDD/2 (nA), each group with its well at VDD and at FBB; IBIAS at code 8")
-    print("point      MT0 to MT3, 15 units   MY8 and MY7, 15 units   M3, 4 fingers          IBIAS")
+    print("point      main units, 15         units of branch Y, 15   M3, 4 fingers          IBIAS")
     for point in POINTS:
         figures = leaks[point]
         columns = "  ".join(f"{figures[f'{group}_vdd_na'][0]:10.4f} {figures[f'{group}_fbb_na'][0]:10.4f}"
                             for group in GROUPS)
         print(f"{point[0]} {point[1]:3d} C  {columns}  {operating_points[point]['code8_ibias_na'][0]:9.2f}")
-    print("zero input, PG at its operating point: PG (V), MT0 to MT3 and M3 (nA), IBIAS (nA), MT0 to MT3 in "
+    print("zero input, PG at its operating point: PG (V), main units and M3 (nA), IBIAS (nA), main units in "
           "percent of IBIAS")
     for point in POINTS:
         figures = operating_points[point]

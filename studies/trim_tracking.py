@@ -1,14 +1,16 @@
 """Study: how a trimmed-out offset drifts with the centre code held, for the body trim of the committed cell beside
 the current trim of commit 70c1a40. A source in series with the gate of every finger of M4 raises that gate above
-NG by a fixed shift, as a threshold mismatch of M4 would. For each shift the trimmed bench of the cell's own commit
+NG by a fixed shift, as a threshold mismatch of M4 would, or with --device M3 raises the gate of every finger of M3
+above PG, as a threshold mismatch of the PMOS side would. For each shift the trimmed bench of the cell's own commit
 searches the bias and centre codes at 27 C and holds them at -40, 27 and 85 C. The study prints the untrimmed
 centre (code 8 at 27 C), the code, the trimmed centre at each temperature, its drift from 27 C less the drift of
 the unshifted cell at the same corner, and that drift as a share of the offset that the shift adds at code 8.
 NG's least voltage over the runs shows whether any run stood in the latched state of the loops.
-Run: .venv/bin/python studies/trim_tracking.py [PROCESS ...]  (default tt; about four minutes a process on two
-cores; run folders in build/studies/trim_tracking/)
+Run: .venv/bin/python studies/trim_tracking.py [--device M4|M3] [--jobs N] [PROCESS ...]  (default M4, 2 jobs
+and tt; about four minutes a process on two cores; run folders in build/studies/trim_tracking/)
 """
 
+import argparse
 import concurrent.futures
 import pathlib
 import re
@@ -21,24 +23,30 @@ from pastrimsizer import netlist, spice  # noqa: E402
 OLD_COMMIT = "70c1a40"
 SHIFTS_MV = (-1.6, -0.8, 0.0, 0.8, 1.6)
 TEMPS = (-40, 27, 85)
-M4_FINGER = re.compile(r"^XM4_\d+\s")
-GATE = "NG_SHIFT"
+# the device whose threshold is shifted, and the gate that its fingers share
+GATES = {"M4": "NG", "M3": "PG"}
 
 
-def shifted(cell_text, shift_mv):
-    """The cell with the gate of every finger of M4 on a node of its own, held shift_mv above NG by a source."""
-    if GATE in cell_text:
-        raise ValueError(f"the cell already has a node {GATE}")
+def shifted(cell_text, shift_mv, device="M4"):
+    """The cell with the gate of every finger of the device on a node of its own, held shift_mv above the device's
+    gate (NG for M4, PG for M3) by a source."""
+    if device not in GATES:
+        raise ValueError(f"the study shifts {' or '.join(GATES)}, not {device!r}")
+    gate = GATES[device]
+    node = f"{gate}_SHIFT"
+    if node in cell_text:
+        raise ValueError(f"the cell already has a node {node}")
+    finger = re.compile(rf"^X{device}_\d+\s")
     lines = cell_text.splitlines()
-    fingers = [index for index, line in enumerate(lines) if M4_FINGER.match(line)]
+    fingers = [index for index, line in enumerate(lines) if finger.match(line)]
     if not fingers:
-        raise ValueError("the cell has no finger of M4")
+        raise ValueError(f"the cell has no finger of {device}")
     for index in fingers:
         fields = lines[index].split()
-        if fields[2] != "NG":
-            raise ValueError(f"{fields[0]} has its gate on {fields[2]}, not on NG")
-        lines[index] = " ".join(fields[:2] + [GATE] + fields[3:])
-    lines.insert(fingers[-1] + 1, f"V{GATE} {GATE} NG {shift_mv:g}m")
+        if fields[2] != gate:
+            raise ValueError(f"{fields[0]} has its gate on {fields[2]}, not on {gate}")
+        lines[index] = " ".join(fields[:2] + [node] + fields[3:])
+    lines.insert(fingers[-1] + 1, f"V{node} {node} {gate} {shift_mv:g}m")
     return "\n".join(lines) + "\n"
 
 
@@ -80,24 +88,33 @@ def tracking(results, trim, process):
     return rows
 
 
-def main(processes):
+def main(argv):
+    parser = argparse.ArgumentParser(prog="trim_tracking")
+    parser.add_argument("--device", choices=sorted(GATES), default="M4")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("processes", nargs="*", default=["tt"])
+    options = parser.parse_args(argv)
+    processes, device = options.processes, options.device
     for process in processes:
         if process not in spice.PROCESSES:
             raise SystemExit(f"trim_tracking: unknown process corner {process!r}")
+    if options.jobs < 1:
+        raise SystemExit("trim_tracking: --jobs must be at least 1")
     base = netlist.project_root() / "build" / "studies" / "trim_tracking"
     texts = sources()
     jobs = [(trim, process, shift, temp) for process in processes for trim in texts for shift in SHIFTS_MV
             for temp in TEMPS]
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = {}
         for trim, process, shift, temp in jobs:
             cell, biasref, bench = texts[trim]
-            folder = base / f"{trim}_{process}_{shift:+g}mV_{temp}C"
+            folder = base / f"{trim}_{device}_{process}_{shift:+g}mV_{temp}C"
             futures[trim, process, shift, temp] = pool.submit(
-                spice.run_deck, bench, shifted(cell, shift) + biasref, folder, process, temp)
+                spice.run_deck, bench, shifted(cell, shift, device) + biasref, folder, process, temp)
         results = {job: future.result() for job, future in futures.items()}
 
+    print(f"threshold of {device} shifted")
     print("trim     point  shift (mV)  code 8 (mV)  code  centre -40, 27, 85 C (mV)   drift less nominal's "
           "-40, 85 C (mV)  share -40, 85 C (%)")
     for process in processes:
@@ -113,4 +130,4 @@ def main(processes):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or ["tt"]))
+    sys.exit(main(sys.argv[1:]))

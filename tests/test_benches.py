@@ -33,11 +33,11 @@ def test_trimmed_figures_of_an_ideal_neuron(variant, tmp_path):
 
 @pytest.mark.parametrize("temp", [-40, 27, 85])
 def test_stand_in_ibias_is_flat_plus_ptat(temp, tmp_path):
-    # 0.76 uA at 27 C, 65 percent of it proportional to absolute temperature, worked by hand
-    expected = 0.76 * (0.35 + 0.65 * (temp + 273.15) / 300.15)
+    # 0.78 uA at 27 C, 65 percent of it proportional to absolute temperature, worked by hand
+    expected = 0.78 * (0.35 + 0.65 * (temp + 273.15) / 300.15)
     figures = run("trimmed", CASES / "ideal_neuron_bump_high.spice", tmp_path, temp=temp)
     assert figures["ibias_ua"] == pytest.approx(expected, rel=1e-4)
-    assert figures["ibias_ua"] == pytest.approx({-40: 0.6497, 27: 0.76, 85: 0.8555}[temp], abs=1e-4)
+    assert figures["ibias_ua"] == pytest.approx({-40: 0.6668, 27: 0.78, 85: 0.8780}[temp], abs=1e-4)
 
 
 @pytest.mark.parametrize("temp, offset", [(-40, -67), (85, 58)])

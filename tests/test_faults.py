@@ -83,7 +83,9 @@ def test_msb_fault_moves_only_the_units_of_c3_from_in_to_branch_y(tmp_path, monk
     intact = netlist.render_cell("neuron").splitlines()
     assert len(faulted) == len(intact)
     changed = [(before, after) for before, after in zip(intact, faulted) if before != after]
-    assert len(changed) == netlist.read_sizes(ROOT / "cells" / "neuron.toml")["device"]["MT3"]["fingers"] == 24
+    devices = netlist.read_sizes(ROOT / "cells" / "neuron.toml")["device"]
+    # a unit of C3 is a wide finger of MT3 and a narrow one of ML3
+    assert len(changed) == devices["MT3"]["fingers"] + devices["ML3"]["fingers"] == 16
     for before, after in changed:
-        assert before.startswith("XMT3_") and before.split()[1] == "IN"
+        assert before.startswith(("XMT3_", "XML3_")) and before.split()[1] == "IN"
         assert after.split()[1] == "Y" and after.split()[2:] == before.split()[2:]

@@ -142,8 +142,8 @@ def test_trim_leak_deck_holds_every_finger_of_each_group_with_each_well():
     leak = study("trim_leak")
     text = leak.leak_deck(aid_sizes())
     fingers = [line.split() for line in text.splitlines() if line.startswith("x")]
-    # the cell's units are three fingers each
-    for group, count in (("trim", 45), ("copy", 45), ("m3", 4)):
+    # a unit of the cell is a wide and a narrow finger
+    for group, count in (("trim", 30), ("copy", 30), ("m3", 4)):
         for well in ("vdd", "fbb"):
             drains = [words for words in fingers if words[1] == f"{group}_{well}"]
             assert len(drains) == count
@@ -165,11 +165,11 @@ def neuron_schematic():
 def test_trim_leak_sensed_cell_puts_a_source_in_the_drain_of_every_finger():
     leak = study("trim_leak")
     text = leak.sensed_cell(neuron_schematic(), aid_sizes())
-    sources = [line for line in text.splitlines() if line.startswith(("VMT", "VM3_"))]
-    assert len(sources) == 49
-    assert "VMT3_24 DMT3_24 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
+    sources = [line for line in text.splitlines() if line.startswith(("VMT", "VML", "VM3_"))]
+    assert len(sources) == 34
+    assert "VMT3_8 DMT3_8 IN 0" in sources and "VML3_8 DML3_8 IN 0" in sources and "VM3_4 DM3_4 IN 0" in sources
     assert "XMT0_1 DMT0_1 PG VDD W0 " in text and "XM3_1 DM3_1 PG VDD VDD " in text
-    assert not any(line.startswith(("XMT", "XM3_")) and line.split()[1] == "IN" for line in text.splitlines())
+    assert not any(line.startswith(("XMT", "XML", "XM3_")) and line.split()[1] == "IN" for line in text.splitlines())
     # the copy on branch Y is not sensed
     assert "XMY8_1 Y PG VDD FBB " in text
 
@@ -195,7 +195,7 @@ def test_trim_leak_operating_deck_reads_every_sensed_finger_at_each_code():
     for code in (0, 8, 15):
         assert f"alter vcode dc = {code}" in text.splitlines()
         assert f"echo code{code}_trim_na = $&current" in text and f"echo code{code}_m3_na = $&current" in text
-    assert text.count("i(v.xdut.vmt") == 3 * 45 and text.count("i(v.xdut.vm3_") == 3 * 4
+    assert text.count("i(v.xdut.vmt") == text.count("i(v.xdut.vml") == 3 * 15 and text.count("i(v.xdut.vm3_") == 3 * 4
 
 
 def test_trim_leak_operating_deck_without_the_code_source_fails():
@@ -273,6 +273,23 @@ def test_trim_tracking_shift_moves_the_gate_of_every_m4_finger_and_nothing_else(
     changed = [(old, new) for old, new in zip(before, after[:source] + after[source + 1:]) if old != new]
     assert [new for _, new in changed] == fingers
     assert all(new.replace(" NG_SHIFT ", " NG ") == old for old, new in changed)
+
+
+def test_trim_tracking_shift_of_m3_moves_its_fingers_onto_a_gate_below_pg():
+    tracking = study("trim_tracking")
+    cell = (STUDIES.parent / "cells" / "neuron.spice").read_text()
+    after = tracking.shifted(cell, 1.6, "M3").splitlines()
+    assert "VPG_SHIFT PG_SHIFT PG 1.6m" in after
+    fingers = [line for line in after if line.startswith("XM3_")]
+    assert len(fingers) == 4 and all(line.split()[2] == "PG_SHIFT" for line in fingers)
+    assert not any(line.split()[2] == "PG_SHIFT" for line in after if line.startswith(("XM5_", "XMT", "XMY")))
+
+
+def test_trim_tracking_shift_of_another_device_fails():
+    tracking = study("trim_tracking")
+    cell = (STUDIES.parent / "cells" / "neuron.spice").read_text()
+    with pytest.raises(ValueError, match="not 'M6'"):
+        tracking.shifted(cell, 0.8, "M6")
 
 
 def test_trim_tracking_shift_of_a_cell_without_m4_fails():

@@ -3,7 +3,7 @@
 * and IBIAS from a shaped source on that supply,
 * a flat part plus a PTAT part written with the simulator's temperature, so neither counts in i(vdd); like the
 * PMOS output of a mirror, the source gives out within 0.1 V of the leg supply instead of driving IBIAS above it
-.param ibias_ua = 0.76
+.param ibias_ua = 0.78
 .param ptat_share = 0.65
 {% if ramp is defined and ramp -%}
 * the leg supply ramps from 0 with VDD, so MID and IBIAS come up alongside it
