@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built as the plan gives it, and the rows R1, C2, D1 and D5 and the rows of its own table name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -20,8 +20,8 @@ Findings of the plan's review
    * - R1
      - A 5 mV trim step spans -40 to +35 mV, while the current-programmed core without followers centres at 0.43 V (sf, -40 C) to 0.89 V (fs, 85 C). At the far end the best code leaves about 490 nA uncorrected and the slope collapses to 0.32 V/uA.
      - Serious
-     - The unit is sized for a step of 12 to 15 mV. The built unit is 10.2 nA, and the extracted cell reads -97.7, 2.7 and 88.6 mV at codes 0, 8 and 15 at tt, 27 C, a step of 12.4 mV (the signoff run). Regulated programming (F1) now holds M3 and M4 at the drain voltage that they see at zero input, and the untrimmed centre at 27 C lies within -4.2 to +5.9 mV at code 8 over the corners, and the unit is now 6.2 nA (operating point of the schematic at tt, 27 C, code 8, at commit fb4dbe5), a step of 7.7 mV (codes 0 and 15 read -61.2 and +54.7 mV in the signoff run at commit fb4dbe5).
-     - The trimmed bench prints the centre at codes 0, 8 and 15 at 27 C (``centre_code0_mv``, ``centre_code8_mv``, ``centre_code15_mv``), and the centre rows run in every signoff run. With the regulated programming the centre reads +7.1 mV at fs, 85 C and -9.9 mV at sf, -40 C (the signoff run at commit fb4dbe5).
+     - The unit is sized for a step of 12 to 15 mV. The built unit is 10.2 nA, and the extracted cell reads -97.7, 2.7 and 88.6 mV at codes 0, 8 and 15 at tt, 27 C, a step of 12.4 mV (the signoff run). Regulated programming (F1) now holds M3 and M4 at the drain voltage that they see at zero input, and the untrimmed centre at 27 C lies within -4.2 to +5.9 mV at code 8 over the corners, and the unit is now 6.2 nA (operating point of the schematic at tt, 27 C, code 8, at commit fb4dbe5), a step of 7.7 mV (codes 0 and 15 read -61.2 and +54.7 mV in the signoff run at commit fb4dbe5). The body trim of commit 1b73d47 has a step of 8.67 to 8.96 mV over the corners at 27 C, and the extracted cell reads -71.7, -0.9 and +60.2 mV at codes 0, 8 and 15 at tt, 27 C (signoff run at commit 1b73d47).
+     - The trimmed bench prints the centre at codes 0, 8 and 15 at 27 C (``centre_code0_mv``, ``centre_code8_mv``, ``centre_code15_mv``), and the centre rows run in every signoff run. With the regulated programming the centre reads +7.1 mV at fs, 85 C and -9.9 mV at sf, -40 C (the signoff run at commit fb4dbe5). With the body trim every corner takes code 8, and the schematic reads -64.9, +6.5 and +68.0 mV at codes 0, 8 and 15 at fs, 85 C and -73.8, -3.1 and +57.8 mV at sf, -40 C (doc/trim_range.md, ``studies/trim_range.py`` at commit 1b73d47).
    * - R2
      - 8.8 mV of centre for each mV of threshold offset on M3. A 1 um2 PMOS mirror gives about 135 mV of centre sigma, and 20 samples reach about plus or minus 300 mV.
      - Serious
@@ -123,8 +123,8 @@ Cases from the second review of the plan
    * - C2
      - The code is held from 27 C, and a 12 to 15 mV step leaves up to 6 to 7.5 mV of error, so the drift may use only 2.5 to 4 mV of the 10 mV row. A mismatch offset trimmed out at 27 C drifts with the gm of the centre devices, and the plan budgets that drift against the 100 mV range instead.
      - Serious, holds for the plan
-     - The centre budget in doc/neuron.md counts half a step, the held-code drift of the nominal cell and the held-code drift of a 3 sigma offset against the 10 mV row. The built core shows the effect: a sample with a 68.6 mV untrimmed offset, trimmed at 27 C, drifts 16.4 mV more than the nominal cell at -40 C and 14.6 mV less at 85 C (sample 2 at tt in the signoff run). With the regulated programming the nominal cell drifts by -10.0 mV (ss) from 27 to -40 C with the code held (the signoff run at commit fb4dbe5). The tracking trim is a later issue.
-     - The centre and centre_mc rows in every signoff run, which stand in signoff/pending.
+     - The centre budget in doc/neuron.md counts half a step, the held-code drift of the nominal cell and the held-code drift of a 3 sigma offset against the 10 mV row. The built core shows the effect: a sample with a 68.6 mV untrimmed offset, trimmed at 27 C, drifts 16.4 mV more than the nominal cell at -40 C and 14.6 mV less at 85 C (sample 2 at tt in the signoff run). With the regulated programming the nominal cell drifts by -10.0 mV (ss) from 27 to -40 C with the code held (the signoff run at commit fb4dbe5). The tracking trim is built: units beside M3 whose wells a bit moves from VDD to FBB, a finger of 1.0/4 um and one of 0.42/4 um a unit. The nominal cell now drifts by -4.09 to +7.26 mV from 27 C and holds the centre row at every item (signoff run at commit 1b73d47). A threshold offset of M4 or of M3 of 20 to 40 mV, trimmed out at 27 C, drifts by at most 7.9 percent of itself, against up to 12.5 percent with the old trim (doc/trim_tracking.md, studies/trim_tracking.py at commit 1b73d47). In 20 samples the largest trimmed-out offset inside the range (sample 19, +63.8 mV at code 8) drifts within 0.9 mV of the nominal cell, but sample 9 (-18.1 mV) drifts -7.8 mV beyond it at -40 C, through offsets that the trim does not follow (doc/neuron.md, Centre), so the budget does not close for every sample.
+     - The centre rows in every signoff run, and centre_mc, which stands in signoff/pending. studies/trim_tracking.py compares the drift of a trimmed-out offset with the tracking trim and with the trim of commit 70c1a40.
    * - C3
      - If PG starts low while NG is still at VSS, the Y branch and M3 run at full PMOS drive with OUT high and the supply far above 2 uA, and both amplifier tails, mirrored from NG, are off.
      - Serious
@@ -151,8 +151,8 @@ Findings built in the regulated programming
    * - D1
      - A 5 to 9 mV step needs 34 to 60 unit fingers of M3, and 34 fingers of 0.42/0.35 um with the gate at VDD source 2.65 uA at fs, 27 C and 9.94 uA at fs, 85 C.
      - Serious
-     - The trim is not drawn in M3. Its units are 15 leg units MU0 to MU3 and 8 units of MTP, pfet 0.5/4 um, behind switches MW0 to MW3 (0.42/4 um). At VSG = 0 and VDD/2 on their drains all 23 units pass 1.19 nA at fs, 27 C, 18.2 nA at fs, 85 C, 0.27 nA at ff, 27 C and 6.1 nA at ff, 85 C, against 0.79 uA of standing current at fs, 85 C (studies/trim_leak.py at commit 92eebdb). M3 itself passes 147 nA at fs, 85 C at VSG = 0 and is never turned off.
-     - studies/trim_leak.py, tabled here, and the centre rows at fs and ff, 85 C in every signoff run.
+     - The trim is not drawn in M3. Its units are 15 units, each a pfet finger of 1.0/4 um (MT0 to MT3) and one of 0.42/4 um (ML0 to ML3), in wells of their own, with a copy of 15 units on branch Y. At VSG = 0 and VDD/2 on their drains the 15 main units pass 1.78 nA at fs, 27 C, 26.4 nA at fs, 85 C, 0.38 nA at ff, 27 C and 8.2 nA at ff, 85 C with their wells at VDD, and 4.4, 52.2, 1.03 and 17.4 nA with their wells at FBB, against 0.878 uA of standing current at 85 C. M3 itself passes 147 nA at fs, 85 C at VSG = 0 and is never turned off. At the operating point the units carry 14.9 to 28.3 percent of IBIAS from code 0 to code 15 at fs and ff, 27 and 85 C (doc/trim_leakage.md, studies/trim_leak.py at commit 1b73d47).
+     - studies/trim_leak.py and doc/trim_leakage.md, and the centre rows at fs and ff, 85 C in every signoff run.
    * - D2
      - The offset current gm x dVt adds to the 100 nA step of a slope loop built on two replicas, about 11.5 percent of slope per mV, and in 20 samples the loop-set slope ran from 0.40 to 2.60 V/uA.
      - Serious
@@ -171,8 +171,8 @@ Findings built in the regulated programming
    * - D5
      - A patch that widens the unit shared by the replicas is hidden by the loop, and an MSB weight inverted to -16 to -1 units still lands within one step of the centre.
      - Serious for the slope fault
-     - tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, from 4 to 16 um a finger, and tests/test_faults.py checks that it leaves M6, M6B, M4 and every other device as they are. Signoff catches it: 1.12032 V/uA at ff and ff_rhigh, 85 C, 2 of 21 items outside the slope row, against 1.248 V/uA without the patch (signoff run at commit 92eebdb). The MSB fault is not built (brief:fault:msb_inverted).
-     - The slope_m3_m5_wide fault in every signoff run, and tests/test_faults.py. The MSB fault is not covered yet (tracking centre trim issue).
+     - tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, from 4 to 16 um a finger, and tests/test_faults.py checks that it leaves M6, M6B, M4 and every other device as they are. Signoff catches it: 1.12032 V/uA at ff and ff_rhigh, 85 C, 2 of 21 items outside the slope row, against 1.248 V/uA without the patch (signoff run at commit 92eebdb). In the signoff run at commit 1b73d47 it reads 1.0729 V/uA at ff, 85 C, all 21 items outside. The MSB fault, tests/faults/msb_inverted.patch, puts the units of C3 and their well on branch Y. The nominal cell takes code 8, where it can't see the fault, and the offset row of the project's own catches it (T4).
+     - The slope_m3_m5_wide and msb_inverted faults in every signoff run, and tests/test_faults.py.
    * - F1
      - With M5 and M6 as diodes, the mirror gain I(M3)/IBIAS ran from 1.0 to 6.7 and the slope from 0.35 to 2.02 V/uA over corners and temperatures.
      - Serious
@@ -399,6 +399,36 @@ The built reference departed from the plan's text in its CTAT branch (an amplifi
      - Minor
      - studies/biasref_startup.py integrates with gear; the trimmed bench reads iref_ua from an operating point.
      - studies/biasref_startup.py.
+
+Findings built in the tracking centre trim
+------------------------------------------
+
+The tracking centre trim follows the plan: units beside M3 in wells of their own, switched to FBB, with a copy on branch Y so that code 8 is the middle. Its sizes were chosen from studies/body_trim.py and from runs of ``pastrimsizer sweep neuron`` (doc/neuron.md, Trim units), and the stand-in's IBIAS was raised from 0.70 to 0.78 uA at 27 C to keep the slope in its window. "The trim's signoff run" means ``signoff run signoff/activation.toml`` at commit 1b73d47.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T4
+     - Signoff counts a fault as caught only where it turns a passing item into a failing one. centre_mc fails and may end out of reach, and the nominal cell trims near code 8, where an MSB weight inverted to move the centre down still lands within a step, so neither can catch the inverted-MSB fault.
+     - Serious, blocks the release
+     - A row of the project's own, offset_centre: the offset bench holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, about 37 mV of untrimmed offset, searches both codes at 27 C and reads the centre at zero input, at tt, 27 C. The cell reads -3.85 mV (code 12) and +1.99 mV (code 4). With tests/faults/msb_inverted.patch, which moves the 16 fingers of MT3 and ML3 and their well from IN to branch Y, it reads -193.4 and -115.4 mV (the trim's signoff run).
+     - The row offset_centre and the fault msb_inverted in every signoff run; tests/test_benches.py holds the offset bench on an ideal neuron to codes and centres worked by hand at both signs and fails it without its offset or on a broken netlist; tests/test_faults.py checks that the patch moves the drains of MT3 and ML3 and nothing else.
+   * - G5, minor point
+     - Body-trim units of L near 1 um were taken to track the offset over temperature better than units of L 2 um.
+     - Minor
+     - At this cell's currents a finger of 0.42/1 um gives a step of 17 mV and follows M3's transconductance within -6.7 to +18.0 percent, a finger of 0.42/4 um within -3.3 to +4.3 percent, and a finger of 1.0/4 um, another bin of the kit's models, within -4.4 to +12.0 percent (studies/body_trim.py at commit 1b73d47). The offset of a threshold mismatch of M4 moves otherwise than M3's transconductance: three fingers of 0.42/4 um a unit left up to 15.2 percent of it, one finger of 1.0/4 um up to 10.7 percent of an offset of M3, and the cell's unit, a finger of each, at most 7.9 percent of either (studies/trim_tracking.py, doc/trim_tracking.md).
+     - studies/body_trim.py, tabled in doc/neuron.md (Trim units), and studies/trim_tracking.py.
+   * - IN to PG
+     - The rows of the trim's units hold IN and PG in one channel. The extracted cell of commit ab74b50 had 22.2 fF from IN to PG, against 3.4 fF before the trim, and the step bench's fall at ff, -40 C settled in 1.22 us. With that capacitance taken out of the extracted netlist it settled in 0.20 us.
+     - Costs margin of the settling row
+     - A channel that holds a signal net puts its supply on the first track after the empty one, between the signals and the bias nets. IN has 8.3 fF to PG, and the step settles in at most 0.41 us (the trim's signoff run).
+     - The settling row in every signoff run, and tests/test_layout.py (the track order with a supply).
 
 Cost of a bench run
 -------------------

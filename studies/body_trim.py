@@ -23,7 +23,7 @@ DEFAULT_UNITS = ("0.42/1", "0.42/2", "0.42/4")
 def deck(m3, units):
     """M3 held at the stand-in's current with its drain at MID; each unit twice, its well at VDD and at FBB."""
     lines = ["body trim premise", "vdd vdd 0 {vdd}", "vfbb fbb 0 {0.875*vdd}", "vmid mid 0 {0.5*vdd}",
-             ".param ibias_ua = 0.76", ".param ptat_share = 0.65",
+             ".param ibias_ua = 0.78", ".param ptat_share = 0.65",
              "biref d 0 i = {ibias_ua}*1u*(1 - {ptat_share} + {ptat_share}*(temper + 273.15)/300.15)",
              "* an ideal amplifier B: PG moves until M3 carries the stand-in's current at VSD = VDD/2",
              "epg pg 0 vol = 'v(mid) + 1000*(v(d) - v(mid))'",

@@ -1,8 +1,8 @@
 # Neuron
 
-The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit trim sets the centre at 27 C, and the code is held at every other temperature.
+The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Runs of earlier commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 1b73d47, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at that commit. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -13,6 +13,7 @@ Device sizes are in cells/neuron.toml, which both the netlist template and the l
 | OUT | output | sigmoid voltage, the summing node seen through an always-on switch |
 | IBIAS | input | one leg of `biasref`, sourced into the cell; its node is held at MID |
 | MID | input | VDD/2 from a divider in `biasref`; it draws only gate current |
+| FBB | input | 7/8 of VDD from the same divider, the well bias of a trim bit that is high; it carries only junction leakage |
 | C0 to C3 | input | centre trim code at VDD or VSS, C3 the most significant bit |
 
 ## Circuit
@@ -61,14 +62,15 @@ CNG was a PMOS to VDD until the start-up bench ran on the extracted cell. With i
 With the PMOS, loop A of the extracted cell rang at about 400 kHz after the supply ramp at ss, -40 C, still 6.6 mV peak to peak at X between 40 and 50 us, and an added 1 pF on NG stopped it (runs of the start-up bench on the extracted netlist during this issue, the runner not committed). The NMOS takes the same area. RZA was lengthened from 1 to 10 um at the same time, which moves the zero down towards the crossover of loop A and cut the settling of OUT within 0.2 mV after a 2 percent step of IBIAS on the extracted cell from 13 to 40 us to 13 to 18 us (runs of that step on the extracted netlist during this issue). Loop stability gives what is left. The margins over corners and temperatures are given under Loop stability.
 
 ### Stand-ins for biasref
-Until `biasref` is built, every bench feeds IBIAS and MID from stand-ins in the bench, never in the cell. Both hang from a source at VDD of their own, the leg supply, so that neither counts in the neuron's supply current. Like the PMOS output of a mirror, the IBIAS source gives out within 0.1 V of the leg supply (its current is scaled by the headroom over 0.1 V, limited to 1), so that IBIAS's node can't be driven above VDD while M6 is off. In the start-up bench the leg supply ramps with VDD.
+Until `biasref` gives its shaped legs and its divider, every bench feeds IBIAS, MID and FBB from stand-ins in the bench, never in the cell. All hang from a source at VDD of their own, the leg supply, so that neither counts in the neuron's supply current. Like the PMOS output of a mirror, the IBIAS source gives out within 0.1 V of the leg supply (its current is scaled by the headroom over 0.1 V, limited to 1), so that IBIAS's node can't be driven above VDD while M6 is off. In the start-up bench the leg supply ramps with VDD.
 
 | Input | Stand-in | Pending row |
 |---|---|---|
-| IBIAS | behavioural current source, 0.7 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.598 uA at -40 C and 0.788 uA at 85 C (`ibias_ua` of the trimmed bench, the signoff run) | brief:standin:ibias |
-| MID | two 500 kohm resistors in series | brief:standin:mid |
+| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run) | brief:standin:ibias |
+| MID | the middle tap of a divider of 125, 375 and 500 kohm in series, 1 Mohm in all | brief:standin:mid |
+| FBB | the upper tap of the same divider, 7/8 of the leg supply | brief:standin:fbb |
 
-The stand-ins are written once, in pastrimsizer/templates/standins.sp, which the trimmed, step, loop and start-up benches include.
+The stand-ins are written once, in pastrimsizer/templates/standins.sp, which the trimmed, offset, step, loop and start-up benches include. IBIAS was 0.7 uA at 27 C until the body trim, whose units take part of the PMOS side's current at a low output conductance (Trim units).
 
 ### Followers
 M1 (pfet, 0.42/0.35 um, source on IN, drain on VSS) sinks current once IN rises far enough above its gate VB1, and M2 (nfet, 0.42/0.35 um, drain on VDD, source on IN) sources current once IN falls far enough below its gate VB2. Each gate is biased from a diode matched in length to its follower, so that the bend moves with the follower's own threshold:
@@ -81,19 +83,37 @@ M1 (pfet, 0.42/0.35 um, source on IN, drain on VSS) sinks current once IN rises 
 The currents are operating points of the schematic at zero input and code 8 (commit fb4dbe5). The followers are sized weak and only shape the tails, and their sizing over corners is part of the neuron bend issue. VB1 and VB2 couple to IN and OUT through wiring and gate capacitance, and the chains must carry enough current to recover from each edge of the step bench. M2B was 0.42/2 um until the extracted step bench settled in 2.99 us (signoff run at commit b881c88), and the lower chain now carries about five times its former current.
 
 ### Centre trim
-Four binary-weighted legs of 1, 2, 4 and 8 units (MU0 to MU3, pfet units of 0.5/4 um) source current into IN through pfet switches MW0 to MW3 (0.42/4 um), against a fixed sink MTS (nfet 1.6/2 um on NG). The unit current comes from MTP, eight units in a diode, fed by MTN, which matches MTS. Code 8 therefore adds nothing, and the range is minus 8 to plus 7 units. Each bit drives its switch through an inverter (MIP 0.42/2 um, MIN 0.42/1 um), so that a bit at VDD turns its leg on.
+The trim is a body trim of small PMOS units beside M3. The units share M3's gate PG and source current from VDD into IN, and they are grouped by bit into n-wells of their own (1, 2, 4 and 8 units on the wells W0 to W3, each unit a pfet finger of 1.0/4 um in MT0 to MT3 and one of 0.42/4 um in ML0 to ML3). A bit at VSS holds its well at VDD, and a bit at VDD moves it to FBB, 7/8 of VDD. The forward body bias of 125 mV lowers the units' threshold, so that they source more current and raise the centre. Branch Y carries a copy of the 15 units, MY8 and MZ8 (8 units with their well on FBB) and MY7 and MZ7 (7 units with their well on VDD), so that at code 8 the PMOS side of the centre branch is the same as that of branch Y, and the loops leave the centre where they put Y. The range is therefore minus 8 to plus 7 steps about code 8.
 
-At tt, 27 C the unit is 6.2 nA (MTP carries 49.3 nA, operating point of the schematic at commit fb4dbe5), and the extracted cell reads -61.2, +0.6 and +54.7 mV at codes 0, 8 and 15, a step of 7.7 mV, which agrees with the unit times the slope at that corner (6.2 nA times 1.259 V/uA is 7.8 mV).
+| Device | Size | Connection | Role |
+|---|---|---|---|
+| MT0 to MT3 | pfet, 1, 2, 4 and 8 fingers of 1.0/4 um | drain IN, gate PG, source VDD, body W0 to W3 | the trim's units, wide fingers |
+| ML0 to ML3 | pfet, 1, 2, 4 and 8 fingers of 0.42/4 um | drain IN, gate PG, source VDD, body W0 to W3 | the trim's units, narrow fingers |
+| MY8, MZ8 | pfet, 8 fingers of 1.0/4 um and 8 of 0.42/4 um | drain Y, gate PG, source VDD, body FBB | copy of the units of C3 at code 8 |
+| MY7, MZ7 | pfet, 7 fingers of 1.0/4 um and 7 of 0.42/4 um | drain Y, gate PG, source VDD, body VDD | copy of the units of C0 to C2 at code 8 |
+| MWV0 to MWV3 | pfet 0.42/1 um | drain Wk, gate Ck, source VDD | ties the well to VDD while the bit is low |
+| MWF0 to MWF3 | pfet 0.42/1 um | drain Wk, gate CBk, source FBB | ties the well to FBB while the bit is high |
+| MIP0 to MIP3, MIN0 to MIN3 | pfet 0.42/2 um, nfet 0.42/1 um | inverter from Ck to CBk | drive the switches MWF |
 
-| Corner at 27 C | Code 0 (mV) | Code 8 (mV) | Code 15 (mV) | Code chosen |
-|---|---|---|---|---|
-| tt | -61.2 | +0.6 | +54.7 | 8 |
-| ss | -70.4 | -4.2 | +54.2 | 8 |
-| ff | -53.1 | +4.0 | +53.7 | 7 |
-| sf | -48.2 | -2.8 | +37.3 | 8 |
-| fs | -77.3 | +5.9 | +77.9 | 7 |
+A trimmed-out offset comes from threshold mismatch, so its current is gm x dVt, and the trim must move the centre by the same amount at every temperature with the code held from 27 C. A fixed trim current can't: at the shaped standing current M3's transconductance changes by -4.5 and +2.3 percent from 27 C to -40 and 85 C, while a current that follows IBIAS changes by -14.5 and +12.6 percent. The body trim changes the units' current as a shift of their gate voltage would, so its step changes with temperature as a transconductance does. A trimmed-out offset of M4's or of M3's threshold drifts by at most 7.9 percent of itself from 27 C to -40 or 85 C with the cell's units, where the old trim left up to 12.5 percent (Trim units, doc/trim_tracking.md).
 
-The figures are from the signoff run. The code is found at 27 C as a test program would: the trimmed bench measures every one of the 16 codes with no input, takes the code whose output lies nearest VDD/2 (a tie goes to the lower code) and holds it at the run's own temperature. The choice is written once, as the control fragment pastrimsizer/templates/choose_code.ctl, which the trimmed and step benches include.
+The switches carry only the wells' junction leakage, and each well is at VDD or at FBB. With their gates at VDD the 15 main units pass at most 26.4 nA with their wells at VDD and 52.2 nA with their wells at FBB, at fs, 85 C, against 878 nA of standing current, and M3 alone passes 146.8 nA (doc/trim_leakage.md, finding D1). The units are never off in operation: the code moves only their wells, and at the operating point they carry 14.9 to 28.3 percent of IBIAS, from code 0 to code 15.
+
+The centre at codes 0, 8 and 15 and the code chosen at 27 C, on the extracted cell (the trim's signoff run):
+
+| Corner at 27 C | Code 0 (mV) | Code 8 (mV) | Code 15 (mV) | Mean step (mV) | Code chosen |
+|---|---|---|---|---|---|
+| tt | -71.7 | -0.9 | +60.2 | 8.79 | 8 |
+| ss | -71.8 | -1.9 | +58.2 | 8.67 | 8 |
+| ff | -71.9 | +0.1 | +62.4 | 8.96 | 8 |
+| sf | -71.5 | -0.8 | +60.2 | 8.78 | 8 |
+| fs | -72.6 | -0.8 | +61.2 | 8.92 | 8 |
+
+ss_rlow and ff_rhigh read the same as ss and ff. Every corner takes code 8, because branch Y copies the units at code 8. The step is nearly the same at every corner, because the two fingers of a unit move oppositely over the process corners as over temperature. At fs, 85 C and sf, -40 C codes 0, 8 and 15 read -64.9, +6.5 and +68.0 mV and -73.8, -3.1 and +57.8 mV on the schematic (doc/trim_range.md, finding R1 of the design review).
+
+The code is found at 27 C as a test program would: the trimmed bench measures every one of the 16 codes with no input, takes the code whose output lies nearest VDD/2 (a tie goes to the lower code) and holds it at the run's own temperature. The choice is written once, as the control fragment pastrimsizer/templates/choose_code.ctl, which the trimmed, offset and step benches include.
+
+The offset bench (benches/offset.sp) holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, searches both codes at 27 C as the trimmed bench does, and prints the centre at zero input (`offset_centre_mv`). The current moves the untrimmed centre by about 37 mV, five steps, so that the search must reach into the upper or the lower part of the range, as a mismatch sample would; the nominal cell takes code 8 at every corner, where a trim with a wrong weight can still land within a step (finding T4 of the design review). The row offset_centre of signoff/activation.toml holds it to the centre row's limits at tt, 27 C. In the trim's signoff run -30 nA reads -39.0 mV at code 8 and -3.85 mV at code 12, and +30 nA +37.2 mV at code 8 and +1.99 mV at code 4. The planted fault tests/faults/msb_inverted.patch puts the 16 fingers of MT3 and ML3 and their well on branch Y instead of IN, so that C3 lowers the centre instead of raising it, and signoff catches it through this row.
 
 ### Output switch
 OUT is joined to the summing node IN by a transmission gate that is always on (MXN, nfet 2/0.35 um with its gate on VDD, and MXP, pfet 2/0.35 um with its gate on VSS). OUT draws no DC current, so the switch adds no DC error, and its resistance adds a time constant with the load on OUT. IN swings with the output, so a source driving it must reach from 0.004 to 0.186 V at -1 uA up to 0.917 to 1.007 V at +1 uA (`in_min_v` and `in_max_v` of the trimmed bench over the corners, the signoff run).
@@ -151,6 +171,48 @@ PG must stay below VDD at the hot corners with the fast PMOS (finding F3), and a
 
 A sample whose NG lies within 50 mV of VSS sits in the latched state described under Simulation notes. It is named in the last column and left out of the spread, so each spread is over 19 samples (18 at 2/0.7 um). The PMOS's own area moves the spread little in these runs, and the NMOS pair M4 and M6 (7 um2 each), M6B and the amplifiers' offsets also feed it. Four fingers of 4/0.7 um give the least sigma and keep 0.100 V of margin at fs, 85 C, so the cell takes them. 3/1.0 um would give 0.161 V of margin at a sigma of 141.9 mV, and 1.4/0.5 um leaves only 0.057 V. The trim's range of about -61 to +55 mV covers about half a sigma on either side, so centre_mc is the row that may prove out of reach (finding G3).
 
+### Trim units
+The trim's step must follow the offsets that it takes out, and the units must leave the slope and the supply within their rows. studies/body_trim.py holds four fingers of M3 at the stand-in's current with an ideal loop, its drain at VDD/2, and reads for one finger of each size the current with its well at VDD and at FBB. The step is the difference times 1.25 Mohm, and the tracking is the step over M3's transconductance, taken relative to its value at 27 C at each corner. The kit's models are binned in width and length, so a finger of another width at the same length reads as another device. At commit 1b73d47:
+
+| Finger (um) | Step at tt, 27 C (mV) | Step over the 15 points (mV) | Tracking of M3's transconductance over the 15 points |
+|---|---|---|---|
+| 0.42/1 | 17.37 | 10.82 to 27.82 | 0.933 to 1.180 |
+| 0.42/2 | 6.66 | 4.55 to 9.09 | 0.963 to 1.121 |
+| 0.42/3 | 4.10 | 2.99 to 5.38 | 0.988 to 1.064 |
+| 0.42/4 | 2.95 | 2.17 to 3.83 | 0.967 to 1.043 |
+| 0.55/4 | 4.56 | 3.89 to 5.09 | 0.935 to 1.079 |
+| 0.84/4 | 6.63 | 6.38 to 7.14 | 0.977 to 1.086 |
+| 1.0/4 | 7.77 | 7.25 to 8.85 | 0.956 to 1.120 |
+| 0.42/8 | 1.46 | 1.25 to 1.76 | 0.964 to 1.099 |
+
+M3's transconductance is not the whole story, because the offset of a threshold mismatch of M4, M6 or M6B moves with the NMOS transconductance, which changes over temperature otherwise. studies/trim_tracking.py therefore trims out an offset of about 20 to 40 mV made by a shift of the threshold of M4 or of M3 (a source in series with the gate of each finger) at 27 C and reads what is left of it at -40 and 85 C with the code held. The share is the drift in percent of the trimmed-out offset, positive where the trim falls short. Its range over the five process corners and the four shifts of -1.6 to +1.6 mV was as below. The first row comes from the study at commit 7f788ba (M4) and with its option --device M3 added (M3), the second from the same study on a clone of that commit with the cell of commit 51ea42b, both with IBIAS at 0.76 uA, and the last two from the study at commit 1b73d47:
+
+| Unit | Corners | M4 shifted, -40 C (percent) | M4 shifted, 85 C (percent) | M3 shifted, -40 C (percent) | M3 shifted, 85 C (percent) |
+|---|---|---|---|---|---|
+| three fingers of 0.42/4 um (commit 7f788ba) | 5 | +8.4 to +15.2 | -11.3 to -6.7 | -3.1 to +5.1 | -5.6 to +0.8 |
+| one finger of 1.0/4 um (the cell of commit 51ea42b) | 5 | +2.6 to +4.3 | -4.5 to -2.8 | -10.7 to -8.5 | +3.5 to +5.6 |
+| a finger of 1.0/4 um and one of 0.42/4 um (the cell, commit 1b73d47) | 5 | +5.0 to +7.3 | -6.6 to -4.3 | -7.9 to -5.5 | +1.6 to +3.9 |
+| the old trim of fixed current (commit 70c1a40) | 5 | +0.0 to +12.5 | -4.4 to +3.1 | -12.3 to +1.2 | +1.9 to +11.3 |
+
+A finger of 0.42/4 um follows M3 and falls short on M4, and a finger of 1.0/4 um does the opposite, so the cell's unit is one of each, of the same length and of two bins of the kit's models: a step of 8.8 mV at tt, 27 C, nearly the same over the corners (doc/trim_range.md). Finding G5 of the design review preferred a length near 1 um to one of 2 um, from a unit of 9/1 um at 5 nA. At this cell's currents a finger of 0.42/1 um gives a step of 17 mV, too large for one unit, and follows M3's transconductance worst.
+
+The units take part of the PMOS side's current at a low output conductance, which raises the slope. Runs of `pastrimsizer sweep neuron` on the schematic at the 15 points, with the sizes changed in copies of the tree during this issue (the copies are not committed), read:
+
+| Units | IBIAS at 27 C (uA) | Slope (V/uA) | Centre (mV) | Supply at most (uA) |
+|---|---|---|---|---|
+| one finger of 1.2/4 um | 0.70 | 1.358 to 1.410 | -5.00 to +7.02 | 1.706 |
+| one finger of 0.42/2 um | 0.70 | 1.305 to 1.396 | -5.03 to +7.10 | 1.706 |
+| one finger of 0.42/2 um | 0.74 | 1.239 to 1.327 | -5.14 to +6.57 | 1.801 |
+| one finger of 1.0/4 um | 0.74 | 1.284 to 1.330 | -5.11 to +6.41 | 1.802 |
+| one finger of 1.0/4 um | 0.76 | 1.253 to 1.298 | -5.17 to +6.18 | 1.849 |
+| two fingers of 0.42/4 um | 0.76 | 1.208 to 1.286 | -5.20 to +6.15 | 1.849 |
+| three fingers of 0.42/4 um | 0.76 | 1.230 to 1.317 | -5.18 to +6.68 | 1.847 |
+| a finger of 1.0/4 um and one of 0.42/8 um | 0.76 | 1.271 to 1.317 | -5.16 to +6.42 | 1.848 |
+| a finger of 1.0/4 um and one of 0.42/4 um | 0.76 | 1.278 to 1.328 | -5.15 to +6.70 | 1.846 |
+| a finger of 1.0/4 um and one of 0.42/4 um (the cell) | 0.78 | 1.248 to 1.297 | -5.21 to +6.47 | 1.894 |
+
+The stand-in's IBIAS therefore went from 0.70 to 0.78 uA at 27 C, which centres the slope in its window and leaves the supply 0.11 uA below its row on the schematic. The offset of a threshold mismatch is gm x R x dVt, and gm and 1/R both scale with the standing current in weak inversion, so the higher current does not widen the centre's spread. The cell was built and signed off in three earlier forms: one finger of 1.0/4 um a unit (signoff run at commit 51ea42b, centre_mc 34 of 60 items outside), two fingers of 0.42/4 um (commit f854653), whose step of 5.1 mV at tt, 27 C left a range of -41.8 to +34.5 mV and 54 of 60 items of centre_mc outside, and three fingers of 0.42/4 um (commit 7f788ba, 30 of 60 outside).
+
 ### Margins of the gates
 | Corner | PG to VDD, -40 C (V) | 27 C | 85 C | NG to VSS, -40 C (V) | 27 C | 85 C |
 |---|---|---|---|---|---|---|
@@ -160,7 +222,7 @@ A sample whose NG lies within 50 mV of VSS sits in the latched state described u
 | sf | 0.639 | 0.506 | 0.398 | 0.418 | 0.357 | 0.306 |
 | fs | 0.340 | 0.207 | 0.100 | 0.497 | 0.436 | 0.385 |
 
-The loop command and the trimmed bench of the signoff run read the same margins to within 0.1 mV (PG 0.09989 V on the schematic and 0.09990 V extracted at fs, 85 C). With PG 0.100 V below VDD at fs, 85 C the centre reads +7.13 mV and the slope 1.279 V/uA, and at ff, 85 C +2.38 mV and 1.248 V/uA (the signoff run), so both rows hold at the hot fast-PMOS corners.
+The loop command and the trimmed bench of the signoff run read the same margins to within 0.1 mV (PG 0.09989 V on the schematic and 0.09990 V extracted at fs, 85 C). With PG 0.100 V below VDD at fs, 85 C the centre reads +7.13 mV and the slope 1.279 V/uA, and at ff, 85 C +2.38 mV and 1.248 V/uA (the signoff run), so both rows hold at the hot fast-PMOS corners. The table is from the cell before the body trim. With the trim and IBIAS at 0.78 uA, PG's least margin is 0.0917 V and NG's 0.3105 V, at fs, 85 C and sf, 85 C (the trim's loop command).
 
 ## Loop stability
 
@@ -184,7 +246,7 @@ The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a
 | fs | 27 | 64.12 | 68.43 | 63.80 | 63.52 | 0.699 | 0.141 |
 | fs | 85 | 81.74 | 71.63 | 56.32 | **44.28** | 0.494 | 0.110 |
 
-The least value of each column that has a floor is in bold (the loop command). The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
+The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
 
 The extracted cell is less damped than the schematic. After a step of 2 percent in IBIAS at zero input, OUT comes within 0.2 mV of its final value in 2.3 to 5.5 us on the schematic and in 13.4 to 18.5 us on the extracted netlist of the signoff run, over the 15 points (studies/loop_kick.py at commit 92eebdb). Runs during this issue that took the extracted wiring capacitance off one net at a time found most of the difference on amplifier A's nodes (IBIAS and its mirror nodes DA1 to DA3), whose gates are small (0.5/1 um), so that some femtofarads of wiring lower their poles towards A's crossover. The loop command runs on the schematic and does not see this, and it stands in signoff/pending (brief:study:loop_damping).
 
@@ -192,78 +254,66 @@ The extracted cell is less damped than the schematic. After a step of 2 percent 
 
 The start-up bench (benches/startup.sp, rendered from pastrimsizer/templates/startup.sp.j2) finds the centre code at 27 C as the trimmed bench does, then ramps VDD and the stand-ins' leg supply together from 0 to 1 V in 1 us, with the code bits following VDD, at the run's own temperature. At the check time it prints OUT's offset from VDD/2 (`startup_offset_mv`) and the neuron's supply current averaged over the last 2 us (`startup_idd_ua`, averaged because the trapezoidal rule leaves i(vdd) alternating by tens of nA from one time point to the next), with the last time at which OUT stood more than 1 mV from its value at the check time (`startup_settle_us`). The rows startup_centre and startup_supply of signoff/activation.toml hold the first two to the limits of the centre and supply rows.
 
-The check time is 80 us from the start of the ramp. On the extracted cell OUT is within 1 mV of its final value by 27.7 us at every item (ss, -40 C, the signoff run). A reviewer's runs of an earlier form of the aid found up to 45.8 us on the extracted cell at nominal corners and up to 75.9 us with MID lagging VDD through a 10 us time constant, so 80 us leaves room for both, within the 100 us that the plan allows.
+The check time is 80 us from the start of the ramp. With the body trim OUT is within 1 mV of its final value by 39.5 us at every item on the extracted cell (ss, -40 C, the trim's signoff run), against 27.7 us before it (the signoff run). A reviewer's runs of an earlier form of the aid found up to 45.8 us on the extracted cell at nominal corners and up to 75.9 us with MID lagging VDD through a 10 us time constant, so 80 us leaves room for both, within the 100 us that the plan allows.
 
 | Corner | Temp (C) | Offset at 80 us (mV) | Supply at 80 us (uA) | Last 1 mV excursion (us) |
 |---|---|---|---|---|
-| tt | -40 | -6.48 | 1.381 | 21.0 |
-| tt | 27 | 0.58 | 1.585 | 14.9 |
-| tt | 85 | 5.32 | 1.757 | 14.1 |
-| ss | -40 | **-14.27** | 1.372 | 27.7 |
-| ss | 27 | -4.20 | 1.573 | 17.2 |
-| ss | 85 | 1.64 | 1.742 | 14.4 |
-| ff | -40 | -8.48 | 1.396 | 15.7 |
-| ff | 27 | -3.02 | 1.601 | 16.4 |
-| ff | 85 | 2.37 | 1.780 | 11.8 |
-| sf | -40 | -9.88 | 1.340 | 16.5 |
-| sf | 27 | -2.80 | 1.547 | 14.4 |
-| sf | 85 | 1.81 | 1.723 | 12.8 |
-| fs | -40 | **-12.58** | 1.432 | 24.6 |
-| fs | 27 | -4.26 | 1.632 | 17.5 |
-| fs | 85 | 7.11 | 1.816 | 13.3 |
+| tt | -40 | -3.53 | 1.418 | 22.3 |
+| tt | 27 | -0.94 | 1.650 | 21.8 |
+| tt | 85 | +1.30 | 1.848 | 20.3 |
+| ss | -40 | -5.26 | 1.400 | 39.5 |
+| ss | 27 | -1.97 | 1.630 | 24.6 |
+| ss | 85 | +0.19 | 1.826 | 25.4 |
+| ff | -40 | -2.35 | 1.443 | 21.6 |
+| ff | 27 | +0.10 | 1.676 | 21.2 |
+| ff | 85 | +3.34 | 1.883 | 17.0 |
+| sf | -40 | -3.08 | 1.405 | 24.1 |
+| sf | 27 | -0.80 | 1.635 | 21.6 |
+| sf | 85 | +1.18 | 1.834 | 17.0 |
+| fs | -40 | -4.95 | 1.436 | 28.0 |
+| fs | 27 | -0.83 | 1.671 | 27.9 |
+| fs | 85 | +6.44 | 1.896 | 18.3 |
 
-ss_rlow and ff_rhigh read the same as ss and ff. Offsets outside the row are in bold (the signoff run).
-
-At every item the start-up bench reads the trimmed bench's centre within 0.05 mV and its supply current within 2 nA (the signoff run), so startup_centre misses exactly where the centre row misses, at -40 C, and stands in signoff/pending with it.
+ss_rlow and ff_rhigh read the same as ss and ff (the trim's signoff run). Every offset lies within the row, and at every item the start-up bench reads the trimmed bench's centre within 0.06 mV and its supply current within 2 nA.
 
 Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its final value by 4.6 to 10.2 us (commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
 
 ## Budgets
 
 ### Supply
-The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with code 8 (operating point of the schematic at commit fb4dbe5) are:
+The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with code 8 (operating point of the schematic at commit 1b73d47, the runner not committed) are:
 
 | Branch | Current (nA) |
 |---|---|
-| M5, branch Y | 699.2 |
-| M3, centre branch | 698.6 |
-| amplifier A (MA3 to MA6) | 22.2 |
-| amplifier B (MB3 to MB6) | 20.4 |
-| M1S, M1D, M1B, upper follower chain | 15.6 |
-| M2B, M2D, M2S, lower follower chain | 28.9 |
-| MTP, trim unit diode | 49.3 |
-| MU3, trim legs on at code 8 | 49.0 |
-| total | 1583.1 |
+| M5, branch Y | 612.6 |
+| MY8, MZ8, MY7 and MZ7, the copy of the trim units on branch Y | 166.5 |
+| M3, centre branch | 612.6 |
+| MT0 to MT3 and ML0 to ML3, the trim units | 166.5 |
+| amplifier A (MA3 to MA6) | 24.6 |
+| amplifier B (MB3 to MB6) | 22.6 |
+| M1S, M1D, M1B, upper follower chain | 17.2 |
+| M2B, M2D, M2S, lower follower chain | 25.5 |
+| total | 1648.1 |
 
-The total agrees with the 1.583 uA that the trimmed bench reads on the extracted cell at the same corner (the signoff run). Branch X (IBIAS, 0.7 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The highest reading over corners and temperatures is 1.814 uA at fs, 85 C (the signoff run), where the schematic at code 8 gives 789.0 nA in M5, 783.1 nA in M3, 51.1 nA in the lower follower chain and 122.3 nA in the trim.
+The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own; they are in parallel with M3 and M5, whose branches IBIAS sets, so they add no current of their own. The highest reading over corners and temperatures is 1.894 uA at fs, 85 C (the trim's signoff run), 0.106 uA below the row.
 
 ### Centre
-The centre row allows 10 mV. With the code held from 27 C, half a step (3.9 mV) leaves about 6 mV for the drift of the nominal cell and the drift of a trimmed-out mismatch offset (second-review case C2). The nominal cell reads -14.24 to +7.13 mV over the 21 items (the signoff run), and the three misses are all at -40 C (ss -14.24 mV, fs -12.54 mV, ss_rlow -14.24 mV).
+The centre row allows 10 mV at every corner and temperature, with the code found at 27 C and held. Its budget has three terms: half a step, the held-code drift of the nominal cell, and the held-code drift of a trimmed-out mismatch offset (second-review case C2). Each is given with the run that made it.
 
-The drift from 27 C has two parts, read from operating points of the schematic at zero input and code 8 (commit fb4dbe5):
-
-| Point | Centre (mV) | Net trim current at code 8, MW3 less MTS (nA) | Y less MID (mV) |
-|---|---|---|---|
-| tt, -40 C | -6.4 | -2.4 | -3.35 |
-| tt, 27 C | +0.6 | +1.1 | -0.84 |
-| tt, 85 C | +5.3 | +3.0 | +1.40 |
-| ss, -40 C | -14.2 | -7.1 | -5.06 |
-| ss, 27 C | -4.2 | -1.8 | -1.86 |
-| fs, 85 C | +18.3 | +8.6 | +4.89 |
-
-The legs of code 8 and the fixed sink should cancel, but MTS sits at the drain voltage of IN and MTN at that of the diode MTP, and the legs MU3 sit below MTP's diode voltage, so about half of the drift is trim current that changes with temperature. The rest is amplifier B's own offset, which moves Y and thus the drain voltage at which M5 is programmed. The first three attempts were schematic runs of the trimmed bench during this issue, with sizes changed by hand, and the last two operating points of the schematic at zero input and code 8 at ss and fs, -40, 27 and 85 C, with sizes changed in a render of the cell of commit fb4dbe5 (the runners of these runs are not committed):
-
-| Attempt | Result | Kept |
+| Term | Figure | Run |
 |---|---|---|
-| Cascode MB9 on B's output NMOS | Y's offset at tt, 85 C fell from about 17 to about 2 mV | yes |
-| Trim units at longer L (MTN and MTS 2 um, MTP and MU 4 um) | the centre at fs, 85 C and code 8 fell from about 54 to 31 mV | yes |
-| Switches MW at L 1, 2 and 4 um | little change | 4 um |
-| Switches MW at 2/0.5 um, which drop less than the 0.34 V of MW3 at 0.42/4 um (ss, -40 C) | the drift from 27 to -40 C at ss fell from -10.1 to -9.0 mV, but the off legs leak at fs and the centre at fs, 85 C rose to +70.3 mV | no |
-| MTN and MTS at L 4 um | the drift from 27 to -40 C at ss fell to -8.1 mV, but the unit falls to 4.5 nA and the range with it | no |
+| half a step at 27 C | 4.3 (ss) to 4.5 mV (ff), 4.4 mV at tt | the trim's signoff run, codes 0 and 15 |
+| residue of the nominal cell at 27 C, code 8 at every corner | -1.94 (ss) to +0.12 mV (ff) | the trim's signoff run |
+| held-code drift of the nominal cell from 27 C | -4.09 mV (fs, -40 C) to +7.26 mV (fs, 85 C); -2.60 and +2.25 mV at tt | the trim's signoff run |
+| drift of a trimmed-out threshold offset of M4 or M3, 20 to 40 mV, beside the nominal drift | at most 7.9 percent of the offset, at most 2.95 mV | studies/trim_tracking.py at commit 1b73d47 (doc/trim_tracking.md) |
+| drift of the largest trimmed-out offset of the 20 samples beside the nominal drift | -0.9 mV at -40 C and -0.3 mV at 85 C (sample 19, +63.8 mV at code 8, trimmed to +1.06 mV with code 1) | the trim's signoff run, centre_mc |
+| the largest such drift of a sample inside the range | -7.8 mV at -40 C and +5.0 mV at 85 C (sample 9, -18.1 mV at code 8, trimmed to -1.84 mV with code 10) | the trim's signoff run, centre_mc |
 
-The row stays in signoff/pending with its best figure, -14.24 mV at ss, -40 C (the signoff run). The tracking trim, which moves the centre with temperature, is a later issue.
+The nominal cell holds the row at all 21 items, from -5.21 mV (ss, -40 C) to +6.47 mV (fs, 85 C) (the trim's signoff run), where the old trim read -14.24 mV at ss, -40 C. With code 8 the centre branch copies branch Y, so the nominal cell's drift is amplifier B's: the centre follows Y's offset from MID within 0.8 mV at every item (`y_offset_mv` of the trimmed bench). At fs, 85 C PG stands 0.092 V below VDD, where B's gain falls (Loop stability), and Y lies 5.7 mV above MID (the trim's signoff run). Half a step and that drift make 11.7 mV at fs, 85 C, so a die at fs whose residue at 27 C lies half a step high would miss the row there; the nominal die at fs reads -0.80 mV at 27 C and +6.47 mV at 85 C.
 
-Mismatch sets the centre's spread, not the nominal cell. The untrimmed centre at code 8 has a sigma of 105.4 mV in the 19 samples at tt, 27 C that are not latched (studies/pg_headroom.py), against a trim range of about -61 to +55 mV, so the trim can't reach every sample (in the signoff run at commit fb4dbe5 sample 18 read -169 mV at code 15 at every temperature, and in the signoff run sample 6 reads -159.7 mV at code 15 at 27 C). M3, M4, M5, M6 and M6B run in weak inversion at 0.7 uA, where a threshold offset of 1 mV moves a current by about 3 percent.
+The budget closes for the nominal cell at each corner, but not for every sample. A trimmed-out threshold offset of M4 or M3 drifts by at most 7.9 percent of itself (doc/trim_tracking.md), and the sample with the largest offset inside the range (sample 19, code 1) drifts within 0.9 mV of the nominal cell. Other samples drift more: sample 9 (code 10) drifts -7.8 mV beyond the nominal drift at -40 C and reads -12.25 mV there, and sample 17 (code 14) -5.1 mV. The trim cancels a current on IN, and a sample's offset also holds parts that the units do not follow, amplifier B's input offset, which moves Y and so the centre as a voltage, and the mismatch of the programming devices' current factor, which moves the standing current and the slope (sample 9 reads 1.389 V/uA and sample 17 1.452 V/uA at -40 C). The mismatch sizing of these devices is the neuron mismatch-sizing issue.
+
+The range must hold the untrimmed spread at 27 C and 3 sigma of mismatch. The spread of the nominal cell is -1.94 to +0.12 mV at code 8 over the seven corners, and the range about code 8 is -69.8 to +60.2 mV at ss, the narrowest. Mismatch is not held: the untrimmed centre at code 8 of the 20 samples at tt, 27 C has a mean of +35.8 mV and a sigma of 110.9 mV, from -195.6 to +203.2 mV (the trim's signoff run). 12 of the 20 samples take code 0 or 15, and centre_mc stands in signoff/pending with its figure.
 
 ### Slope under mismatch
 The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 10 percent about 1.25 V/uA. The slope is set by the output conductance at the standing current, and mismatch between M3 and M5, M4 and M6, and M6 and M6B moves that current. Schematic runs of the trimmed bench at tt, -40, 27 and 85 C, seeds 1 to 20, with sizes changed in a render of the cell of commit fb4dbe5 (the runner is not committed), read:
@@ -276,7 +326,9 @@ The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 
 | M4, M6 and M6B at 20 um, and MAT, MBT, M1B, MTN and MTS four times as wide | 1, 7 | 5.60, 4.71, 4.16 | 3 of 54 | 75.0 | 15 points: slope 1.204 to 1.252 V/uA, centre -18.5 to +9.3 mV, least phase margin of B 54.99 degrees (ss, -40 C) |
 | M3 and M5 at 8 um a finger | 1 | 8.98, 7.27, 6.23 | 22 of 57 | 90.7 | mean slope 1.177 V/uA at 27 C, PG's margin 0.079 V at fs, 85 C |
 
-Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent against a window of 10 percent leaves most of 20 samples inside but not all, and even four times the NMOS area leaves 3 of 54 values outside, two of them at seed 6, whose centre lies beyond the trim's reach. The larger NMOS was not taken. With it the trim's fixed sink MTS (eight units, mirrored from NG at L 2 um against M6 at 0.35 um) rises from 49 to 89 nA at ss between 85 and -40 C, against 49 to 59 nA in the cell, and the centre at ss, -40 C moves from -14.2 to -20.9 mV (operating points of the schematic at code 8). The signoff run at commit fb4dbe5 read 4 of 60 values outside and the signoff run reads 8 of 60, on other samples (Results), and slope_mc stays in signoff/pending with that figure. The trim's temperature tracking is a later issue, and the larger NMOS can be taken with it.
+Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent against a window of 10 percent leaves most of 20 samples inside but not all, and even four times the NMOS area leaves 3 of 54 values outside, two of them at seed 6, whose centre lies beyond the trim's reach. The larger NMOS was not taken. With it the trim's fixed sink MTS (eight units, mirrored from NG at L 2 um against M6 at 0.35 um) rises from 49 to 89 nA at ss between 85 and -40 C, against 49 to 59 nA in the cell, and the centre at ss, -40 C moves from -14.2 to -20.9 mV (operating points of the schematic at code 8). The signoff run at commit fb4dbe5 read 4 of 60 values outside and the signoff run 8 of 60, on other samples. These runs were made with the old trim, whose fixed sink is gone with the body trim, so the larger NMOS no longer moves a trim current; it was not tried again here (neuron mismatch-sizing issue).
+
+With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.074 to 1.452 V/uA, 11 of 60 values outside, at samples 4, 9, 12, 14, 17 and 18 (the trim's signoff run, other draws than before, because each netlist draws its own samples). The attempts above are not repeated here (neuron mismatch-sizing issue).
 
 ## Simulation notes
 
@@ -340,6 +392,7 @@ CPU-seconds of one ngspice run of each bench on the extracted netlists, the deck
 | step, tt, 27 C | 21 | 2.5 | 2.7 |
 | startup, tt, 27 C | 21 | 2.3 | 2.6 |
 | psrr, tt | 7 | 3.1 | 4.6 |
+| offset, tt, 27 C, -30 nA | 2 in the spec check and 2 for the inverted-MSB fault | | 15.9 (alone, on the extracted netlists of the trim's signoff run, after this table's other runs) |
 | loop, one point on the schematic | none (15 in a `pastrimsizer loop`) | | 0.8 (12.5 for the 15 points) |
 
 The trimmed run at tt, 85 C, sample 7 did not get cheaper: its searches found every code without stepping before as after, and they take 13 of its 17 s of wall time after the change (7.0 s for the bias search, 6.1 s for the centre search, 3.0 s for the ramp, from a run of the same deck with a timestamp after each analysis, during this issue). What a trimmed run costs now lies mostly in its two DC searches, at about 0.1 to 0.4 s a code (finding V2 of the design review). A later bench or fault that adds trimmed runs should be budgeted at about 15 CPU-seconds a run, and 30 where mismatch is on.
@@ -354,58 +407,59 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 15 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 20 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88).
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.41 us.
 
-| Check | Result (the signoff run) |
+| Check | Result (the trim's signoff run) |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 10743 um2, against the 400 um2 stretch row |
+| Area | 14544 um2, against the 400 um2 stretch row (10743 um2 before the trim) |
 
 ## Results
 
-All figures are from the signoff run, on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
+All figures are from the trim's signoff run (commit 1b73d47), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | **138.7** | -6.47 | 1.244 | 1.380 | 0.32 |
-| tt | 27 | 8 | 34.8 | 0.59 | 1.259 | 1.583 | 0.37 |
-| tt | 85 | 8 | 42.6 | 5.34 | 1.263 | 1.755 | 0.42 |
-| ss | -40 | 8 | **124.7** | **-14.24** | 1.254 | 1.371 | 0.33 |
-| ss | 27 | 8 | 34.8 | -4.19 | 1.273 | 1.572 | 0.36 |
-| ss | 85 | 8 | 49.9 | 1.66 | 1.280 | 1.741 | 0.41 |
-| ff | -40 | 7 | **152.6** | -8.48 | 1.234 | 1.395 | 0.33 |
-| ff | 27 | 7 | 49.1 | -3.01 | 1.246 | 1.600 | 0.39 |
-| ff | 85 | 7 | 37.2 | 2.38 | 1.248 | 1.779 | 0.46 |
-| sf | -40 | 8 | **93.1** | -9.88 | 1.229 | 1.339 | 0.28 |
-| sf | 27 | 8 | 39.1 | -2.80 | 1.243 | 1.546 | 0.36 |
-| sf | 85 | 8 | 46.5 | 1.82 | 1.248 | 1.722 | 0.40 |
-| fs | -40 | 7 | **180.3** | **-12.54** | 1.262 | 1.431 | 0.35 |
-| fs | 27 | 7 | **76.1** | -4.25 | 1.276 | 1.630 | 0.40 |
-| fs | 85 | 7 | 36.6 | 7.13 | 1.279 | 1.814 | 0.64 |
+| tt | -40 | 8 | **132.1** | -3.51 | 1.266 | 1.417 | 0.33 |
+| tt | 27 | 8 | 29.5 | -0.91 | 1.271 | 1.648 | 0.38 |
+| tt | 85 | 8 | 44.0 | +1.34 | 1.268 | 1.847 | 0.40 |
+| ss | -40 | 8 | **118.6** | -5.21 | 1.277 | 1.399 | 0.34 |
+| ss | 27 | 8 | 35.9 | -1.94 | 1.281 | 1.628 | 0.38 |
+| ss | 85 | 8 | 48.8 | +0.23 | 1.279 | 1.825 | 0.41 |
+| ff | -40 | 8 | **146.0** | -2.34 | 1.259 | 1.442 | 0.33 |
+| ff | 27 | 8 | 43.0 | +0.12 | 1.262 | 1.674 | 0.37 |
+| ff | 85 | 8 | 37.7 | +3.37 | 1.259 | 1.881 | 0.39 |
+| sf | -40 | 8 | **87.5** | -3.07 | 1.248 | 1.403 | 0.32 |
+| sf | 27 | 8 | 39.8 | -0.77 | 1.251 | 1.634 | 0.38 |
+| sf | 85 | 8 | 44.5 | +1.21 | 1.248 | 1.832 | 0.40 |
+| fs | -40 | 8 | **174.5** | -4.89 | 1.294 | 1.435 | 0.33 |
+| fs | 27 | 8 | **69.4** | -0.80 | 1.297 | 1.670 | 0.37 |
+| fs | 85 | 8 | 35.7 | +6.47 | 1.291 | 1.894 | 0.40 |
 
 ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| worst_deviation | at most 60 mV | 180.3 mV (fs, -40 C) | missed, pending |
-| centre | within 10 mV | -14.24 mV (ss, -40 C) | missed, pending |
-| slope | 1.125 to 1.375 V/uA | 1.229 and 1.280 V/uA (sf, -40 C and ss, 85 C) | met |
-| supply_current | at most 2 uA | 1.814 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.64 us (fs, 85 C) | met |
-| startup_centre (the project's) | within 10 mV | -14.27 mV (ss, -40 C) | missed, pending |
-| startup_supply (the project's) | at most 2 uA | 1.816 uA (fs, 85 C) | met |
-| worst_deviation_mc | at most 60 mV | 169.4 mV (tt, -40 C, sample 6) | missed, pending |
-| centre_mc | within 10 mV | -166.73 mV (tt, -40 C, sample 6) | missed, pending |
-| slope_mc | 1.125 to 1.375 V/uA | 0.987 V/uA (tt, -40 C, sample 11) | missed, pending |
-| half_supply (stretch) | at most 30 mV | 406.5 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 10743 um2 | missed |
+| worst_deviation | at most 60 mV | 174.5 mV (fs, -40 C) | missed, pending |
+| centre | within 10 mV | -5.21 and +6.47 mV (ss, -40 C and fs, 85 C) | met |
+| slope | 1.125 to 1.375 V/uA | 1.248 and 1.297 V/uA (sf, 85 C and fs, 27 C) | met |
+| supply_current | at most 2 uA | 1.894 uA (fs, 85 C) | met |
+| settling | at most 2 us | 0.41 us (ss, 85 C) | met |
+| startup_centre (the project's) | within 10 mV | -5.26 and +6.44 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.896 uA (fs, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.85 mV (-30 nA, code 12) and +1.99 mV (+30 nA, code 4) | met |
+| worst_deviation_mc | at most 60 mV | 179.4 mV (tt, -40 C, sample 20) | missed, pending |
+| centre_mc | within 10 mV | -135.19 mV (tt, 27 C, sample 10) | missed, pending |
+| slope_mc | 1.125 to 1.375 V/uA | 1.074 and 1.452 V/uA (tt, -40 C, samples 12 and 17) | missed, pending |
+| half_supply (stretch) | at most 30 mV | 408.3 mV (sf, -40 C, 0.5 V) | missed |
+| neuron_area (stretch) | at most 400 um2 | 14544 um2 | missed |
 
-The worst deviation is now set by the bend. With the centre and slope held, the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
+The centre rows hold at every item with the body trim, where the old trim missed at -40 C (-14.24 mV at ss, the signoff run). The worst deviation is set by the bend: the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, so the samples of this run are not those of commit fb4dbe5. 11 of the 20 samples take code 0 or 15 at 27 C, at the ends of the trim's range. Without them centre_mc reads -16.0 to +10.8 mV, 5 of 27 values outside, and slope_mc misses only at sample 18 (1.084 V/uA at -40 C and 1.121 V/uA at 27 C).
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.347 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 12 of the 20 samples take code 0 or 15 at 27 C, at the ends of the trim's range (Centre). centre_mc has 32 of 60 values outside, slope_mc 11 and worst_deviation_mc 38.
 
-The fault of tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold. It keeps their ratio, so only the widths' own effect on gds moves the slope, and signoff catches it with 1.1203 V/uA at ff, 85 C, 2 of 21 items outside the slope row (1.248 V/uA without the patch, the signoff run). tests/test_faults.py checks that the patch changes M3 and M5 alone.
+The planted faults are caught (the trim's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0729 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -193.4 mV at -30 nA and -115.4 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
