@@ -17,13 +17,14 @@ with ``well = "n"`` holds pfets in the n-well. A row with ``well = "w"`` and
 ``body = "NET"`` holds pfets whose bodies are on NET, in an n-well island of
 its own with an n-tap ring tied to NET, which stands among the substrate rows.
 The p, r and w rows share the substrate ring and may come in any order among
-themselves, and every one of them comes before every n row. A slot names a finger (a resistor's segment) as
-its instance in the schematic without the leading X, or is ``"dummy"``. Every
-finger is placed exactly once, in the order given, and every row begins and
-ends with a dummy. A dummy takes the size of the nearest finger on its left (on
-its right at the start of a row) and has every terminal on the row's rail (VSS
-in a p or r row, VDD in an n row), so LVS drops it. The body of every finger
-must be on the rail of its row, which is the body net of a w row.
+themselves, and every one of them comes before every n row. A slot names a
+finger (a resistor's segment) as its instance in the schematic without the
+leading X, or is ``"dummy"``. Every finger is placed exactly once, in the order
+given, and every row begins and ends with a dummy. A dummy takes the size of the
+nearest finger on its left (on its right at the start of a row) and has every
+terminal on the row's rail (VSS in a p or r row, VDD in an n row, the body net
+in a w row), so LVS drops it. The body of every finger must be on the rail of
+its row.
 
 A resistor segment is drawn upright by Magic's own generator without a guard
 ring, with r0 at its lower end and r1 at its upper end. Its schematic line
@@ -408,6 +409,7 @@ def plan(rows, geometry, ports, signals=()):
 
     # fingers along each row; a row in a well of its own starts inside its island
     offsets = []
+    ends = []
     right = first
     for row in rows:
         x = first + (ISLAND_INSET if row["well"] == "w" else 0)
@@ -417,8 +419,8 @@ def plan(rows, geometry, ports, signals=()):
             row_offsets.append(x - footprint[0])
             x = x - footprint[0] + footprint[2]
             x += FINGER_GAP
-        row["end"] = x - FINGER_GAP
-        right = max(right, row["end"] + (first + ISLAND_WELL_OVER if row["well"] == "w" else 0))
+        ends.append(x - FINGER_GAP)
+        right = max(right, ends[-1] + (first + ISLAND_WELL_OVER if row["well"] == "w" else 0))
         offsets.append(row_offsets)
 
     # rows and their channels, bottom up
@@ -459,7 +461,7 @@ def plan(rows, geometry, ports, signals=()):
             y += max(footprint[3] - footprint[1] for footprint in footprints)
             if well == "w":
                 island_top = y + first
-                islands.append((ISLAND_INSET, island_bottom, rows[index]["end"] + first, island_top))
+                islands.append((ISLAND_INSET, island_bottom, ends[index] + first, island_top))
                 y = island_top + ISLAND_INSET - (RING_METAL // 2 + BAR_CLEAR)
         y += RING_CLEAR + RING_METAL // 2
         rings[region] = (bottom, y, bars)

@@ -59,6 +59,17 @@ def bench_body(deck_text):
     return "\n".join(kept) + "\n"
 
 
+def circuit_part(deck_text, source):
+    """The part of a bench deck before its one control section, which must hold exactly one line starting with
+    source (the source that a study's own control section alters)."""
+    if deck_text.count(".control") != 1:
+        raise ValueError("the bench does not have exactly one .control section")
+    head = deck_text[:deck_text.index(".control")]
+    if sum(line.startswith(source) for line in head.splitlines()) != 1:
+        raise ValueError(f"the bench has no single line starting {source!r}")
+    return head
+
+
 def failed_lines(output):
     """The lines of an ngspice log that void its run."""
     lines = [line.strip() for line in output.splitlines()]

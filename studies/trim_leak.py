@@ -80,11 +80,7 @@ def sensed_cell(cell_text, devices):
 def operating_deck(bench_text, devices):
     """The trimmed bench's circuit with its control section replaced by an operating point at zero input at each
     code, which prints PG, the current of the sensed fingers of each group out of their drains and IBIAS."""
-    if bench_text.count(".control") != 1:
-        raise ValueError("the bench does not have exactly one .control section")
-    head = bench_text[:bench_text.index(".control")]
-    if sum(line.startswith(CODE_SOURCE) for line in head.splitlines()) != 1:
-        raise ValueError(f"the bench has no single line starting {CODE_SOURCE!r}")
+    head = spice.circuit_part(bench_text, CODE_SOURCE)
     lines = [".control", "alter iin dc = 0"]
     for code in CODES:
         lines += [f"alter vcode dc = {code}", "op", "let pgv = v(xdut.pg)", f"echo code{code}_pg_v = $&pgv",

@@ -131,3 +131,19 @@ def test_a_singular_matrix_that_no_stepping_completes_right_after_fails(log):
 def test_a_transient_whose_timestep_falls_too_small_fails():
     log = "doAnalyses: TRAN:  Timestep too small; time = 0.5, timestep = 1.5625e-15: trouble with node \"a\"\n"
     assert spice.failed_lines(log) == [log.strip()]
+
+
+def test_circuit_part_is_the_deck_before_its_control_section():
+    deck = "title\nvcode code 0 8\nr1 code 0 1k\n.control\nop\n.endc\n.end\n"
+    assert spice.circuit_part(deck, "vcode code 0 ") == "title\nvcode code 0 8\nr1 code 0 1k\n"
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("title\nvcode code 0 8\n.end\n", "exactly one .control"),
+    ("title\nvcode code 0 8\n.control\nop\n.endc\n.control\n.endc\n", "exactly one .control"),
+    ("title\nvother code 0 8\n.control\nop\n.endc\n", "no single line starting 'vcode code 0 '"),
+    ("title\nvcode code 0 8\nvcode code 0 9\n.control\nop\n.endc\n", "no single line starting"),
+])
+def test_circuit_part_of_a_garbled_deck_fails(deck, message):
+    with pytest.raises(ValueError, match=message):
+        spice.circuit_part(deck, "vcode code 0 ")
