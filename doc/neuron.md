@@ -95,7 +95,7 @@ The trim is a body trim of small PMOS units beside M3. The units share M3's gate
 | MWF0 to MWF3 | pfet 0.42/1 um | drain Wk, gate CBk, source FBB | ties the well to FBB while the bit is high |
 | MIP0 to MIP3, MIN0 to MIN3 | pfet 0.42/2 um, nfet 0.42/1 um | inverter from Ck to CBk | drive the switches MWF |
 
-A trimmed-out offset comes from threshold mismatch, so its current is gm x dVt, and the trim must move the centre by the same amount at every temperature with the code held from 27 C. A fixed trim current can't: at the shaped standing current M3's transconductance changes by -4.5 and +2.3 percent from 27 C to -40 and 85 C, while a current that follows IBIAS changes by -14.5 and +12.6 percent. The body trim changes the units' current as a shift of their gate voltage would, so its step changes with temperature as a transconductance does. A trimmed-out offset of M4's or of M3's threshold drifts by at most 7.9 percent of itself from 27 C to -40 or 85 C with the cell's units, where the old trim left up to 12.5 percent (Trim units, doc/trim_tracking.md).
+A trimmed-out offset comes from threshold mismatch, so its current is gm x dVt, and the trim must move the centre by the same amount at every temperature with the code held from 27 C. A fixed trim current can't: at the shaped standing current M3's transconductance changes by -4.2 and +2.3 percent from 27 C to -40 and 85 C at tt, while a current that follows IBIAS changes by -14.5 and +12.6 percent (studies/body_trim.py at commit 1b73d47). The body trim changes the units' current as a shift of their gate voltage would, so its step changes with temperature as a transconductance does. A trimmed-out offset of M4's or of M3's threshold drifts by at most 7.9 percent of itself from 27 C to -40 or 85 C with the cell's units, where the old trim left up to 12.5 percent (Trim units, doc/trim_tracking.md).
 
 The switches carry only the wells' junction leakage, and each well is at VDD or at FBB. With their gates at VDD the 15 main units pass at most 26.4 nA with their wells at VDD and 52.2 nA with their wells at FBB, at fs, 85 C, against 878 nA of standing current, and M3 alone passes 146.8 nA (doc/trim_leakage.md, finding D1). The units are never off in operation: the code moves only their wells, and at the operating point they carry 14.9 to 28.3 percent of IBIAS, from code 0 to code 15.
 
@@ -113,7 +113,7 @@ ss_rlow and ff_rhigh read the same as ss and ff. Every corner takes code 8, beca
 
 The code is found at 27 C as a test program would: the trimmed bench measures every one of the 16 codes with no input, takes the code whose output lies nearest VDD/2 (a tie goes to the lower code) and holds it at the run's own temperature. The choice is written once, as the control fragment pastrimsizer/templates/choose_code.ctl, which the trimmed, offset and step benches include.
 
-The offset bench (benches/offset.sp) holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, searches both codes at 27 C as the trimmed bench does, and prints the centre at zero input (`offset_centre_mv`). The current moves the untrimmed centre by about 37 mV, five steps, so that the search must reach into the upper or the lower part of the range, as a mismatch sample would; the nominal cell takes code 8 at every corner, where a trim with a wrong weight can still land within a step (finding T4 of the design review). The row offset_centre of signoff/activation.toml holds it to the centre row's limits at tt, 27 C. In the trim's signoff run -30 nA reads -39.0 mV at code 8 and -3.85 mV at code 12, and +30 nA +37.2 mV at code 8 and +1.99 mV at code 4. The planted fault tests/faults/msb_inverted.patch puts the 16 fingers of MT3 and ML3 and their well on branch Y instead of IN, so that C3 lowers the centre instead of raising it, and signoff catches it through this row.
+The offset bench (benches/offset.sp) holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, searches both codes at 27 C as the trimmed bench does, and prints the centre at zero input (`offset_centre_mv`). The current moves the untrimmed centre by about 37 mV, about four steps, so that the search must reach into the upper or the lower part of the range, as a mismatch sample would; the nominal cell takes code 8 at every corner, where a trim with a wrong weight can still land within a step (finding T4 of the design review). The row offset_centre of signoff/activation.toml holds it to the centre row's limits at tt, 27 C. In the trim's signoff run -30 nA reads -39.0 mV at code 8 and -3.85 mV at code 12, and +30 nA +37.2 mV at code 8 and +1.99 mV at code 4. The planted fault tests/faults/msb_inverted.patch puts the 16 fingers of MT3 and ML3 and their well on branch Y instead of IN, so that C3 lowers the centre instead of raising it, and signoff catches it through this row.
 
 ### Output switch
 OUT is joined to the summing node IN by a transmission gate that is always on (MXN, nfet 2/0.35 um with its gate on VDD, and MXP, pfet 2/0.35 um with its gate on VSS). OUT draws no DC current, so the switch adds no DC error, and its resistance adds a time constant with the load on OUT. IN swings with the output, so a source driving it must reach from 0.004 to 0.186 V at -1 uA up to 0.917 to 1.007 V at +1 uA (`in_min_v` and `in_max_v` of the trimmed bench over the corners, the signoff run).
@@ -211,7 +211,7 @@ The units take part of the PMOS side's current at a low output conductance, whic
 | a finger of 1.0/4 um and one of 0.42/4 um | 0.76 | 1.278 to 1.328 | -5.15 to +6.70 | 1.846 |
 | a finger of 1.0/4 um and one of 0.42/4 um (the cell) | 0.78 | 1.248 to 1.297 | -5.21 to +6.47 | 1.894 |
 
-The stand-in's IBIAS therefore went from 0.70 to 0.78 uA at 27 C, which centres the slope in its window and leaves the supply 0.11 uA below its row on the schematic. The offset of a threshold mismatch is gm x R x dVt, and gm and 1/R both scale with the standing current in weak inversion, so the higher current does not widen the centre's spread. The cell was built and signed off in three earlier forms: one finger of 1.0/4 um a unit (signoff run at commit 51ea42b, centre_mc 34 of 60 items outside), two fingers of 0.42/4 um (commit f854653), whose step of 5.1 mV at tt, 27 C left a range of -41.8 to +34.5 mV and 54 of 60 items of centre_mc outside, and three fingers of 0.42/4 um (commit 7f788ba, 30 of 60 outside).
+The stand-in's IBIAS therefore went from 0.70 to 0.78 uA at 27 C, which centres the slope in its window and leaves the supply 0.11 uA below its row on the schematic. The offset of a threshold mismatch is gm x R x dVt, and gm and 1/R both scale with the standing current in weak inversion, so the higher current does not widen the centre's spread. The cell was built and run through signoff in three earlier forms: one finger of 1.0/4 um a unit (signoff run at commit 51ea42b, centre_mc 34 of 60 items outside), two fingers of 0.42/4 um (commit f854653), whose step of 5.1 mV at tt, 27 C left a range of -41.8 to +34.5 mV and 54 of 60 items of centre_mc outside, and three fingers of 0.42/4 um (commit 7f788ba, 30 of 60 outside).
 
 ### Margins of the gates
 | Corner | PG to VDD, -40 C (V) | 27 C | 85 C | NG to VSS, -40 C (V) | 27 C | 85 C |
