@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built as the plan gives it, and the rows R1, C2, D1 and D5 and the rows of its own table name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs; it was not given to a reviewer, and the rows R1, C2, D1 and D5 and the rows of its own table name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -403,7 +403,7 @@ The built reference departed from the plan's text in its CTAT branch (an amplifi
 Findings built in the tracking centre trim
 ------------------------------------------
 
-The tracking centre trim follows the plan: units beside M3 in wells of their own, switched to FBB, with a copy on branch Y so that code 8 is the middle. Its sizes were chosen from studies/body_trim.py and from runs of ``pastrimsizer sweep neuron`` (doc/neuron.md, Trim units), and the stand-in's IBIAS was raised from 0.70 to 0.78 uA at 27 C to keep the slope in its window. "The trim's signoff run" means ``signoff run signoff/activation.toml`` at commit 1b73d47.
+The tracking centre trim follows the plan's form: units beside M3 in wells of their own, switched to FBB, with a copy on branch Y so that code 8 is the middle. Its units are longer than the plan's L near 1 um (G5 below). Its sizes were chosen from studies/body_trim.py and from runs of ``pastrimsizer sweep neuron`` (doc/neuron.md, Trim units), and the stand-in's IBIAS was raised from 0.70 to 0.78 uA at 27 C to keep the slope in its window. "The trim's signoff run" means ``signoff run signoff/activation.toml`` at commit 1b73d47.
 
 .. list-table::
    :header-rows: 1
