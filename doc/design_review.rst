@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs; it was not given to a reviewer, and the rows R1, C2, D1 and D5 and the rows of its own table name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -20,8 +20,8 @@ Findings of the plan's review
    * - R1
      - A 5 mV trim step spans -40 to +35 mV, while the current-programmed core without followers centres at 0.43 V (sf, -40 C) to 0.89 V (fs, 85 C). At the far end the best code leaves about 490 nA uncorrected and the slope collapses to 0.32 V/uA.
      - Serious
-     - The unit is sized for a step of 12 to 15 mV. The built unit is 10.2 nA, and the extracted cell reads -97.7, 2.7 and 88.6 mV at codes 0, 8 and 15 at tt, 27 C, a step of 12.4 mV (the signoff run). Regulated programming (F1) now holds M3 and M4 at the drain voltage that they see at zero input, and the untrimmed centre at 27 C lies within -4.2 to +5.9 mV at code 8 over the corners, and the unit is now 6.2 nA (operating point of the schematic at tt, 27 C, code 8, at commit fb4dbe5), a step of 7.7 mV (codes 0 and 15 read -61.2 and +54.7 mV in the signoff run at commit fb4dbe5). The body trim of commit 1b73d47 has a step of 8.67 to 8.96 mV over the corners at 27 C, and the extracted cell reads -71.7, -0.9 and +60.2 mV at codes 0, 8 and 15 at tt, 27 C (signoff run at commit 1b73d47).
-     - The trimmed bench prints the centre at codes 0, 8 and 15 at 27 C (``centre_code0_mv``, ``centre_code8_mv``, ``centre_code15_mv``), and the centre rows run in every signoff run. With the regulated programming the centre reads +7.1 mV at fs, 85 C and -9.9 mV at sf, -40 C (the signoff run at commit fb4dbe5). With the body trim every corner takes code 8, and the schematic reads -64.9, +6.5 and +68.0 mV at codes 0, 8 and 15 at fs, 85 C and -73.8, -3.1 and +57.8 mV at sf, -40 C (doc/trim_range.md, ``studies/trim_range.py`` at commit 1b73d47).
+     - The unit is sized for a step of 12 to 15 mV. The built unit is 10.2 nA, and the extracted cell reads -97.7, 2.7 and 88.6 mV at codes 0, 8 and 15 at tt, 27 C, a step of 12.4 mV (the signoff run). Regulated programming (F1) now holds M3 and M4 at the drain voltage that they see at zero input, and the untrimmed centre at 27 C lies within -4.2 to +5.9 mV at code 8 over the corners, and the unit is now 6.2 nA (operating point of the schematic at tt, 27 C, code 8, at commit fb4dbe5), a step of 7.7 mV (codes 0 and 15 read -61.2 and +54.7 mV in the signoff run at commit fb4dbe5). The body trim of commit 107d1d8 has a step of 8.67 to 8.96 mV over the corners at 27 C, and the extracted cell reads -71.7, -0.9 and +60.2 mV at codes 0, 8 and 15 at tt, 27 C (signoff run at commit 107d1d8).
+     - The trimmed bench prints the centre at codes 0, 8 and 15 at 27 C (``centre_code0_mv``, ``centre_code8_mv``, ``centre_code15_mv``), and the centre rows run in every signoff run. With the regulated programming the centre reads +7.1 mV at fs, 85 C and -9.9 mV at sf, -40 C (the signoff run at commit fb4dbe5). With the body trim every corner takes code 8, and the schematic reads -66.7, +5.7 and +68.2 mV at codes 0, 8 and 15 at fs, 85 C and -73.8, -3.1 and +57.8 mV at sf, -40 C (doc/trim_range.md, ``studies/trim_range.py`` at commit 107d1d8).
    * - R2
      - 8.8 mV of centre for each mV of threshold offset on M3. A 1 um2 PMOS mirror gives about 135 mV of centre sigma, and 20 samples reach about plus or minus 300 mV.
      - Serious
@@ -123,7 +123,7 @@ Cases from the second review of the plan
    * - C2
      - The code is held from 27 C, and a 12 to 15 mV step leaves up to 6 to 7.5 mV of error, so the drift may use only 2.5 to 4 mV of the 10 mV row. A mismatch offset trimmed out at 27 C drifts with the gm of the centre devices, and the plan budgets that drift against the 100 mV range instead.
      - Serious, holds for the plan
-     - The centre budget in doc/neuron.md counts half a step, the held-code drift of the nominal cell and the held-code drift of a 3 sigma offset against the 10 mV row. The built core shows the effect: a sample with a 68.6 mV untrimmed offset, trimmed at 27 C, drifts 16.4 mV more than the nominal cell at -40 C and 14.6 mV less at 85 C (sample 2 at tt in the signoff run). With the regulated programming the nominal cell drifts by -10.0 mV (ss) from 27 to -40 C with the code held (the signoff run at commit fb4dbe5). The tracking trim is built: units beside M3 whose wells a bit moves from VDD to FBB, a finger of 1.0/4 um and one of 0.42/4 um a unit. The nominal cell now drifts by -4.09 to +7.26 mV from 27 C and holds the centre row at every item (signoff run at commit 1b73d47). A threshold offset of M4 or of M3 of 20 to 40 mV, trimmed out at 27 C, drifts by at most 7.9 percent of itself, against up to 12.5 percent with the old trim (doc/trim_tracking.md, studies/trim_tracking.py at commit 1b73d47). In 20 samples the largest trimmed-out offset inside the range (sample 19, +63.8 mV at code 8) drifts within 0.9 mV of the nominal cell, but sample 9 (-18.1 mV) drifts -7.8 mV beyond it at -40 C, through offsets that the trim does not follow (doc/neuron.md, Centre), so the budget does not close for every sample.
+     - The centre budget in doc/neuron.md counts half a step, the held-code drift of the nominal cell and the held-code drift of a 3 sigma offset against the 10 mV row. The built core shows the effect: a sample with a 68.6 mV untrimmed offset, trimmed at 27 C, drifts 16.4 mV more than the nominal cell at -40 C and 14.6 mV less at 85 C (sample 2 at tt in the signoff run). With the regulated programming the nominal cell drifts by -10.0 mV (ss) from 27 to -40 C with the code held (the signoff run at commit fb4dbe5). The tracking trim is built: units beside M3 whose wells a bit moves from VDD to FBB, a finger of 1.0/4 um and one of 0.42/4 um a unit. The nominal cell now drifts by -4.03 to +6.58 mV from 27 C and holds the centre row at every item (signoff run at commit 107d1d8). A threshold offset of M4 or of M3 of 20 to 40 mV, trimmed out at 27 C, drifts by at most 7.9 percent of itself, against up to 12.5 percent with the old trim (doc/trim_tracking.md, studies/trim_tracking.py at commit 107d1d8). In 20 samples the largest trimmed-out offset inside the range (sample 6, +58.3 mV at code 8) drifts +8.1 mV beyond the nominal cell at -40 C and sample 2 (-30.7 mV) -11.7 mV, through offsets that the trim does not follow (doc/neuron.md, Centre), so the budget does not close for every sample.
      - The centre rows in every signoff run, and centre_mc, which stands in signoff/pending. studies/trim_tracking.py compares the drift of a trimmed-out offset with the tracking trim and with the trim of commit 70c1a40.
    * - C3
      - If PG starts low while NG is still at VSS, the Y branch and M3 run at full PMOS drive with OUT high and the supply far above 2 uA, and both amplifier tails, mirrored from NG, are off.
@@ -171,7 +171,7 @@ Findings built in the regulated programming
    * - D5
      - A patch that widens the unit shared by the replicas is hidden by the loop, and an MSB weight inverted to -16 to -1 units still lands within one step of the centre.
      - Serious for the slope fault
-     - tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, from 4 to 16 um a finger, and tests/test_faults.py checks that it leaves M6, M6B, M4 and every other device as they are. Signoff catches it: 1.12032 V/uA at ff and ff_rhigh, 85 C, 2 of 21 items outside the slope row, against 1.248 V/uA without the patch (signoff run at commit 92eebdb). In the signoff run at commit 1b73d47 it reads 1.0729 V/uA at ff, 85 C, all 21 items outside. The MSB fault, tests/faults/msb_inverted.patch, puts the units of C3 and their well on branch Y. The nominal cell takes code 8, where it can't see the fault, and the offset row of the project's own catches it (T4).
+     - tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, from 4 to 16 um a finger, and tests/test_faults.py checks that it leaves M6, M6B, M4 and every other device as they are. Signoff catches it: 1.12032 V/uA at ff and ff_rhigh, 85 C, 2 of 21 items outside the slope row, against 1.248 V/uA without the patch (signoff run at commit 92eebdb). In the signoff run at commit 107d1d8 it reads 1.0730 V/uA at ff, 85 C, all 21 items outside. The MSB fault, tests/faults/msb_inverted.patch, puts the units of C3 and their well on branch Y. The nominal cell takes code 8, where it can't see the fault, and the offset row of the project's own catches it (T4).
      - The slope_m3_m5_wide and msb_inverted faults in every signoff run, and tests/test_faults.py.
    * - F1
      - With M5 and M6 as diodes, the mirror gain I(M3)/IBIAS ran from 1.0 to 6.7 and the slope from 0.35 to 2.02 V/uA over corners and temperatures.
@@ -403,7 +403,7 @@ The built reference departed from the plan's text in its CTAT branch (an amplifi
 Findings built in the tracking centre trim
 ------------------------------------------
 
-The tracking centre trim follows the plan's form: units beside M3 in wells of their own, switched to FBB, with a copy on branch Y so that code 8 is the middle. Its units are longer than the plan's L near 1 um (G5 below). Its sizes were chosen from studies/body_trim.py and from runs of ``pastrimsizer sweep neuron`` (doc/neuron.md, Trim units), and the stand-in's IBIAS was raised from 0.70 to 0.78 uA at 27 C to keep the slope in its window. "The trim's signoff run" means ``signoff run signoff/activation.toml`` at commit 1b73d47.
+The tracking centre trim follows the plan's form: units beside M3 in wells of their own, switched to FBB, with a copy on branch Y so that code 8 is the middle. Its units are longer than the plan's L near 1 um (G5 below). Its sizes were chosen from studies/body_trim.py and from runs of ``pastrimsizer sweep neuron`` (doc/neuron.md, Trim units), and the stand-in's IBIAS was raised from 0.70 to 0.78 uA at 27 C to keep the slope in its window. "The trim's signoff run" means ``signoff run signoff/activation.toml`` at commit 107d1d8.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +417,7 @@ The tracking centre trim follows the plan's form: units beside M3 in wells of th
    * - T4
      - Signoff counts a fault as caught only where it turns a passing item into a failing one. centre_mc fails and may end out of reach, and the nominal cell trims near code 8, where an MSB weight inverted to move the centre down still lands within a step, so neither can catch the inverted-MSB fault.
      - Serious, blocks the release
-     - A row of the project's own, offset_centre: the offset bench holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, about 37 mV of untrimmed offset, searches both codes at 27 C and reads the centre at zero input, at tt, 27 C. The cell reads -3.85 mV (code 12) and +1.99 mV (code 4). With tests/faults/msb_inverted.patch, which moves the 16 fingers of MT3 and ML3 and their well from IN to branch Y, it reads -193.4 and -115.4 mV (the trim's signoff run).
+     - A row of the project's own, offset_centre: the offset bench holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, about 37 mV of untrimmed offset, searches both codes at 27 C and reads the centre at zero input, at tt, 27 C. The cell reads -3.85 mV (code 12) and +2.05 mV (code 4). With tests/faults/msb_inverted.patch, which moves the 16 fingers of MT3 and ML3 and their well from IN to branch Y, it reads -193.4 and -115.4 mV (the trim's signoff run).
      - The row offset_centre and the fault msb_inverted in every signoff run; tests/test_benches.py holds the offset bench on an ideal neuron to codes and centres worked by hand at both signs and fails it without its offset or on a broken netlist; tests/test_faults.py checks that the patch moves the drains of MT3 and ML3 and nothing else.
    * - G5, minor point
      - Body-trim units of L near 1 um were taken to track the offset over temperature better than units of L 2 um.
@@ -429,6 +429,58 @@ The tracking centre trim follows the plan's form: units beside M3 in wells of th
      - Costs margin of the settling row
      - A channel that holds a signal net puts its supply on the first track after the empty one, between the signals and the bias nets. IN has 8.3 fF to PG, and the step settles in at most 0.41 us (the trim's signoff run).
      - The settling row in every signoff run, and tests/test_layout.py (the track order with a supply).
+
+Review of the built tracking trim
+---------------------------------
+
+The tracking trim as built at commit 1b73d47 was given, with the requirements and the plan's section on the centre trim, to a reviewer with no part in it after it was built, who broke it with ngspice runs on the schematic (decks of the reviewer's own, not committed, on the bench's stand-ins). The fixes were checked with the runs named in their rows, not by a second reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - In each bit the well switch that is off (MWV or MWF, 0.42/1 um) stands with VSG = 0 and 125 mV across it and leaks from VDD into FBB, 3.6 nA a bit at fs, 85 C, 14.4 nA a neuron. FBB and MID come from one divider, so eight neurons on the stand-in divider lift FBB by 12.4 mV and MID by 7.1 mV, and the nominal die at code 8 reads +12.67 mV at fs, 85 C, against +6.48 mV alone. No bench has more than one neuron on the divider, so signoff can't see it.
+     - Serious for a column
+     - The switches are 0.42/4 um: 0.52 nA a bit at fs, 85 C (a run of one switch off at fs, ff and tt, 85 C during this issue), and the neuron puts 2.1 nA into FBB at fs, 85 C (studies/trim_leak.py at commit 107d1d8). In the reviewer's deck eight neurons then read +6.67 mV at code 8 at fs, 85 C. The column of eight neurons is a next-release cell (brief:next:column), whose benches must hold the divider's load of a whole column.
+     - studies/trim_leak.py prints the current that the neuron puts into FBB at each code at fs and ff, 27 and 85 C; doc/trim_leakage.md.
+   * - W2
+     - With FBB from a 109 kohm source that arrives 20 us after a 1 us supply ramp, the source junctions of the units whose wells sit on FBB are forward-biased by about 0.7 V: FBB is clamped at 0.15 to 0.37 V, 1.5 to 3.6 uA flow out of the FBB pin, and the neuron draws 2.1 to 5.5 uA until FBB arrives. That current drives the wells' vertical PNP to the substrate, a latch-up trigger the schematic can't show. OUT recovers, but its last 1 mV excursion moves to 74.1 us at ss, -40 C, code 15, against the check time of 80 us.
+     - Costs margin
+     - Not built. The start-up bench ramps FBB with VDD through the stand-in divider, as the reference's divider will. Holding the wells at VDD until FBB is valid needs a power-good signal that the cell does not have; the case stands in signoff/pending (brief:study:fbb_lag).
+     - Not covered yet (brief:study:fbb_lag).
+   * - W3
+     - Under mismatch the step of a sample runs from 4.93 to 12.32 mV (20 seeds of the reviewer's deck at tt, 27 C), and the largest half step is 6.2 mV against the budget's 4.3 to 4.5 mV; the step at the MSB transition differs from a mean step by -0.43 to +0.38 of it.
+     - Costs margin
+     - Taken into the centre budget of doc/neuron.md, which now gives the half step of the nominal cell and the reviewer's largest under mismatch. No sample that the range reached trimmed to more than 3.87 mV at 27 C in those runs.
+     - The centre_mc row in every signoff run, which stands in signoff/pending.
+   * - W4
+     - A code change or a full-scale step of one neuron in a column of eight kicks FBB by up to 11.1 mV and MID by up to 2.9 mV peak to peak, and a neighbour's OUT moves by up to 5.5 mV and returns within 1 mV in 2.1 us (reviewer's deck, no well capacitance in the schematic).
+     - Minor
+     - Not taken: the codes are static in use, and the column is a next-release cell (brief:next:column); its benches must hold the crosstalk. The datasheet, not built yet (brief:view:datasheet), must say that codes are not changed while a column is in use.
+     - Not covered yet (brief:next:column).
+   * - W5
+     - The supply current depends on the code, because the units' current at code 15 exceeds that of the copy on branch Y: at fs, 85 C the schematic reads 1.921, 1.894 and 1.866 uA at codes 15, 8 and 0, and doc/neuron.md said that the units add no current of their own.
+     - Minor
+     - doc/neuron.md now gives the supply at codes 0, 8 and 15 at fs and ff, 85 C (studies/trim_leak.py at commit 107d1d8). The supply row is held at the code found at 27 C; a sample at code 15 has about 27 nA more than at code 8.
+     - studies/trim_leak.py and the supply_current row in every signoff run.
+   * - W6
+     - FBB is 7/8 of the reference's supply while the units' sources sit on the neuron's VDD, so 10 mV between the two supplies moves code 0 by 11.2 to 11.8 mV and code 8 by 5.0 to 5.3 mV (through MID).
+     - Minor
+     - Not taken here: the specification holds both supplies at 1.0 V. The divider of the reference (bias reference issue, part 2) must hang from the neurons' supply or share it, and the datasheet must say so.
+     - Not covered yet (bias reference issue, brief:standin:fbb).
+   * - W7
+     - At a 0.5 V supply the forward body bias halves to 62.5 mV, the range from code 0 to code 15 is 41.6 mV at tt, 27 C, and code 8 reads -80.6 mV at tt, 27 C and -127.0 mV at fs, 85 C.
+     - Minor, stretch row only
+     - Not taken: the 0.5 V option is a next-release configuration (brief:next:half_supply), whose stretch row half_supply is already printed as missed.
+     - The stretch row half_supply in every signoff run.
+
+Checked and held: the switched wells sit within 0.27 mV of FBB and 0.21 mV of VDD at fs, 85 C; the units' junctions on FBB wells pass about 2 pA a finger at fs, 85 C; the slope moves by 1.0 to 1.4 percent between codes 8 and 15; code 8 moves by less than 0.005 mV per mV of error on FBB, because the copy on branch Y cancels it.
 
 Cost of a bench run
 -------------------

@@ -5,7 +5,8 @@ at FBB (7/8 of VDD), and prints the current of the 15 main units (MT0 to MT3 and
 branch Y (MY8, MZ8, MY7 and MZ7) and of M3's four fingers, sized from cells/neuron.toml. Part 2 runs operating points
 of the trimmed bench's circuit at zero input with the code held at 0, 8 and 15, on a copy of cells/neuron.spice with a
 zero-volt source in the drain of every finger of the main units and of M3, and prints PG and the current of the main
-units and of M3 beside the stand-in's IBIAS.
+units and of M3 beside the stand-in's IBIAS, with the neuron's supply current and the current that its well
+switches put into FBB.
 Run: .venv/bin/python studies/trim_leak.py  (a few seconds on two cores)
 """
 
@@ -79,12 +80,16 @@ def sensed_cell(cell_text, devices):
 
 def operating_deck(bench_text, devices):
     """The trimmed bench's circuit with its control section replaced by an operating point at zero input at each
-    code, which prints PG, the current of the sensed fingers of each group out of their drains and IBIAS."""
+    code, which prints PG, the current of the sensed fingers of each group out of their drains, IBIAS, the
+    neuron's supply current and the current that the neuron puts into FBB, the difference of the stand-in
+    divider's currents below and above FBB."""
     head = spice.circuit_part(bench_text, CODE_SOURCE)
     lines = [".control", "alter iin dc = 0"]
     for code in CODES:
         lines += [f"alter vcode dc = {code}", "op", "let pgv = v(xdut.pg)", f"echo code{code}_pg_v = $&pgv",
-                  "let ibias = 1e9*i(vibias)", f"echo code{code}_ibias_na = $&ibias"]
+                  "let ibias = 1e9*i(vibias)", f"echo code{code}_ibias_na = $&ibias",
+                  "let idd = -1e9*i(vdd)", f"echo code{code}_idd_na = $&idd",
+                  "let fbbin = 1e9*(@rmid1[i] - @rfbb[i])", f"echo code{code}_fbb_na = $&fbbin"]
         for group in SENSED:
             total = " + ".join(f"i(v.xdut.v{name.lower()}_{finger})"
                                for name, finger, _ in pfet_fingers(devices, GROUPS[group]))
@@ -117,13 +122,14 @@ def main():
                             for group in GROUPS)
         print(f"{point[0]} {point[1]:3d} C  {columns}  {operating_points[point]['code8_ibias_na'][0]:9.2f}")
     print("zero input, PG at its operating point: PG (V), main units and M3 (nA), IBIAS (nA), main units in "
-          "percent of IBIAS")
+          "percent of IBIAS, supply current and current into FBB (nA)")
     for point in POINTS:
         figures = operating_points[point]
         for code in CODES:
             trim, ibias = figures[f"code{code}_trim_na"][0], figures[f"code{code}_ibias_na"][0]
             print(f"{point[0]} {point[1]:3d} C  code {code:2d}  {figures[f'code{code}_pg_v'][0]:7.4f}  "
-                  f"{trim:9.3f}  {figures[f'code{code}_m3_na'][0]:9.3f}  {ibias:9.3f}  {100 * trim / ibias:6.2f}")
+                  f"{trim:9.3f}  {figures[f'code{code}_m3_na'][0]:9.3f}  {ibias:9.3f}  {100 * trim / ibias:6.2f}  "
+                  f"{figures[f'code{code}_idd_na'][0]:9.2f}  {figures[f'code{code}_fbb_na'][0]:7.3f}")
     return 0
 
 

@@ -195,6 +195,7 @@ def test_trim_leak_operating_deck_reads_every_sensed_finger_at_each_code():
     for code in (0, 8, 15):
         assert f"alter vcode dc = {code}" in text.splitlines()
         assert f"echo code{code}_trim_na = $&current" in text and f"echo code{code}_m3_na = $&current" in text
+        assert f"echo code{code}_idd_na = $&idd" in text and f"echo code{code}_fbb_na = $&fbbin" in text
     assert text.count("i(v.xdut.vmt") == text.count("i(v.xdut.vml") == 3 * 15 and text.count("i(v.xdut.vm3_") == 3 * 4
 
 

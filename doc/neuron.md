@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 1b73d47, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at that commit. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -91,13 +91,13 @@ The trim is a body trim of small PMOS units beside M3. The units share M3's gate
 | ML0 to ML3 | pfet, 1, 2, 4 and 8 fingers of 0.42/4 um | drain IN, gate PG, source VDD, body W0 to W3 | the trim's units, narrow fingers |
 | MY8, MZ8 | pfet, 8 fingers of 1.0/4 um and 8 of 0.42/4 um | drain Y, gate PG, source VDD, body FBB | copy of the units of C3 at code 8 |
 | MY7, MZ7 | pfet, 7 fingers of 1.0/4 um and 7 of 0.42/4 um | drain Y, gate PG, source VDD, body VDD | copy of the units of C0 to C2 at code 8 |
-| MWV0 to MWV3 | pfet 0.42/1 um | drain Wk, gate Ck, source VDD | ties the well to VDD while the bit is low |
-| MWF0 to MWF3 | pfet 0.42/1 um | drain Wk, gate CBk, source FBB | ties the well to FBB while the bit is high |
+| MWV0 to MWV3 | pfet 0.42/4 um | drain Wk, gate Ck, source VDD | ties the well to VDD while the bit is low |
+| MWF0 to MWF3 | pfet 0.42/4 um | drain Wk, gate CBk, source FBB | ties the well to FBB while the bit is high |
 | MIP0 to MIP3, MIN0 to MIN3 | pfet 0.42/2 um, nfet 0.42/1 um | inverter from Ck to CBk | drive the switches MWF |
 
 A trimmed-out offset comes from threshold mismatch, so its current is gm x dVt, and the trim must move the centre by the same amount at every temperature with the code held from 27 C. A fixed trim current can't: at the shaped standing current M3's transconductance changes by -4.2 and +2.3 percent from 27 C to -40 and 85 C at tt, while a current that follows IBIAS changes by -14.5 and +12.6 percent (studies/body_trim.py at commit 1b73d47). The body trim changes the units' current as a shift of their gate voltage would, so its step changes with temperature as a transconductance does. A trimmed-out offset of M4's or of M3's threshold drifts by at most 7.9 percent of itself from 27 C to -40 or 85 C with the cell's units, where the old trim left up to 12.5 percent (Trim units, doc/trim_tracking.md).
 
-The switches carry only the wells' junction leakage, and each well is at VDD or at FBB. With their gates at VDD the 15 main units pass at most 26.4 nA with their wells at VDD and 52.2 nA with their wells at FBB, at fs, 85 C, against 878 nA of standing current, and M3 alone passes 146.8 nA (doc/trim_leakage.md, finding D1). The units are never off in operation: the code moves only their wells, and at the operating point they carry 14.9 to 28.3 percent of IBIAS, from code 0 to code 15.
+In each bit the switch that is off stands with VSG = 0 and 125 mV across it and leaks from VDD into FBB, which the neurons of a column share. The switches are long for that reason: the neuron puts 2.1 nA into FBB at fs, 85 C, where switches of 0.42/1 um put 14.4 nA (doc/trim_leakage.md, review finding W1). The switched wells sit within 0.3 mV of FBB or VDD. With their gates at VDD the 15 main units pass at most 26.4 nA with their wells at VDD and 52.2 nA with their wells at FBB, at fs, 85 C, against 878 nA of standing current, and M3 alone passes 146.8 nA (doc/trim_leakage.md, finding D1). The units are never off in operation: the code moves only their wells, and at the operating point they carry 14.9 to 28.3 percent of IBIAS, from code 0 to code 15.
 
 The centre at codes 0, 8 and 15 and the code chosen at 27 C, on the extracted cell (the trim's signoff run):
 
@@ -105,15 +105,15 @@ The centre at codes 0, 8 and 15 and the code chosen at 27 C, on the extracted ce
 |---|---|---|---|---|---|
 | tt | -71.7 | -0.9 | +60.2 | 8.79 | 8 |
 | ss | -71.8 | -1.9 | +58.2 | 8.67 | 8 |
-| ff | -71.9 | +0.1 | +62.4 | 8.96 | 8 |
-| sf | -71.5 | -0.8 | +60.2 | 8.78 | 8 |
-| fs | -72.6 | -0.8 | +61.2 | 8.92 | 8 |
+| ff | -72.0 | +0.1 | +62.4 | 8.96 | 8 |
+| sf | -71.5 | -0.7 | +60.2 | 8.78 | 8 |
+| fs | -72.7 | -0.9 | +61.2 | 8.93 | 8 |
 
-ss_rlow and ff_rhigh read the same as ss and ff. Every corner takes code 8, because branch Y copies the units at code 8. The step is nearly the same at every corner, because the two fingers of a unit move oppositely over the process corners as over temperature. At fs, 85 C and sf, -40 C codes 0, 8 and 15 read -64.9, +6.5 and +68.0 mV and -73.8, -3.1 and +57.8 mV on the schematic (doc/trim_range.md, finding R1 of the design review).
+ss_rlow and ff_rhigh read the same as ss and ff. Every corner takes code 8, because branch Y copies the units at code 8. The step is nearly the same at every corner, because the two fingers of a unit move oppositely over the process corners as over temperature. At fs, 85 C and sf, -40 C codes 0, 8 and 15 read -66.7, +5.7 and +68.2 mV and -73.8, -3.1 and +57.8 mV on the schematic (doc/trim_range.md, finding R1 of the design review).
 
 The code is found at 27 C as a test program would: the trimmed bench measures every one of the 16 codes with no input, takes the code whose output lies nearest VDD/2 (a tie goes to the lower code) and holds it at the run's own temperature. The choice is written once, as the control fragment pastrimsizer/templates/choose_code.ctl, which the trimmed, offset and step benches include.
 
-The offset bench (benches/offset.sp) holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, searches both codes at 27 C as the trimmed bench does, and prints the centre at zero input (`offset_centre_mv`). The current moves the untrimmed centre by about 37 mV, about four steps, so that the search must reach into the upper or the lower part of the range, as a mismatch sample would; the nominal cell takes code 8 at every corner, where a trim with a wrong weight can still land within a step (finding T4 of the design review). The row offset_centre of signoff/activation.toml holds it to the centre row's limits at tt, 27 C. In the trim's signoff run -30 nA reads -39.0 mV at code 8 and -3.85 mV at code 12, and +30 nA +37.2 mV at code 8 and +1.99 mV at code 4. The planted fault tests/faults/msb_inverted.patch puts the 16 fingers of MT3 and ML3 and their well on branch Y instead of IN, so that C3 lowers the centre instead of raising it, and signoff catches it through this row.
+The offset bench (benches/offset.sp) holds the trimmed bench's circuit with a fixed current of -30 or +30 nA into IN, searches both codes at 27 C as the trimmed bench does, and prints the centre at zero input (`offset_centre_mv`). The current moves the untrimmed centre by about 37 mV, about four steps, so that the search must reach into the upper or the lower part of the range, as a mismatch sample would; the nominal cell takes code 8 at every corner, where a trim with a wrong weight can still land within a step (finding T4 of the design review). The row offset_centre of signoff/activation.toml holds it to the centre row's limits at tt, 27 C. In the trim's signoff run -30 nA reads -39.0 mV at code 8 and -3.85 mV at code 12, and +30 nA +37.2 mV at code 8 and +2.05 mV at code 4. The planted fault tests/faults/msb_inverted.patch puts the 16 fingers of MT3 and ML3 and their well on branch Y instead of IN, so that C3 lowers the centre instead of raising it, and signoff catches it through this row.
 
 ### Output switch
 OUT is joined to the summing node IN by a transmission gate that is always on (MXN, nfet 2/0.35 um with its gate on VDD, and MXP, pfet 2/0.35 um with its gate on VSS). OUT draws no DC current, so the switch adds no DC error, and its resistance adds a time constant with the load on OUT. IN swings with the output, so a source driving it must reach from 0.004 to 0.186 V at -1 uA up to 0.917 to 1.007 V at +1 uA (`in_min_v` and `in_max_v` of the trimmed bench over the corners, the signoff run).
@@ -185,13 +185,13 @@ The trim's step must follow the offsets that it takes out, and the units must le
 | 1.0/4 | 7.77 | 7.25 to 8.85 | 0.956 to 1.120 |
 | 0.42/8 | 1.46 | 1.25 to 1.76 | 0.964 to 1.099 |
 
-M3's transconductance is not the whole story, because the offset of a threshold mismatch of M4, M6 or M6B moves with the NMOS transconductance, which changes over temperature otherwise. studies/trim_tracking.py therefore trims out an offset of about 20 to 40 mV made by a shift of the threshold of M4 or of M3 (a source in series with the gate of each finger) at 27 C and reads what is left of it at -40 and 85 C with the code held. The share is the drift in percent of the trimmed-out offset, positive where the trim falls short. Its range over the five process corners and the four shifts of -1.6 to +1.6 mV was as below. The first row comes from the study at commit 7f788ba (M4) and with its option --device M3 added (M3), the second from the same study on a clone of that commit with the cell of commit 51ea42b, both with IBIAS at 0.76 uA, and the last two from the study at commit 1b73d47:
+M3's transconductance is not the whole story, because the offset of a threshold mismatch of M4, M6 or M6B moves with the NMOS transconductance, which changes over temperature otherwise. studies/trim_tracking.py therefore trims out an offset of about 20 to 40 mV made by a shift of the threshold of M4 or of M3 (a source in series with the gate of each finger) at 27 C and reads what is left of it at -40 and 85 C with the code held. The share is the drift in percent of the trimmed-out offset, positive where the trim falls short. Its range over the five process corners and the four shifts of -1.6 to +1.6 mV was as below. The first row comes from the study at commit 7f788ba (M4) and with its option --device M3 added (M3), the second from the same study on a clone of that commit with the cell of commit 51ea42b, both with IBIAS at 0.76 uA, and the last two from the study at commit 107d1d8:
 
 | Unit | Corners | M4 shifted, -40 C (percent) | M4 shifted, 85 C (percent) | M3 shifted, -40 C (percent) | M3 shifted, 85 C (percent) |
 |---|---|---|---|---|---|
 | three fingers of 0.42/4 um (commit 7f788ba) | 5 | +8.4 to +15.2 | -11.3 to -6.7 | -3.1 to +5.1 | -5.6 to +0.8 |
 | one finger of 1.0/4 um (the cell of commit 51ea42b) | 5 | +2.6 to +4.3 | -4.5 to -2.8 | -10.7 to -8.5 | +3.5 to +5.6 |
-| a finger of 1.0/4 um and one of 0.42/4 um (the cell, commit 1b73d47) | 5 | +5.0 to +7.3 | -6.6 to -4.3 | -7.9 to -5.5 | +1.6 to +3.9 |
+| a finger of 1.0/4 um and one of 0.42/4 um (the cell, commit 107d1d8) | 5 | +5.1 to +7.4 | -7.1 to -4.8 | -7.9 to -5.5 | +1.4 to +2.8 |
 | the old trim of fixed current (commit 70c1a40) | 5 | +0.0 to +12.5 | -4.4 to +3.1 | -12.3 to +1.2 | +1.9 to +11.3 |
 
 A finger of 0.42/4 um follows M3 and falls short on M4, and a finger of 1.0/4 um does the opposite, so the cell's unit is one of each, of the same length and of two bins of the kit's models: a step of 8.8 mV at tt, 27 C, nearly the same over the corners (doc/trim_range.md). Finding G5 of the design review preferred a length near 1 um to one of 2 um, from a unit of 9/1 um at 5 nA. At this cell's currents a finger of 0.42/1 um gives a step of 17 mV, too large for one unit, and follows M3's transconductance worst.
@@ -254,25 +254,25 @@ The extracted cell is less damped than the schematic. After a step of 2 percent 
 
 The start-up bench (benches/startup.sp, rendered from pastrimsizer/templates/startup.sp.j2) finds the centre code at 27 C as the trimmed bench does, then ramps VDD and the stand-ins' leg supply together from 0 to 1 V in 1 us, with the code bits following VDD, at the run's own temperature. At the check time it prints OUT's offset from VDD/2 (`startup_offset_mv`) and the neuron's supply current averaged over the last 2 us (`startup_idd_ua`, averaged because the trapezoidal rule leaves i(vdd) alternating by tens of nA from one time point to the next), with the last time at which OUT stood more than 1 mV from its value at the check time (`startup_settle_us`). The rows startup_centre and startup_supply of signoff/activation.toml hold the first two to the limits of the centre and supply rows.
 
-The check time is 80 us from the start of the ramp. With the body trim OUT is within 1 mV of its final value by 39.5 us at every item on the extracted cell (ss, -40 C, the trim's signoff run), against 27.7 us before it (the signoff run). A reviewer's runs of an earlier form of the aid found up to 45.8 us on the extracted cell at nominal corners and up to 75.9 us with MID lagging VDD through a 10 us time constant, so 80 us leaves room for both, within the 100 us that the plan allows.
+The check time is 80 us from the start of the ramp. With the body trim OUT is within 1 mV of its final value by 39.7 us at every item on the extracted cell (ss, -40 C, the trim's signoff run), against 27.7 us before it (the signoff run). A reviewer's runs of an earlier form of the aid found up to 45.8 us on the extracted cell at nominal corners and up to 75.9 us with MID lagging VDD through a 10 us time constant, so 80 us leaves room for both, within the 100 us that the plan allows.
 
 | Corner | Temp (C) | Offset at 80 us (mV) | Supply at 80 us (uA) | Last 1 mV excursion (us) |
 |---|---|---|---|---|
-| tt | -40 | -3.53 | 1.418 | 22.3 |
-| tt | 27 | -0.94 | 1.650 | 21.8 |
-| tt | 85 | +1.30 | 1.848 | 20.3 |
-| ss | -40 | -5.26 | 1.400 | 39.5 |
-| ss | 27 | -1.97 | 1.630 | 24.6 |
-| ss | 85 | +0.19 | 1.826 | 25.4 |
-| ff | -40 | -2.35 | 1.443 | 21.6 |
-| ff | 27 | +0.10 | 1.676 | 21.2 |
-| ff | 85 | +3.34 | 1.883 | 17.0 |
-| sf | -40 | -3.08 | 1.405 | 24.1 |
-| sf | 27 | -0.80 | 1.635 | 21.6 |
-| sf | 85 | +1.18 | 1.834 | 17.0 |
-| fs | -40 | -4.95 | 1.436 | 28.0 |
-| fs | 27 | -0.83 | 1.671 | 27.9 |
-| fs | 85 | +6.44 | 1.896 | 18.3 |
+| tt | -40 | -3.53 | 1.418 | 26.2 |
+| tt | 27 | -0.94 | 1.650 | 21.1 |
+| tt | 85 | +1.28 | 1.848 | 18.1 |
+| ss | -40 | -5.26 | 1.400 | 39.7 |
+| ss | 27 | -1.97 | 1.630 | 24.4 |
+| ss | 85 | +0.18 | 1.826 | 25.5 |
+| ff | -40 | -2.35 | 1.443 | 22.0 |
+| ff | 27 | +0.09 | 1.676 | 21.3 |
+| ff | 85 | +3.12 | 1.879 | 15.6 |
+| sf | -40 | -3.08 | 1.405 | 26.5 |
+| sf | 27 | -0.79 | 1.635 | 21.2 |
+| sf | 85 | +1.17 | 1.834 | 15.0 |
+| fs | -40 | -4.95 | 1.436 | 26.8 |
+| fs | 27 | -0.89 | 1.670 | 27.8 |
+| fs | 85 | +5.70 | 1.883 | 17.9 |
 
 ss_rlow and ff_rhigh read the same as ss and ff (the trim's signoff run). Every offset lies within the row, and at every item the start-up bench reads the trimmed bench's centre within 0.06 mV and its supply current within 2 nA.
 
@@ -295,25 +295,25 @@ The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with
 | M2B, M2D, M2S, lower follower chain | 25.5 |
 | total | 1648.1 |
 
-The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own; they are in parallel with M3 and M5, whose branches IBIAS sets, so they add no current of their own. The highest reading over corners and temperatures is 1.894 uA at fs, 85 C (the trim's signoff run), 0.106 uA below the row.
+The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row.
 
 ### Centre
 The centre row allows 10 mV at every corner and temperature, with the code found at 27 C and held. Its budget has three terms: half a step, the held-code drift of the nominal cell, and the held-code drift of a trimmed-out mismatch offset (second-review case C2). Each is given with the run that made it.
 
 | Term | Figure | Run |
 |---|---|---|
-| half a step at 27 C | 4.3 (ss) to 4.5 mV (ff), 4.4 mV at tt | the trim's signoff run, codes 0 and 15 |
-| residue of the nominal cell at 27 C, code 8 at every corner | -1.94 (ss) to +0.12 mV (ff) | the trim's signoff run |
-| held-code drift of the nominal cell from 27 C | -4.09 mV (fs, -40 C) to +7.26 mV (fs, 85 C); -2.60 and +2.25 mV at tt | the trim's signoff run |
-| drift of a trimmed-out threshold offset of M4 or M3, 20 to 40 mV, beside the nominal drift | at most 7.9 percent of the offset, at most 2.95 mV | studies/trim_tracking.py at commit 1b73d47 (doc/trim_tracking.md) |
-| drift of the largest trimmed-out offset of the 20 samples beside the nominal drift | -0.9 mV at -40 C and -0.3 mV at 85 C (sample 19, +63.8 mV at code 8, trimmed to +1.06 mV with code 1) | the trim's signoff run, centre_mc |
-| the largest such drift of a sample inside the range | -7.8 mV at -40 C and +5.0 mV at 85 C (sample 9, -18.1 mV at code 8, trimmed to -1.84 mV with code 10) | the trim's signoff run, centre_mc |
+| half a step at 27 C | 4.3 (ss) to 4.5 mV (ff), 4.4 mV at tt, and up to 6.2 mV in a mismatch sample | the trim's signoff run, codes 0 and 15; review finding W3 |
+| residue of the nominal cell at 27 C, code 8 at every corner | -1.94 (ss) to +0.11 mV (ff) | the trim's signoff run |
+| held-code drift of the nominal cell from 27 C | -4.03 mV (fs, -40 C) to +6.58 mV (fs, 85 C); -2.60 and +2.23 mV at tt | the trim's signoff run |
+| drift of a trimmed-out threshold offset of M4 or M3, 20 to 40 mV, beside the nominal drift | at most 7.9 percent of the offset, at most 2.96 mV | studies/trim_tracking.py at commit 107d1d8 (doc/trim_tracking.md) |
+| drift of the largest trimmed-out offset of the 20 samples beside the nominal drift | +8.1 mV at -40 C and -6.4 mV at 85 C (sample 6, +58.3 mV at code 8, trimmed to -1.95 mV with code 1) | the trim's signoff run, centre_mc |
+| the largest such drift of a sample inside the range | -11.7 mV at -40 C and +7.6 mV at 85 C (sample 2, -30.7 mV at code 8, trimmed to +4.72 mV with code 12) | the trim's signoff run, centre_mc |
 
-The nominal cell holds the row at all 21 items, from -5.21 mV (ss, -40 C) to +6.47 mV (fs, 85 C) (the trim's signoff run), where the old trim read -14.24 mV at ss, -40 C. With code 8 the centre branch copies branch Y, so the nominal cell's drift is amplifier B's: the centre follows Y's offset from MID within 0.8 mV at every item (`y_offset_mv` of the trimmed bench). At fs, 85 C PG stands 0.092 V below VDD, where B's gain falls (Loop stability), and Y lies 5.7 mV above MID (the trim's signoff run). Half a step and that drift make 11.7 mV at fs, 85 C, so a die at fs whose residue at 27 C lies half a step high would miss the row there; the nominal die at fs reads -0.80 mV at 27 C and +6.47 mV at 85 C.
+The nominal cell holds the row at all 21 items, from -5.21 mV (ss, -40 C) to +5.73 mV (fs, 85 C) (the trim's signoff run), where the old trim read -14.24 mV at ss, -40 C. With code 8 the centre branch copies branch Y, so the nominal cell's drift is amplifier B's: the centre follows Y's offset from MID within 0.8 mV at every item (`y_offset_mv` of the trimmed bench). At fs, 85 C PG stands 0.092 V below VDD, where B's gain falls (Loop stability), and Y lies 5.7 mV above MID (the trim's signoff run). Half a step and that drift make 11.0 mV at fs, 85 C, so a die at fs whose residue at 27 C lies half a step high would miss the row there; the nominal die at fs reads -0.86 mV at 27 C and +5.73 mV at 85 C.
 
-The budget closes for the nominal cell at each corner, but not for every sample. A trimmed-out threshold offset of M4 or M3 drifts by at most 7.9 percent of itself (doc/trim_tracking.md), and the sample with the largest offset inside the range (sample 19, code 1) drifts within 0.9 mV of the nominal cell. Other samples drift more: sample 9 (code 10) drifts -7.8 mV beyond the nominal drift at -40 C and reads -12.25 mV there, and sample 17 (code 14) -5.1 mV. The trim cancels a current on IN, and a sample's offset also holds parts that the units do not follow, amplifier B's input offset, which moves Y and so the centre as a voltage, and the mismatch of the programming devices' current factor, which moves the standing current and the slope (sample 9 reads 1.389 V/uA and sample 17 1.452 V/uA at -40 C). The mismatch sizing of these devices is the neuron mismatch-sizing issue.
+The budget closes for the nominal cell at each corner, but not for every sample. A trimmed-out threshold offset of M4 or M3 drifts by at most 7.9 percent of itself (doc/trim_tracking.md), but the samples drift more: of the 13 samples whose code lies between 1 and 14, sample 2 (code 12) drifts -11.7 mV beyond the nominal drift at -40 C and reads -9.62 mV there and +14.52 mV at 85 C, sample 19 (code 5) -8.5 mV and sample 6 (code 1) +8.1 mV. The trim cancels a current on IN, and a sample's offset also holds parts that the units do not follow, amplifier B's input offset, which moves Y and so the centre as a voltage, and the mismatch of the programming devices' current factor, which moves the standing current and the slope. The mismatch sizing of these devices is the neuron mismatch-sizing issue.
 
-The range must hold the untrimmed spread at 27 C and 3 sigma of mismatch. The spread of the nominal cell is -1.94 to +0.12 mV at code 8 over the seven corners, and the range about code 8 is -69.8 to +60.2 mV at ss, the narrowest. Mismatch is not held: the untrimmed centre at code 8 of the 20 samples at tt, 27 C has a mean of +35.8 mV and a sigma of 110.9 mV, from -195.6 to +203.2 mV (the trim's signoff run). 12 of the 20 samples take code 0 or 15, and centre_mc stands in signoff/pending with its figure.
+The range must hold the untrimmed spread at 27 C and 3 sigma of mismatch. The spread of the nominal cell is -1.94 to +0.11 mV at code 8 over the seven corners, and the range about code 8 is -69.8 to +60.2 mV at ss, the narrowest. Mismatch is not held: the untrimmed centre at code 8 of the 20 samples at tt, 27 C has a mean of +3.4 mV and a sigma of 81.3 mV, from -177.7 to +163.3 mV (the trim's signoff run). 7 of the 20 samples take code 0 or 15, and centre_mc stands in signoff/pending with its figure.
 
 ### Slope under mismatch
 The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 10 percent about 1.25 V/uA. The slope is set by the output conductance at the standing current, and mismatch between M3 and M5, M4 and M6, and M6 and M6B moves that current. Schematic runs of the trimmed bench at tt, -40, 27 and 85 C, seeds 1 to 20, with sizes changed in a render of the cell of commit fb4dbe5 (the runner is not committed), read:
@@ -328,7 +328,7 @@ The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 
 
 Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent against a window of 10 percent leaves most of 20 samples inside but not all, and even four times the NMOS area leaves 3 of 54 values outside, two of them at seed 6, whose centre lies beyond the trim's reach. The larger NMOS was not taken. With it the trim's fixed sink MTS (eight units, mirrored from NG at L 2 um against M6 at 0.35 um) rises from 49 to 89 nA at ss between 85 and -40 C, against 49 to 59 nA in the cell, and the centre at ss, -40 C moves from -14.2 to -20.9 mV (operating points of the schematic at code 8). The signoff run at commit fb4dbe5 read 4 of 60 values outside and the signoff run 8 of 60, on other samples. These runs were made with the old trim, whose fixed sink is gone with the body trim, so the larger NMOS no longer moves a trim current; it was not tried again here (neuron mismatch-sizing issue).
 
-With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.074 to 1.452 V/uA, 11 of 60 values outside, at samples 4, 9, 12, 14, 17 and 18 (the trim's signoff run, other draws than before, because each netlist draws its own samples). The attempts above are not repeated here (neuron mismatch-sizing issue).
+With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.117 to 1.556 V/uA, 7 of 60 values outside, at samples 8, 15, 16, 17 and 20 (the trim's signoff run, other draws than before, because each netlist draws its own samples). The attempts above are not repeated here (neuron mismatch-sizing issue).
 
 ## Simulation notes
 
@@ -409,7 +409,7 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 20 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.41 us.
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us.
 
 | Check | Result (the trim's signoff run) |
 |---|---|
@@ -420,46 +420,46 @@ Each net has its own track in the channel above its row, and nets that run betwe
 
 ## Results
 
-All figures are from the trim's signoff run (commit 1b73d47), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
+All figures are from the trim's signoff run (commit 107d1d8), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | **132.1** | -3.51 | 1.266 | 1.417 | 0.33 |
-| tt | 27 | 8 | 29.5 | -0.91 | 1.271 | 1.648 | 0.38 |
-| tt | 85 | 8 | 44.0 | +1.34 | 1.268 | 1.847 | 0.40 |
-| ss | -40 | 8 | **118.6** | -5.21 | 1.277 | 1.399 | 0.34 |
-| ss | 27 | 8 | 35.9 | -1.94 | 1.281 | 1.628 | 0.38 |
-| ss | 85 | 8 | 48.8 | +0.23 | 1.279 | 1.825 | 0.41 |
-| ff | -40 | 8 | **146.0** | -2.34 | 1.259 | 1.442 | 0.33 |
-| ff | 27 | 8 | 43.0 | +0.12 | 1.262 | 1.674 | 0.37 |
-| ff | 85 | 8 | 37.7 | +3.37 | 1.259 | 1.881 | 0.39 |
-| sf | -40 | 8 | **87.5** | -3.07 | 1.248 | 1.403 | 0.32 |
-| sf | 27 | 8 | 39.8 | -0.77 | 1.251 | 1.634 | 0.38 |
-| sf | 85 | 8 | 44.5 | +1.21 | 1.248 | 1.832 | 0.40 |
-| fs | -40 | 8 | **174.5** | -4.89 | 1.294 | 1.435 | 0.33 |
-| fs | 27 | 8 | **69.4** | -0.80 | 1.297 | 1.670 | 0.37 |
-| fs | 85 | 8 | 35.7 | +6.47 | 1.291 | 1.894 | 0.40 |
+| tt | -40 | 8 | **132.1** | -3.51 | 1.266 | 1.417 | 0.35 |
+| tt | 27 | 8 | 29.5 | -0.91 | 1.271 | 1.648 | 0.39 |
+| tt | 85 | 8 | 44.0 | +1.32 | 1.268 | 1.846 | 0.41 |
+| ss | -40 | 8 | **118.6** | -5.21 | 1.277 | 1.399 | 0.37 |
+| ss | 27 | 8 | 35.9 | -1.94 | 1.281 | 1.628 | 0.40 |
+| ss | 85 | 8 | 48.8 | +0.23 | 1.279 | 1.824 | 0.42 |
+| ff | -40 | 8 | **146.0** | -2.34 | 1.259 | 1.442 | 0.34 |
+| ff | 27 | 8 | 43.0 | +0.11 | 1.262 | 1.674 | 0.38 |
+| ff | 85 | 8 | 37.9 | +3.15 | 1.259 | 1.877 | 0.40 |
+| sf | -40 | 8 | **87.5** | -3.06 | 1.248 | 1.403 | 0.36 |
+| sf | 27 | 8 | 39.8 | -0.77 | 1.251 | 1.634 | 0.39 |
+| sf | 85 | 8 | 44.5 | +1.21 | 1.248 | 1.832 | 0.41 |
+| fs | -40 | 8 | **174.5** | -4.89 | 1.294 | 1.435 | 0.34 |
+| fs | 27 | 8 | **69.4** | -0.86 | 1.297 | 1.669 | 0.38 |
+| fs | 85 | 8 | 35.8 | +5.73 | 1.291 | 1.882 | 0.43 |
 
 ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | worst_deviation | at most 60 mV | 174.5 mV (fs, -40 C) | missed, pending |
-| centre | within 10 mV | -5.21 and +6.47 mV (ss, -40 C and fs, 85 C) | met |
+| centre | within 10 mV | -5.21 and +5.73 mV (ss, -40 C and fs, 85 C) | met |
 | slope | 1.125 to 1.375 V/uA | 1.248 and 1.297 V/uA (sf, 85 C and fs, 27 C) | met |
-| supply_current | at most 2 uA | 1.894 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.41 us (ss, 85 C) | met |
-| startup_centre (the project's) | within 10 mV | -5.26 and +6.44 mV (ss, -40 C and fs, 85 C) | met |
-| startup_supply (the project's) | at most 2 uA | 1.896 uA (fs, 85 C) | met |
-| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.85 mV (-30 nA, code 12) and +1.99 mV (+30 nA, code 4) | met |
-| worst_deviation_mc | at most 60 mV | 179.4 mV (tt, -40 C, sample 20) | missed, pending |
-| centre_mc | within 10 mV | -135.19 mV (tt, 27 C, sample 10) | missed, pending |
-| slope_mc | 1.125 to 1.375 V/uA | 1.074 and 1.452 V/uA (tt, -40 C, samples 12 and 17) | missed, pending |
-| half_supply (stretch) | at most 30 mV | 408.3 mV (sf, -40 C, 0.5 V) | missed |
+| supply_current | at most 2 uA | 1.882 uA (fs, 85 C) | met |
+| settling | at most 2 us | 0.43 us (fs, 85 C) | met |
+| startup_centre (the project's) | within 10 mV | -5.26 and +5.70 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.883 uA (fs, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.85 mV (-30 nA, code 12) and +2.05 mV (+30 nA, code 4) | met |
+| worst_deviation_mc | at most 60 mV | 156.3 mV (tt, -40 C, sample 4) | missed, pending |
+| centre_mc | within 10 mV | -132.40 mV (tt, -40 C, sample 7) | missed, pending |
+| slope_mc | 1.125 to 1.375 V/uA | 1.117 and 1.556 V/uA (tt, -40 C, samples 20 and 8) | missed, pending |
+| half_supply (stretch) | at most 30 mV | 407.8 mV (sf, -40 C, 0.5 V) | missed |
 | neuron_area (stretch) | at most 400 um2 | 14544 um2 | missed |
 
 The centre rows hold at every item with the body trim, where the old trim missed at -40 C (-14.24 mV at ss, the signoff run). The worst deviation is set by the bend: the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.347 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 12 of the 20 samples take code 0 or 15 at 27 C, at the ends of the trim's range (Centre). centre_mc has 32 of 60 values outside, slope_mc 11 and worst_deviation_mc 38.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.344 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 7 of the 20 samples take code 0 or 15 at 27 C, at the ends of the trim's range (Centre). centre_mc has 20 of 60 values outside, slope_mc 7 and worst_deviation_mc 32.
 
-The planted faults are caught (the trim's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0729 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -193.4 mV at -30 nA and -115.4 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
+The planted faults are caught (the trim's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0730 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -193.4 mV at -30 nA and -115.4 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.

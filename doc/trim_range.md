@@ -4,7 +4,7 @@ The centre of the neuron (OUT at zero input less VDD/2) is trimmed by a 4-bit co
 
 ## Run
 
-The figures below come from `.venv/bin/python studies/trim_range.py` at commit 1b73d47, on the schematic cells/neuron.spice, with cells/ and pastrimsizer/ as committed.
+The figures below come from `.venv/bin/python studies/trim_range.py` at commit 107d1d8, on the schematic cells/neuron.spice, with cells/ and pastrimsizer/ as committed.
 
 The study runs operating points of the trimmed bench's circuit at zero input with the code source held at 0, 8 and 15. IBIAS, MID and FBB come from the bench's stand-ins. The points are fs, 85 C and sf, -40 C, with tt, 27 C for reference. The mean step is the centre at code 15 less the centre at code 0, divided by 15. NG stood at 0.390 V or more at every operating point, so no point was in the latched state of the loops.
 
@@ -12,7 +12,7 @@ The study runs operating points of the trimmed bench's circuit at zero input wit
 
 | Point | Code 0 (mV) | Code 8 (mV) | Code 15 (mV) | Code 0 less code 8 (mV) | Code 15 less code 8 (mV) | Mean step (mV) |
 |---|---|---|---|---|---|---|
-| fs, 85 C | -64.90 | +6.47 | +68.02 | -71.37 | +61.55 | 8.861 |
+| fs, 85 C | -66.70 | +5.73 | +68.20 | -72.43 | +62.47 | 8.993 |
 | sf, -40 C | -73.84 | -3.07 | +57.83 | -70.77 | +60.90 | 8.778 |
 | tt, 27 C | -71.66 | -0.91 | +60.16 | -70.75 | +61.07 | 8.788 |
 
@@ -20,6 +20,6 @@ At tt, 27 C code 8 reads -0.91 mV, as the trimmed bench's search on the same sch
 
 ## Result
 
-Code 8 lies within the centre row at all three points, at +6.47 mV at fs, 85 C, -3.07 mV at sf, -40 C and -0.91 mV at tt, 27 C. The middle of the range (the mean of codes 0 and 15) lies at +1.6, -8.0 and -5.8 mV at the same points. Code 8 sits 4.8 to 4.9 mV above it, about half a step, because the 16 codes have no middle code.
+Code 8 lies within the centre row at all three points, at +5.73 mV at fs, 85 C, -3.07 mV at sf, -40 C and -0.91 mV at tt, 27 C. The middle of the range (the mean of codes 0 and 15) lies at +0.8, -8.0 and -5.8 mV at the same points. Code 8 sits 4.8 to 5.0 mV above it, about half a step, because the 16 codes have no middle code.
 
-Code 0 reaches -73.84 to -64.90 mV and code 15 +57.83 to +68.02 mV over the three points, 70.8 to 71.4 mV below code 8 and 60.9 to 61.6 mV above it. The mean step is 8.78 to 8.86 mV at the three points, nearly the same at the cold and the hot end, and half the largest step is 4.4 mV, inside the row.
+Code 0 reaches -73.84 to -66.70 mV and code 15 +57.83 to +68.20 mV over the three points, 70.8 to 72.4 mV below code 8 and 60.9 to 62.5 mV above it. The mean step is 8.78 to 8.99 mV at the three points, nearly the same at the cold and the hot end, and half the largest step is 4.5 mV, inside the row.

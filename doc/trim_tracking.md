@@ -2,11 +2,11 @@
 
 The centre code of the neuron is searched at 27 C and held at every temperature. A threshold mismatch of a device in the centre branch or in a programming branch puts a current error on IN, the mismatch times the device's transconductance, which the code takes out at 27 C. That transconductance changes with temperature, and differently for the NMOS and the PMOS devices. A trim whose step does not change with it leaves part of the trimmed-out offset as drift.
 
-Two trims are compared. The body trim of commit 1b73d47 consists of 1, 2, 4 and 8 units beside M3 on PG, each unit a pfet finger of 1.0/4 um (MT0 to MT3) and one of 0.42/4 um (ML0 to ML3), with drains on IN and sources on VDD. A bit moves the well of its group from VDD to FBB (7/8 of VDD), and branch Y carries a copy of the units. The current trim of commit 70c1a40 consists of a fixed sink MTS on NG against the legs MU0 to MU3 (1, 2, 4 and 8 units), which are mirrored from NG through MTN and the diode MTP and switched onto IN by MW0 to MW3.
+Two trims are compared. The body trim of commit 107d1d8 consists of 1, 2, 4 and 8 units beside M3 on PG, each unit a pfet finger of 1.0/4 um (MT0 to MT3) and one of 0.42/4 um (ML0 to ML3), with drains on IN and sources on VDD. A bit moves the well of its group from VDD to FBB (7/8 of VDD), and branch Y carries a copy of the units. The current trim of commit 70c1a40 consists of a fixed sink MTS on NG against the legs MU0 to MU3 (1, 2, 4 and 8 units), which are mirrored from NG through MTN and the diode MTP and switched onto IN by MW0 to MW3.
 
 ## Run
 
-The figures below come from `.venv/bin/python studies/trim_tracking.py --device M4 tt ss ff sf fs` and the same with `--device M3`, at commit 1b73d47 with cells/ and pastrimsizer/ as committed. The body trim ran on cells/neuron.spice, cells/biasref.spice and benches/trimmed.sp of that commit (IBIAS stand-in at 0.78 uA). The current trim ran on the same three files at commit 70c1a40 (IBIAS stand-in at 0.7 uA).
+The figures below come from `.venv/bin/python studies/trim_tracking.py --device M4 tt ss ff sf fs` and the same with `--device M3`, at commit 107d1d8 with cells/ and pastrimsizer/ as committed. The body trim ran on cells/neuron.spice, cells/biasref.spice and benches/trimmed.sp of that commit (IBIAS stand-in at 0.78 uA). The current trim ran on the same three files at commit 70c1a40 (IBIAS stand-in at 0.7 uA).
 
 A threshold mismatch is emulated by a voltage source in series with the gate of every finger of M4 (the NMOS of the centre branch) or of M3 (its PMOS). The gates move to a node of their own, which the source holds above NG or PG by the shift. The shifts are -1.6, -0.8, 0, +0.8 and +1.6 mV. A positive shift makes M4 sink more current and M3 source less, and moves the untrimmed centre down.
 
@@ -23,61 +23,61 @@ The columns of the tables are defined as follows:
 
 | Point | Shift (mV) | Code 8 (mV) | Code | Centre, -40 C (mV) | Centre, 27 C (mV) | Centre, 85 C (mV) | Drift, -40 C (mV) | Drift, 85 C (mV) | Share, -40 C (%) | Share, 85 C (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -1.6 | +39.34 | 4 | +3.42 | +3.58 | +3.55 | +2.44 | -2.29 | +6.1 | -5.7 |
-| tt | -0.8 | +19.24 | 6 | +0.17 | +1.51 | +2.59 | +1.26 | -1.17 | +6.2 | -5.8 |
-| tt | +0.0 | -0.91 | 8 | -3.51 | -0.91 | +1.34 | +0.00 | +0.00 |  |  |
-| tt | +0.8 | -21.10 | 10 | -7.60 | -3.67 | -0.20 | -1.33 | +1.21 | +6.6 | -6.0 |
-| tt | +1.6 | -41.30 | 13 | -3.55 | +1.84 | +6.68 | -2.79 | +2.59 | +6.9 | -6.4 |
-| ss | -1.6 | +38.57 | 4 | +2.17 | +3.33 | +3.54 | +2.11 | -1.96 | +5.2 | -4.8 |
+| tt | -1.6 | +39.34 | 4 | +3.42 | +3.58 | +3.52 | +2.44 | -2.29 | +6.1 | -5.7 |
+| tt | -0.8 | +19.24 | 6 | +0.17 | +1.51 | +2.57 | +1.26 | -1.17 | +6.2 | -5.8 |
+| tt | +0.0 | -0.91 | 8 | -3.51 | -0.91 | +1.32 | +0.00 | +0.00 |  |  |
+| tt | +0.8 | -21.10 | 10 | -7.60 | -3.67 | -0.22 | -1.33 | +1.22 | +6.6 | -6.0 |
+| tt | +1.6 | -41.30 | 13 | -3.55 | +1.84 | +6.67 | -2.79 | +2.60 | +6.9 | -6.4 |
+| ss | -1.6 | +38.57 | 4 | +2.17 | +3.33 | +3.54 | +2.11 | -1.95 | +5.2 | -4.8 |
 | ss | -0.8 | +18.35 | 6 | -1.31 | +0.86 | +2.03 | +1.09 | -1.00 | +5.4 | -4.9 |
 | ss | +0.0 | -1.94 | 8 | -5.21 | -1.94 | +0.23 | +0.00 | +0.00 |  |  |
-| ss | +0.8 | -22.27 | 11 | -0.90 | +3.49 | +6.75 | -1.13 | +1.08 | +5.6 | -5.3 |
-| ss | +1.6 | -42.62 | 13 | -5.72 | -0.06 | +4.30 | -2.39 | +2.19 | +5.9 | -5.4 |
-| ff | -1.6 | +40.17 | 4 | +3.83 | +3.71 | +4.61 | +2.57 | -2.35 | +6.4 | -5.9 |
-| ff | -0.8 | +20.18 | 6 | +0.96 | +2.10 | +4.14 | +1.32 | -1.20 | +6.6 | -6.0 |
-| ff | +0.0 | +0.12 | 8 | -2.34 | +0.12 | +3.37 | +0.00 | +0.00 |  |  |
-| ff | +0.8 | -19.95 | 10 | -6.05 | -2.19 | +2.30 | -1.40 | +1.25 | +7.0 | -6.2 |
-| ff | +1.6 | -40.04 | 13 | -1.50 | +3.91 | +9.83 | -2.95 | +2.67 | +7.3 | -6.6 |
-| sf | -1.6 | +38.82 | 4 | +3.22 | +3.11 | +3.04 | +2.40 | -2.05 | +6.1 | -5.2 |
-| sf | -0.8 | +19.06 | 6 | +0.29 | +1.34 | +2.28 | +1.24 | -1.05 | +6.2 | -5.3 |
-| sf | +0.0 | -0.77 | 8 | -3.07 | -0.77 | +1.21 | +0.00 | +0.00 |  |  |
-| sf | +0.8 | -20.64 | 10 | -6.83 | -3.23 | -0.14 | -1.31 | +1.10 | +6.6 | -5.5 |
-| sf | +1.6 | -40.53 | 13 | -2.46 | +2.58 | +6.88 | -2.74 | +2.31 | +6.9 | -5.8 |
-| fs | -1.6 | +40.31 | 4 | +1.98 | +4.01 | +9.49 | +2.06 | -1.78 | +5.0 | -4.3 |
-| fs | -0.8 | +19.78 | 6 | -1.24 | +1.78 | +8.13 | +1.07 | -0.92 | +5.2 | -4.4 |
-| fs | +0.0 | -0.80 | 8 | -4.89 | -0.80 | +6.47 | +0.00 | +0.00 |  |  |
-| fs | +0.8 | -21.40 | 10 | -8.96 | -3.72 | +4.51 | -1.15 | +0.97 | +5.6 | -4.7 |
-| fs | +1.6 | -42.02 | 13 | -4.67 | +1.75 | +10.98 | -2.32 | +1.96 | +5.6 | -4.8 |
+| ss | +0.8 | -22.27 | 11 | -0.90 | +3.49 | +6.74 | -1.13 | +1.08 | +5.6 | -5.3 |
+| ss | +1.6 | -42.61 | 13 | -5.71 | -0.06 | +4.30 | -2.39 | +2.19 | +5.9 | -5.4 |
+| ff | -1.6 | +40.16 | 4 | +3.83 | +3.69 | +4.24 | +2.58 | -2.49 | +6.4 | -6.2 |
+| ff | -0.8 | +20.16 | 6 | +0.96 | +2.08 | +3.85 | +1.33 | -1.27 | +6.6 | -6.3 |
+| ff | +0.0 | +0.11 | 8 | -2.34 | +0.11 | +3.15 | +0.00 | +0.00 |  |  |
+| ff | +0.8 | -19.97 | 10 | -6.05 | -2.20 | +2.15 | -1.40 | +1.32 | +7.0 | -6.6 |
+| ff | +1.6 | -40.05 | 13 | -1.49 | +3.91 | +9.79 | -2.96 | +2.84 | +7.4 | -7.1 |
+| sf | -1.6 | +38.83 | 4 | +3.22 | +3.11 | +3.04 | +2.40 | -2.05 | +6.1 | -5.2 |
+| sf | -0.8 | +19.06 | 6 | +0.29 | +1.34 | +2.27 | +1.24 | -1.05 | +6.2 | -5.3 |
+| sf | +0.0 | -0.77 | 8 | -3.06 | -0.77 | +1.21 | +0.00 | +0.00 |  |  |
+| sf | +0.8 | -20.64 | 10 | -6.83 | -3.22 | -0.14 | -1.31 | +1.10 | +6.6 | -5.5 |
+| sf | +1.6 | -40.53 | 13 | -2.46 | +2.58 | +6.87 | -2.74 | +2.31 | +6.9 | -5.8 |
+| fs | -1.6 | +40.25 | 4 | +1.97 | +3.90 | +8.23 | +2.10 | -2.26 | +5.1 | -5.5 |
+| fs | -0.8 | +19.72 | 6 | -1.24 | +1.70 | +7.13 | +1.09 | -1.15 | +5.3 | -5.6 |
+| fs | +0.0 | -0.86 | 8 | -4.89 | -0.86 | +5.73 | +0.00 | +0.00 |  |  |
+| fs | +0.8 | -21.46 | 10 | -8.96 | -3.75 | +4.03 | -1.17 | +1.20 | +5.7 | -5.8 |
+| fs | +1.6 | -42.08 | 13 | -4.66 | +1.75 | +10.87 | -2.38 | +2.54 | +5.8 | -6.2 |
 
 ## Body trim, threshold of M3 shifted
 
 | Point | Shift (mV) | Code 8 (mV) | Code | Centre, -40 C (mV) | Centre, 27 C (mV) | Centre, 85 C (mV) | Drift, -40 C (mV) | Drift, 85 C (mV) | Share, -40 C (%) | Share, 85 C (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -1.6 | +21.40 | 6 | +0.10 | +4.06 | +6.74 | -1.36 | +0.42 | -6.1 | +1.9 |
-| tt | -0.8 | +10.25 | 7 | -1.77 | +1.52 | +3.98 | -0.69 | +0.22 | -6.1 | +1.9 |
-| tt | +0.0 | -0.91 | 8 | -3.51 | -0.91 | +1.34 | +0.00 | +0.00 |  |  |
-| tt | +0.8 | -12.07 | 9 | -5.12 | -3.22 | -1.19 | +0.70 | -0.22 | -6.3 | +2.0 |
-| tt | +1.6 | -23.23 | 11 | +2.29 | +3.48 | +5.37 | +1.41 | -0.37 | -6.3 | +1.6 |
+| tt | -1.6 | +21.40 | 6 | +0.10 | +4.06 | +6.71 | -1.36 | +0.42 | -6.1 | +1.9 |
+| tt | -0.8 | +10.25 | 7 | -1.77 | +1.52 | +3.96 | -0.69 | +0.22 | -6.1 | +1.9 |
+| tt | +0.0 | -0.91 | 8 | -3.51 | -0.91 | +1.32 | +0.00 | +0.00 |  |  |
+| tt | +0.8 | -12.07 | 9 | -5.12 | -3.22 | -1.21 | +0.70 | -0.22 | -6.3 | +2.0 |
+| tt | +1.6 | -23.23 | 11 | +2.29 | +3.48 | +5.35 | +1.41 | -0.36 | -6.3 | +1.6 |
 | ss | -1.6 | +20.92 | 6 | -1.06 | +3.83 | +6.61 | -1.63 | +0.61 | -7.1 | +2.7 |
-| ss | -0.8 | +9.49 | 7 | -3.20 | +0.88 | +3.37 | -0.82 | +0.31 | -7.2 | +2.7 |
+| ss | -0.8 | +9.49 | 7 | -3.20 | +0.89 | +3.36 | -0.82 | +0.31 | -7.2 | +2.7 |
 | ss | +0.0 | -1.94 | 8 | -5.21 | -1.94 | +0.23 | +0.00 | +0.00 |  |  |
-| ss | +0.8 | -13.38 | 10 | +1.70 | +4.06 | +5.93 | +0.90 | -0.30 | -7.9 | +2.7 |
-| ss | +1.6 | -24.82 | 11 | +0.02 | +1.53 | +3.07 | +1.76 | -0.63 | -7.7 | +2.8 |
-| ff | -1.6 | +21.88 | 6 | +0.53 | +4.20 | +7.82 | -1.20 | +0.38 | -5.5 | +1.7 |
-| ff | -0.8 | +11.00 | 7 | -0.97 | +2.10 | +5.54 | -0.61 | +0.19 | -5.6 | +1.8 |
-| ff | +0.0 | +0.12 | 8 | -2.34 | +0.12 | +3.37 | +0.00 | +0.00 |  |  |
-| ff | +0.8 | -10.75 | 9 | -3.57 | -1.73 | +1.31 | +0.62 | -0.20 | -5.7 | +1.8 |
-| ff | +1.6 | -21.63 | 10 | -4.67 | -3.47 | -0.63 | +1.26 | -0.41 | -5.8 | +1.9 |
-| sf | -1.6 | +21.65 | 6 | +0.61 | +4.34 | +6.80 | -1.43 | +0.48 | -6.4 | +2.1 |
-| sf | -0.8 | +10.44 | 7 | -1.30 | +1.72 | +3.95 | -0.72 | +0.24 | -6.5 | +2.2 |
-| sf | +0.0 | -0.77 | 8 | -3.07 | -0.77 | +1.21 | +0.00 | +0.00 |  |  |
-| sf | +0.8 | -11.99 | 9 | -4.70 | -3.15 | -1.41 | +0.74 | -0.25 | -6.6 | +2.2 |
-| sf | +1.6 | -23.22 | 11 | +2.68 | +3.48 | +4.99 | +1.49 | -0.48 | -6.7 | +2.1 |
-| fs | -1.6 | +21.37 | 6 | -1.84 | +3.76 | +11.78 | -1.51 | +0.76 | -6.8 | +3.4 |
-| fs | -0.8 | +10.29 | 7 | -3.43 | +1.42 | +9.07 | -0.77 | +0.39 | -6.9 | +3.5 |
-| fs | +0.0 | -0.80 | 8 | -4.89 | -0.80 | +6.47 | +0.00 | +0.00 |  |  |
-| fs | +0.8 | -11.88 | 9 | -6.21 | -2.90 | +3.97 | +0.78 | -0.39 | -7.1 | +3.5 |
-| fs | +1.6 | -22.95 | 11 | +1.74 | +4.13 | +10.54 | +1.70 | -0.86 | -7.7 | +3.9 |
+| ss | +0.8 | -13.38 | 10 | +1.70 | +4.07 | +5.93 | +0.90 | -0.30 | -7.9 | +2.7 |
+| ss | +1.6 | -24.81 | 11 | +0.02 | +1.53 | +3.06 | +1.76 | -0.63 | -7.7 | +2.8 |
+| ff | -1.6 | +21.87 | 6 | +0.54 | +4.18 | +7.52 | -1.20 | +0.30 | -5.5 | +1.4 |
+| ff | -0.8 | +10.99 | 7 | -0.97 | +2.09 | +5.28 | -0.61 | +0.16 | -5.6 | +1.5 |
+| ff | +0.0 | +0.11 | 8 | -2.34 | +0.11 | +3.15 | +0.00 | +0.00 |  |  |
+| ff | +0.8 | -10.76 | 9 | -3.57 | -1.74 | +1.13 | +0.62 | -0.16 | -5.7 | +1.5 |
+| ff | +1.6 | -21.64 | 10 | -4.67 | -3.48 | -0.78 | +1.26 | -0.33 | -5.8 | +1.5 |
+| sf | -1.6 | +21.65 | 6 | +0.61 | +4.34 | +6.80 | -1.44 | +0.48 | -6.4 | +2.1 |
+| sf | -0.8 | +10.44 | 7 | -1.30 | +1.72 | +3.95 | -0.73 | +0.25 | -6.5 | +2.2 |
+| sf | +0.0 | -0.77 | 8 | -3.06 | -0.77 | +1.21 | +0.00 | +0.00 |  |  |
+| sf | +0.8 | -11.99 | 9 | -4.70 | -3.15 | -1.42 | +0.74 | -0.25 | -6.6 | +2.2 |
+| sf | +1.6 | -23.21 | 11 | +2.69 | +3.49 | +4.99 | +1.49 | -0.48 | -6.7 | +2.1 |
+| fs | -1.6 | +21.31 | 6 | -1.84 | +3.68 | +10.77 | -1.49 | +0.51 | -6.7 | +2.3 |
+| fs | -0.8 | +10.23 | 7 | -3.43 | +1.35 | +8.20 | -0.75 | +0.26 | -6.8 | +2.4 |
+| fs | +0.0 | -0.86 | 8 | -4.89 | -0.86 | +5.73 | +0.00 | +0.00 |  |  |
+| fs | +0.8 | -11.94 | 9 | -6.21 | -2.95 | +3.37 | +0.77 | -0.27 | -7.0 | +2.4 |
+| fs | +1.6 | -23.01 | 11 | +1.74 | +4.11 | +10.21 | +1.66 | -0.48 | -7.5 | +2.2 |
 
 ## Current trim of commit 70c1a40, threshold of M4 shifted
 
@@ -143,10 +143,10 @@ The centre at 27 C is what the nearest code leaves. The drift columns do not con
 
 ## Result
 
-The body trim leaves +5.0 to +7.3 percent of a trimmed-out offset of M4 at -40 C, where it falls short, and -4.3 to -6.6 percent at 85 C, where it overshoots. Of an offset of M3 it leaves -5.5 to -7.9 percent at -40 C and +1.6 to +3.9 percent at 85 C. Over the five corners the share changes by at most 1.0 percentage point between the shifts at one point and one temperature, so the drift scales with the offset. For the offsets of up to 42.6 mV in the tables the drift is at most 2.95 mV.
+The body trim leaves +5.1 to +7.4 percent of a trimmed-out offset of M4 at -40 C, where it falls short, and -4.8 to -7.1 percent at 85 C, where it overshoots. Of an offset of M3 it leaves -5.5 to -7.9 percent at -40 C and +1.4 to +2.8 percent at 85 C. Over the five corners the share changes by at most 1.0 percentage point between the shifts at one point and one temperature, so the drift scales with the offset. For the untrimmed centres of up to 42.6 mV in the tables the drift is at most 2.96 mV.
 
 The current trim leaves 0.0 to +12.5 percent of an offset of M4 at -40 C and -4.4 to +3.1 percent at 85 C, and -12.3 to +1.2 percent of an offset of M3 at -40 C and +1.9 to +11.3 percent at 85 C. Its share depends on the corner (at sf, -40 C, +10.9 to +12.5 percent of an offset of M4, at fs, -40 C, 0.0 to +1.8 percent) and, at fs, 85 C, on the sign of the offset.
 
 With the body trim the largest share over both devices, both ends and five corners is 7.9 percent, against 12.5 percent with the current trim. The two fingers of a unit are two bins of the kit's models whose steps move over temperature in opposite ways: units of three fingers of 0.42/4 um alone left up to 15.2 percent of an offset of M4, and units of one finger of 1.0/4 um up to 10.7 percent of an offset of M3 (doc/neuron.md, Trim units).
 
-The shift emulates a threshold mismatch of M4 or M3 alone. An offset from a mismatch of the current factor or of the amplifiers changes with temperature in its own way, which these runs do not cover. In the 20 mismatch samples of the signoff run at commit 1b73d47 some samples inside the trim's range drift by more than the shares above (doc/neuron.md, Centre).
+The shift emulates a threshold mismatch of M4 or M3 alone. An offset from a mismatch of the current factor or of the amplifiers changes with temperature in its own way, which these runs do not cover. In the 20 mismatch samples of the signoff run at commit 107d1d8 some samples inside the trim's range drift by more than the shares above (doc/neuron.md, Centre).
