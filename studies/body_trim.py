@@ -57,6 +57,21 @@ def parse_units(words):
     return units
 
 
+def step_mv(figures, index):
+    """The step of unit index: the current that it adds with its well at FBB, times the slope's 1.25 Mohm."""
+    return (figures[f"unit{index}_fbb_na"][0] - figures[f"unit{index}_vdd_na"][0]) * SLOPE_MOHM
+
+
+def tracking(results, process, index):
+    """The step of unit index over M3's transconductance at each temperature of a process corner, relative to its
+    value at 27 C."""
+    if (process, 27) not in results:
+        raise ValueError(f"the study has no run at {process}, 27 C")
+    ratios = {temp: step_mv(results[process, temp], index) / results[process, temp]["gm3_na_per_mv"][0]
+              for temp in TEMPS}
+    return {temp: ratio / ratios[27] for temp, ratio in ratios.items()}
+
+
 def main(argv):
     units = parse_units(argv or DEFAULT_UNITS)
     m3 = netlist.read_sizes(netlist.project_root() / "cells" / "neuron.toml")["device"]["M3"]
@@ -71,22 +86,12 @@ def main(argv):
         print(f"unit {width:g}/{length:g} um")
         print("point        PG (V)  unit, VDD (nA)  unit, FBB (nA)  step (mV)  gm3 (nA/mV)  tracking")
         for process in PROCESSES:
-            reference = None
-            for temp in TEMPS:
-                figures = results[process, temp]
-                low, high = figures[f"unit{index}_vdd_na"][0], figures[f"unit{index}_fbb_na"][0]
-                step = (high - low) * SLOPE_MOHM
-                gm = figures["gm3_na_per_mv"][0]
-                ratio = step / gm
-                if temp == 27:
-                    reference = ratio
-                results[process, temp][f"ratio{index}"] = ratio
+            ratios = tracking(results, process, index)
             for temp in TEMPS:
                 figures = results[process, temp]
                 low, high = figures[f"unit{index}_vdd_na"][0], figures[f"unit{index}_fbb_na"][0]
                 print(f"{process} {temp:4d} C  {figures['pg_v'][0]:7.4f}  {low:14.4f}  {high:14.4f}  "
-                      f"{(high - low) * SLOPE_MOHM:9.3f}  {figures['gm3_na_per_mv'][0]:11.3f}  "
-                      f"{figures[f'ratio{index}'] / reference:8.3f}")
+                      f"{step_mv(figures, index):9.3f}  {figures['gm3_na_per_mv'][0]:11.3f}  {ratios[temp]:8.3f}")
     return 0
 
 

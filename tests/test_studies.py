@@ -312,3 +312,39 @@ def test_trim_tracking_drift_is_taken_against_the_unshifted_cell():
     # the shifted cell drifts by -4 and +6 mV, the unshifted one by -2 and +3 mV, against an added offset of -40 mV
     assert rows[1.6][4] == [-2.0, 3.0] and rows[0.0][4] == [0.0, 0.0]
     assert rows[1.6][5] == pytest.approx([5.0, -7.5]) and rows[0.0][5] == [None, None]
+
+
+def test_body_trim_deck_holds_each_unit_with_each_well_and_the_copies_of_m3():
+    trim = study("body_trim")
+    m3 = {"model": "pfet", "w": 4, "l": 0.7, "fingers": 4}
+    text = trim.deck(m3, [(0.42, 4.0), (1.0, 4.0)])
+    lines = text.splitlines()
+    assert "xu0vdd u0vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.0" in lines
+    assert "xu1fbb u1fbb pg vdd fbb sky130_fd_pr__pfet_01v8_lvt w=1.0 l=4.0" in lines
+    assert sum(line.startswith(("xm3_", "xc0_", "xc1_")) for line in lines) == 12
+    assert "vlow pglow pg -1m" in lines
+
+
+@pytest.mark.parametrize("words", [["0.42"], ["0.42/x"], ["w/4"]])
+def test_body_trim_unit_that_is_not_a_width_over_a_length_fails(words):
+    trim = study("body_trim")
+    with pytest.raises(SystemExit, match="is not W/L"):
+        trim.parse_units(words)
+
+
+def test_body_trim_tracking_is_the_step_over_gm_relative_to_27_c():
+    trim = study("body_trim")
+
+    def figures(low, high, gm):
+        return {"unit0_vdd_na": [low], "unit0_fbb_na": [high], "gm3_na_per_mv": [gm]}
+    # steps of 10, 12.5 and 12.5 mV over gm of 10, 10 and 10 nA/mV: ratios 1.0, 1.25 and 1.25, so 0.8, 1 and 1
+    # of the ratio at 27 C
+    results = {("tt", -40): figures(2.0, 10.0, 10.0), ("tt", 27): figures(2.0, 12.0, 10.0),
+               ("tt", 85): figures(0.0, 10.0, 10.0)}
+    assert trim.step_mv(results["tt", 27], 0) == pytest.approx(12.5)
+    assert trim.tracking(results, "tt", 0) == pytest.approx({-40: 0.8, 27: 1.0, 85: 1.0})
+    # the cold and the hot figures swapped swap the ratios
+    swapped = {("tt", -40): results["tt", 85], ("tt", 27): results["tt", 27], ("tt", 85): results["tt", -40]}
+    assert trim.tracking(swapped, "tt", 0) == pytest.approx({-40: 1.0, 27: 1.0, 85: 0.8})
+    with pytest.raises(ValueError, match="no run at ss, 27 C"):
+        trim.tracking(results, "ss", 0)
