@@ -129,6 +129,28 @@ def render_cell(cell, sizes_path=None, opened=False, changes=None):
     return template.render(device=device, opened=opened)
 
 
+def gate_source(cell_text, device, node, value):
+    """The cell with the gate of every finger of device (instances XDEVICE_k) moved onto node, and a source from
+    node to the fingers' own gate net of the given value, after the last finger: a threshold offset of the device
+    for a study. Returns the text and the gate net."""
+    if node in cell_text:
+        raise ValueError(f"the cell already has a node {node}")
+    finger = re.compile(rf"^X{re.escape(device)}_\d+\s")
+    lines = cell_text.splitlines()
+    fingers = [index for index, line in enumerate(lines) if finger.match(line)]
+    if not fingers:
+        raise ValueError(f"the cell has no finger of {device}")
+    gates = {lines[index].split()[2] for index in fingers}
+    if len(gates) != 1:
+        raise ValueError(f"the fingers of {device} have their gates on {', '.join(sorted(gates))}, not on one net")
+    gate, = gates
+    for index in fingers:
+        fields = lines[index].split()
+        lines[index] = " ".join(fields[:2] + [node] + fields[3:])
+    lines.insert(fingers[-1] + 1, f"V{node} {node} {gate} {value}")
+    return "\n".join(lines) + "\n", gate
+
+
 def environment():
     return jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),

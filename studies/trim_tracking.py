@@ -13,7 +13,6 @@ and tt; about four minutes a process on two cores; run folders in build/studies/
 import argparse
 import concurrent.futures
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -32,22 +31,10 @@ def shifted(cell_text, shift_mv, device="M4"):
     gate (NG for M4, PG for M3) by a source."""
     if device not in GATES:
         raise ValueError(f"the study shifts {' or '.join(GATES)}, not {device!r}")
-    gate = GATES[device]
-    node = f"{gate}_SHIFT"
-    if node in cell_text:
-        raise ValueError(f"the cell already has a node {node}")
-    finger = re.compile(rf"^X{device}_\d+\s")
-    lines = cell_text.splitlines()
-    fingers = [index for index, line in enumerate(lines) if finger.match(line)]
-    if not fingers:
-        raise ValueError(f"the cell has no finger of {device}")
-    for index in fingers:
-        fields = lines[index].split()
-        if fields[2] != gate:
-            raise ValueError(f"{fields[0]} has its gate on {fields[2]}, not on {gate}")
-        lines[index] = " ".join(fields[:2] + [node] + fields[3:])
-    lines.insert(fingers[-1] + 1, f"V{node} {node} {gate} {shift_mv:g}m")
-    return "\n".join(lines) + "\n"
+    text, gate = netlist.gate_source(cell_text, device, f"{GATES[device]}_SHIFT", f"{shift_mv:g}m")
+    if gate != GATES[device]:
+        raise ValueError(f"{device} has its gate on {gate}, not on {GATES[device]}")
+    return text
 
 
 def git_show(path):

@@ -236,9 +236,9 @@ def test_seeded_bench_on_a_neuron_without_the_seeded_nodes_fails(tmp_path):
 
 @pytest.mark.parametrize("process, temp, seed", [
     ("tt", 27, 0), ("ff", -40, 0), ("fs", 85, 0), ("tt", 85, 7),
-    # listed miss: the DC sweep reads idd_zero_ua 1.67807 uA here, where the ramp and an operating point at zero
-    # input both read 1.67669 uA, as does the DC sweep with reltol 1e-5 (doc/neuron.md, Simulation notes)
-    pytest.param("tt", 27, 2, marks=pytest.mark.xfail(strict=True, reason="listed miss: idd_zero_ua 1.4 nA apart")),
+    # a listed miss until commit 1967d10, where the DC sweep read idd_zero_ua 1.67807 uA and the ramp 1.67669 uA
+    # (doc/neuron.md, Simulation notes); with the programming devices of the mismatch sizing both agree here
+    ("tt", 27, 2),
 ])
 def test_ramp_reads_as_the_dc_sweep(process, temp, seed, tmp_path):
     cells = NEURON.read_text() + BIASREF.read_text()
@@ -248,11 +248,21 @@ def test_ramp_reads_as_the_dc_sweep(process, temp, seed, tmp_path):
     assert agree(figures["ramp"], figures["dc"]) == []
 
 
-def test_ramp_reads_the_supply_of_the_operating_point_at_zero_input(tmp_path):
+@pytest.mark.parametrize("reltol", [
+    # listed miss: with the programming devices of the mismatch sizing the operating point at the deck's own
+    # tolerance reads 1.63233 uA and the ramp 1.63265 uA; with reltol 1e-5 the operating point also reads 1.63265 uA,
+    # so the figure that moves is the operating point's (doc/neuron.md, Simulation notes)
+    pytest.param(None, marks=pytest.mark.xfail(strict=True, reason="listed miss: the operating point 0.32 nA short")),
+    "1e-5",
+])
+def test_ramp_reads_the_supply_of_the_operating_point_at_zero_input(reltol, tmp_path):
     deck = netlist.render_bench("trimmed")
     held = "* the legs of biasref at the run's own temperature"
     assert held in deck
     deck = deck.replace(held, "alter iin dc = 0\nop\nlet opidd = -1e6*i(vdd)\necho op_idd_ua = $&opidd\n" + held)
+    if reltol:
+        assert deck.count(".options klu\n") == 1
+        deck = deck.replace(".options klu\n", f".options klu reltol={reltol}\n")
     cells = NEURON.read_text() + BIASREF.read_text()
     figures = spice.run_deck(deck, cells, tmp_path, "tt", 27, "trimmed", mismatch=True, seed=2)
     assert figures["idd_zero_ua"][0] == pytest.approx(figures["op_idd_ua"][0], abs=1e-4)

@@ -269,7 +269,8 @@ def test_trim_tracking_shift_moves_the_gate_of_every_m4_finger_and_nothing_else(
     source = after.index("VNG_SHIFT NG_SHIFT NG -0.8m")
     assert source < after.index(".ends neuron")
     fingers = [line for line in after if line.startswith("XM4_")]
-    assert len(fingers) == sum(line.startswith("XM4_") for line in before) == 4
+    assert len(fingers) == sum(line.startswith("XM4_") for line in before) == tracking.netlist.read_sizes(
+        STUDIES.parent / "cells" / "neuron.toml")["device"]["M4"]["fingers"]
     assert all(line.split()[2] == "NG_SHIFT" for line in fingers)
     changed = [(old, new) for old, new in zip(before, after[:source] + after[source + 1:]) if old != new]
     assert [new for _, new in changed] == fingers
@@ -348,3 +349,153 @@ def test_body_trim_tracking_is_the_step_over_gm_relative_to_27_c():
     assert trim.tracking(swapped, "tt", 0) == pytest.approx({-40: 1.0, 27: 1.0, 85: 0.8})
     with pytest.raises(ValueError, match="no run at ss, 27 C"):
         trim.tracking(results, "ss", 0)
+
+
+def test_budget_reads_the_kits_threshold_coefficients_and_fails_without_them():
+    budget = study("mismatch_budget")
+    text = "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT\n"
+    assert budget.pelgrom_mv(text, "nfet") == pytest.approx(5.456)
+    with pytest.raises(ValueError, match="no sw_mm_vth0 for pfet_01v8_lvt"):
+        budget.pelgrom_mv(text, "pfet")
+
+
+def test_budget_device_sigma_worked_by_hand():
+    budget = study("mismatch_budget")
+    # four fingers of 5/0.35 um of nfet_01v8_lvt: 5.456 mV um over sqrt(7 um2) is 2.062 mV
+    assert budget.device_sigma_mv(5.456, 5, 0.35, 4) == pytest.approx(2.0622, abs=1e-4)
+    # four times the fingers halve it
+    assert budget.device_sigma_mv(5.456, 5, 0.35, 16) == pytest.approx(1.0311, abs=1e-4)
+    with pytest.raises(ValueError, match="has no area"):
+        budget.device_sigma_mv(5.456, 5, 0.35, 0)
+
+
+def test_budget_offset_source_moves_every_finger_of_one_device_only():
+    budget = study("mismatch_budget")
+    cell = budget.netlist.render_cell("neuron")
+    text = budget.offset_cell(cell, "M4")
+    fingers = [line for line in text.splitlines() if line.startswith("XM4_")]
+    assert len(fingers) == budget.netlist.read_sizes(
+        budget.netlist.project_root() / "cells" / "neuron.toml")["device"]["M4"]["fingers"]
+    assert all(line.split()[2] == "OS_M4" for line in fingers)
+    assert "VOS_M4 OS_M4 NG dc {dvt}" in text.splitlines()
+    assert text.splitlines().index("VOS_M4 OS_M4 NG dc {dvt}") == text.splitlines().index(fingers[-1]) + 1
+    assert all(line.split()[2] == "NG" for line in text.splitlines() if line.startswith("XM6_"))
+    assert len(text.splitlines()) == len(cell.splitlines()) + 1
+
+
+def test_budget_offset_of_a_device_the_cell_lacks_fails():
+    budget = study("mismatch_budget")
+    with pytest.raises(ValueError, match="no finger of M99"):
+        budget.offset_cell(budget.netlist.render_cell("neuron"), "M99")
+
+
+def test_budget_offset_of_a_device_with_two_gate_nets_fails():
+    budget = study("mismatch_budget")
+    cell = (".subckt t A B\nXM1_1 A G1 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+            "XM1_2 A G2 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends\n")
+    with pytest.raises(ValueError, match="gates on G1, G2, not on one net"):
+        budget.offset_cell(cell, "M1")
+
+
+def test_budget_cell_without_transistors_fails():
+    budget = study("mismatch_budget")
+    with pytest.raises(ValueError, match="no transistor"):
+        budget.devices_of(".subckt t A B\nR1 A B 1k\n.ends\n")
+
+
+def budget_runs(centre_n, centre_p, slope_n, slope_p):
+    return {"centre_n_mv": [centre_n], "centre_p_mv": [centre_p], "slope_n_v_per_ua": [slope_n],
+            "slope_p_v_per_ua": [slope_p]}
+
+
+def budget_nominal(slope, code7, code9):
+    return {"slope_z_v_per_ua": [slope], "centre_code7_mv": [code7], "centre_code9_mv": [code9]}
+
+
+def test_budget_shares_worked_by_hand():
+    budget = study("mismatch_budget")
+    # +-1 mV moves the centre +-25 mV at 27 C and +-30 mV at -40 C, where the step is 1.1 times that at 27 C:
+    # the drift is (30 - 25 x 1.1) x sigma = 2.5 x 2 mV; the slope moves 0.02 V/uA over 2 mV about 1.25 V/uA,
+    # 0.8 percent a mV, 1.6 percent for a sigma of 2 mV
+    figures = {-40: budget_runs(30, -30, 1.26, 1.24), 27: budget_runs(25, -25, 1.26, 1.24),
+               85: budget_runs(25, -25, 1.26, 1.24)}
+    nominal = {-40: budget_nominal(1.25, -11, 11), 27: budget_nominal(1.25, -10, 10),
+               85: budget_nominal(1.25, -10, 10)}
+    shares = budget.shares(figures, nominal, 2.0)
+    assert shares[27]["centre_per_mv"] == pytest.approx(-25)
+    assert shares[27]["centre_mv"] == pytest.approx(50)
+    assert shares[-40]["drift_mv"] == pytest.approx(5)
+    assert shares[85]["drift_mv"] == pytest.approx(0)
+    assert shares[27]["slope_pct"] == pytest.approx(1.6)
+
+
+def test_budget_shares_without_a_temperature_fail():
+    budget = study("mismatch_budget")
+    figures = {27: budget_runs(25, -25, 1.26, 1.24)}
+    with pytest.raises(ValueError, match="needs runs at"):
+        budget.shares(figures, {27: budget_nominal(1.25, -10, 10)}, 2.0)
+
+
+@pytest.mark.parametrize("code7, code9", [(10.0, -10.0), (0.0, 0.0)])
+def test_budget_step_that_is_not_positive_fails(code7, code9):
+    budget = study("mismatch_budget")
+    with pytest.raises(ValueError, match="not a positive step"):
+        budget.step_mv(budget_nominal(1.25, code7, code9))
+
+
+@pytest.mark.parametrize("figures", [{}, {"centre_code7_mv": [1.0, 2.0], "centre_code9_mv": [3.0]}])
+def test_budget_figure_missing_or_repeated_fails(figures):
+    budget = study("mismatch_budget")
+    with pytest.raises(ValueError, match="not once"):
+        budget.step_mv(figures)
+
+
+@pytest.mark.parametrize("text", ["M4:fingers", "M4=16", "m4:fingers=16", "M4:nf=16", "M4:w=x"])
+def test_budget_garbled_change_fails(text):
+    budget = study("mismatch_budget")
+    with pytest.raises(SystemExit, match="is not DEV:FIELD=VALUE"):
+        budget.parse_change(text)
+
+
+def test_sizing_counts_values_just_past_each_limit_and_not_those_on_it():
+    sizing = study("mismatch_sizing")
+    assert sizing.outside([1.125, 1.375], *sizing.SLOPE) == 0
+    assert sizing.outside([1.1249, 1.3751, 1.25], *sizing.SLOPE) == 2
+    assert sizing.outside([-10.0, 10.0, -10.01, 10.01], *sizing.CENTRE) == 2
+
+
+@pytest.mark.parametrize("values", [[], [1.25, float("nan")]])
+def test_sizing_count_of_no_values_or_a_garbled_one_fails(values):
+    sizing = study("mismatch_sizing")
+    with pytest.raises(ValueError):
+        sizing.outside(values, *sizing.SLOPE)
+
+
+def test_sizing_spread_worked_by_hand_and_too_few_values_fail():
+    sizing = study("mismatch_sizing")
+    mean, deviation, least, greatest = sizing.spread([1.2, 1.3])
+    assert mean == pytest.approx(1.25)
+    assert deviation == pytest.approx(100 * 0.070711 / 1.25, abs=1e-3)
+    assert (least, greatest) == (1.2, 1.3)
+    with pytest.raises(ValueError, match="give no spread"):
+        sizing.spread([1.25])
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.3), (1.3, 1.2)])
+def test_sizing_worst_picks_least_and_greatest_in_either_order(first, second):
+    sizing = study("mismatch_sizing")
+    points = {("ss", -40.0): {"slope": first}, ("fs", 85.0): {"slope": second}}
+    least, greatest = sizing.worst(points, "slope", min), sizing.worst(points, "slope", max)
+    assert least[0] == 1.2 and greatest[0] == 1.3
+    assert {least[1], greatest[1]} == {"ss", "fs"}
+    with pytest.raises(ValueError, match="no point reads"):
+        sizing.worst({}, "slope", min)
+
+
+def test_sizing_attempts_are_whole_and_the_chosen_one_is_the_cell():
+    sizing = study("mismatch_sizing")
+    devices = sizing.netlist.read_sizes(sizing.netlist.project_root() / "cells" / "neuron.toml")["device"]
+    for name, changes in sizing.SIZINGS.items():
+        assert set(changes) == {"M4", "M6", "M6B", "MAT", "MBT", "M1B", "M3", "M5"}, name
+        assert changes["M4"] == changes["M6"] == changes["M6B"] and changes["M3"] == changes["M5"], name
+    assert all(devices[device]["fingers"] == fields["fingers"] for device, fields in sizing.SIZINGS["chosen"].items())
