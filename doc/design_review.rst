@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -25,8 +25,8 @@ Findings of the plan's review
    * - R2
      - 8.8 mV of centre for each mV of threshold offset on M3. A 1 um2 PMOS mirror gives about 135 mV of centre sigma, and 20 samples reach about plus or minus 300 mV.
      - Serious
-     - Not fixed in this release. The built core is worse than the case, because M3 and M4 run in weak inversion at 1 uA: the untrimmed centre of the 20 samples at tt, 27 C has a sigma of 130.6 mV, 10 of 20 samples choose code 0 or 15, and 11 of 20 end within the row at 27 C (the signoff run). With the regulated programming the sigma at code 8 is 105.4 mV in 19 samples (studies/pg_headroom.py, with the cell of commit fb4dbe5), because M3 and M5 were kept small for PG's headroom (G3).
-     - The centre_mc row runs in every signoff run and stands in signoff/pending with its figure. The 20-sample run at tt with no code at 0 or 15 outside the row is not covered yet.
+     - Not fixed in this release. The built core is worse than the case, because M3 and M4 run in weak inversion at 1 uA: the untrimmed centre of the 20 samples at tt, 27 C has a sigma of 130.6 mV, 10 of 20 samples choose code 0 or 15, and 11 of 20 end within the row at 27 C (the signoff run). With the regulated programming the sigma at code 8 is 105.4 mV in 19 samples (studies/pg_headroom.py, with the cell of commit fb4dbe5), because M3 and M5 were kept small for PG's headroom (G3). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) made M4, M6 and M6B four times as large; M3 and M5 can't grow (G3, F4), and their share of the untrimmed centre is a sigma of 63.7 mV (studies/mismatch_budget.py). The case is not fixed: 9 of signoff's 20 samples take code 0 or 15 with the centre outside the row, and centre_mc is out of reach in this circuit, with its analysis and four recorded attempts in its pending row.
+     - The 20-sample run at tt with the chosen codes, ``signoff sim signoff/activation.toml trimmed --samples 20 --corner tt``, reported in doc/mismatch_samples.md for the cell of commit f2af475, which fails the case at 9 samples; the centre_mc row in every signoff run, which stands in signoff/pending with its figure.
    * - R3
      - The plan searched the codes again at every temperature, which a die can't do, and the benches would have passed rows that a held code misses.
      - Serious
@@ -191,8 +191,8 @@ Findings built in the regulated programming
    * - F4
      - With 20 um2 NMOS and 40 um2 PMOS programming devices the slope sigma was 6.0 percent and 6 of 60 values fell outside the window.
      - Serious
-     - Not met. M5 is held small by PG's headroom (G3). Four attempts with larger programming devices are recorded in doc/neuron.md (Slope under mismatch). The best, M4, M6 and M6B four times as wide with their mirrors, cut the slope sigma at -40 C from 9.40 to 5.60 percent and the values outside from 10 of 57 to 3 of 54 (schematic runs, seeds 1 to 20), but moved the centre at ss, -40 C from -14.2 to -20.9 mV through the trim unit's temperature drift, and it waits for the trim's rework. In the cell 4 of 60 values fall outside: sample 13 at 85 C, whose loops sit in the latched state of case C3 (0.0015 V/uA), sample 17 at -40 and 27 C (1.066 and 1.108 V/uA) and sample 18, beyond the trim's reach, at 27 C (1.383 V/uA) (the signoff run). Finding G5's budget is not closed yet.
-     - The slope_mc row in every signoff run, which stands in signoff/pending with its figure.
+     - Not met, and out of reach in this circuit. M5 is held small by PG's headroom (G3). Four attempts with the old trim are recorded in doc/neuron.md (Slope under mismatch). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) found each device's share with studies/mismatch_budget.py: before it, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all, which 20 drawn samples read as 8.45 percent. It tried eight sizings in 20 samples (studies/mismatch_sizing.py) and took M4, M6 and M6B at four times the area with the devices mirrored from NG widened; eight times settles beyond 2 us on the schematic, and wider M3 and M5 lower PG's margin and the slope. The cell reads a slope sigma of 4.84 percent at -40 C and 1 of 60 values outside (sample 9, 1.109 V/uA) (the signoff run at commit f2af475, where the trim's signoff run had 7 of 60). M3 and M5 alone leave 3.79 percent at -40 C, so the budget does not close (G5).
+     - The slope_mc row in every signoff run, which stands in signoff/pending with its figure and the out_of_reach records of four attempts (doc/attempts); doc/mismatch_sizing.md, the slope sigma of each sizing tried, from ``studies/mismatch_sizing.py``, whose counting and spread are held by tests/test_studies.py.
    * - G1
      - With 20 nA tails the phase margins were 23.5 to 57.7 degrees (A) and 13.8 to 39.1 degrees (B), and with 50 nA tails both loops oscillated at fs, -40 C.
      - Serious
@@ -206,8 +206,8 @@ Findings built in the regulated programming
    * - G3
      - A real amplifier can't put PG above VDD, and a PMOS of 0.7/16.4 um that keeps PG at 0.882 V gave a centre sigma of 49.4 mV.
      - Serious
-     - The PMOS length is 0.7 um and the width was chosen from the trade of PG's margin at fs, 85 C against the untrimmed centre's spread in 20 samples (studies/pg_headroom.py, table in doc/neuron.md). centre_mc is the row that may prove out of reach.
-     - The loop command's floor on PG's margin, ``pg_margin_v`` of the trimmed bench at every point, and the centre_mc row, which stands in signoff/pending with its figure.
+     - The PMOS length is 0.7 um and the width was chosen from the trade of PG's margin at fs, 85 C against the untrimmed centre's spread in 20 samples (studies/pg_headroom.py, table in doc/neuron.md). The mismatch sizing tried M3 and M5 twice as wide: PG's margin fell from 0.092 to 0.057 V at fs, 85 C, where the centre read +22.01 mV, and the slope fell to 1.134 to 1.175 V/uA (doc/attempts/mismatch_2_pmos_wider.md). M3 and M5 keep four fingers of 4/0.7 um, whose share of the untrimmed centre is a sigma of 63.7 mV, and centre_mc is out of reach in this circuit (doc/mismatch_sizing.md).
+     - The loop command's floor on PG's margin, ``pg_margin_v`` of the trimmed bench at every point, ``studies/mismatch_sizing.py`` (PG's margin of each sizing), and the centre_mc row, which stands in signoff/pending with its figure and the out_of_reach records of four attempts.
    * - G4
      - A single-stage amplifier B with PG at 0.941 V (tt, 85 C) leaves 32.7 dB of loop gain and 14.5 mV of error at OUT.
      - Serious
@@ -216,8 +216,8 @@ Findings built in the regulated programming
    * - G5
      - A programming branch 1/k as wide as the main branch carries 1/k of its current, and the budget of a 3.5 percent residue, 2 x 4.3 percent and 3 percent sums to 15.1 percent. A deck run without ``set ngbehavior=hsa`` read a slope sigma of 4.22 percent where the same deck with it read 5.52 percent.
      - Serious, blocks slope_mc
-     - The budget is not closed (F4), and slope_mc stands in signoff/pending with 8 of 60 values outside (the signoff run). Signoff's runs set ``ngbehavior=hsa`` through ``init`` under ``[spice]`` in signoff/activation.toml, and the tool's run folders through their .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads the same centre, slope and worst deviation through ``signoff sim`` and through the tool (127.519 mV, 1.10952 V/uA, 137.338 mV), and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour (runs of tests/test_signoff_match.py's cases at commit 92eebdb).
-     - The slope_mc row in every signoff run, and tests/test_signoff_match.py, which fails when the two readings part or when the reading without the behaviour no longer differs.
+     - The budget is not closed (F4). It is recomputed for 20 samples in doc/neuron.md (Slope under mismatch): a corner residue of 2.9 percent, 2 x 4.84 percent for the spread and the reference's 3 percent make 15.6 percent, and the share of M3 and M5 alone leaves 13.5 percent (the signoff run at commit f2af475 and studies/mismatch_budget.py). The NMOS pair took the area first, four times, which the settling row bounds; slope_mc stands in signoff/pending with 1 of 60 values outside, as out of reach in this circuit, with four recorded attempts. Signoff's runs set ``ngbehavior=hsa`` through ``init`` under ``[spice]`` in signoff/activation.toml, and the tool's run folders through their .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads the same centre, slope and worst deviation through ``signoff sim`` and through the tool (127.519 mV, 1.10952 V/uA, 137.338 mV), and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour (runs of tests/test_signoff_match.py's cases at commit 92eebdb).
+     - The slope_mc row in every signoff run, doc/mismatch_sizing.md (the budget against 20 drawn samples), and tests/test_signoff_match.py, which fails when the two readings part or when the reading without the behaviour no longer differs.
 
 
 Review of the start-up aid

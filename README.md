@@ -28,7 +28,7 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 | `cells/` | the sizes file of each cell and its rendered schematic, and biasref_floorplan.py, which writes the floorplan rows of cells/biasref.toml |
 | `benches/` | the rendered ngspice benches that signoff and the tool run |
 | `signoff/` | the sign-off configuration, the copied locked limits and the pending list |
-| `doc/` | the design document of each cell, the design review table and the short reports of covering runs, each naming its command |
+| `doc/` | the design document of each cell, the design review table and the short reports of covering runs, each naming its command; `doc/attempts/` holds the records of the attempts at rows shown out of reach, which their pending rows name |
 | `studies/` | scripts and decks of the design studies that doc/neuron.md and doc/biasref.md quote, run by hand and not by CI |
 | `tests/` | pytest tests, the inputs written here in `tests/cases/` and the planted faults in `tests/faults/` |
 | `build/` | everything built, never committed |

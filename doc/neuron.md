@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -19,7 +19,7 @@ Device sizes are in cells/neuron.toml, which both the netlist template and the l
 ## Circuit
 
 ### Regulated programming
-Two gates are shared by the programming branches and the centre branch. NG drives the NMOS devices M6, M6B and M4 (nfet, four fingers of 5/0.35 um each), and PG drives the PMOS devices M5 and M3 (pfet, four fingers of 4/0.7 um each).
+Two gates are shared by the programming branches and the centre branch. NG drives the NMOS devices M6, M6B and M4 (nfet, sixteen fingers of 5/0.35 um each, sized for mismatch: Slope under mismatch), and PG drives the PMOS devices M5 and M3 (pfet, four fingers of 4/0.7 um each).
 
 | Branch | Devices | Held by |
 |---|---|---|
@@ -246,7 +246,7 @@ The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a
 | fs | 27 | 64.12 | 68.43 | 63.80 | 63.52 | 0.699 | 0.141 |
 | fs | 85 | 81.74 | 71.63 | 56.32 | **44.28** | 0.494 | 0.110 |
 
-The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
+The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). With the mismatch sizing they are 60.02 degrees for A (fs, -40 C), 53.81 degrees for B (sf, -40 C) and 42.99 dB (fs, 85 C) (`pastrimsizer loop` on the cell of commit f2af475); the sizing also quadruples the drain junction of M6B on Y, loop B's input node, which these runs do not isolate as the cause of B's lower margin. The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
 
 The extracted cell is less damped than the schematic. After a step of 2 percent in IBIAS at zero input, OUT comes within 0.2 mV of its final value in 2.3 to 5.5 us on the schematic and in 13.4 to 18.5 us on the extracted netlist of the signoff run, over the 15 points (studies/loop_kick.py at commit 92eebdb). Runs during this issue that took the extracted wiring capacitance off one net at a time found most of the difference on amplifier A's nodes (IBIAS and its mirror nodes DA1 to DA3), whose gates are small (0.5/1 um), so that some femtofarads of wiring lower their poles towards A's crossover. The loop command runs on the schematic and does not see this, and it stands in signoff/pending (brief:study:loop_damping).
 
@@ -295,7 +295,7 @@ The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with
 | M2B, M2D, M2S, lower follower chain | 25.5 |
 | total | 1648.1 |
 
-The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row.
+The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run).
 
 ### Centre
 The centre row allows 10 mV at every corner and temperature, with the code found at 27 C and held. Its budget has three terms: half a step, the held-code drift of the nominal cell, and the held-code drift of a trimmed-out mismatch offset (second-review case C2). Each is given with the run that made it.
@@ -313,7 +313,9 @@ The nominal cell holds the row at all 21 items, from -5.21 mV (ss, -40 C) to +5.
 
 The budget closes for the nominal cell at each corner, but not for every sample. A trimmed-out threshold offset of M4 or M3 drifts by at most 7.9 percent of itself (doc/trim_tracking.md), but the samples drift more: of the 13 samples whose code lies between 1 and 14, sample 2 (code 12) drifts -11.7 mV beyond the nominal drift at -40 C and reads -9.62 mV there and +14.52 mV at 85 C, sample 19 (code 5) -8.5 mV and sample 6 (code 1) +8.1 mV. The trim cancels a current on IN, and a sample's offset also holds parts that the units do not follow, amplifier B's input offset, which moves Y and so the centre as a voltage, and the mismatch of the programming devices' current factor, which moves the standing current and the slope. The mismatch sizing of these devices is the neuron mismatch-sizing issue.
 
-The range must hold the untrimmed spread at 27 C and 3 sigma of mismatch. The spread of the nominal cell is -1.94 to +0.11 mV at code 8 over the seven corners, and the range about code 8 is -69.8 to +60.2 mV at ss, the narrowest. Mismatch is not held: the untrimmed centre at code 8 of the 20 samples at tt, 27 C has a mean of +3.4 mV and a sigma of 81.3 mV, from -177.7 to +163.3 mV (the trim's signoff run). 7 of the 20 samples take code 0 or 15, and centre_mc stands in signoff/pending with its figure.
+The range must hold the untrimmed spread at 27 C and 3 sigma of mismatch. The spread of the nominal cell is -1.94 to +0.11 mV at code 8 over the seven corners, and the range about code 8 is -69.8 to +60.2 mV at ss, the narrowest. Mismatch is not held: the untrimmed centre at code 8 of the 20 samples at tt, 27 C has a mean of +3.4 mV and a sigma of 81.3 mV, from -177.7 to +163.3 mV (the trim's signoff run). 7 of the 20 samples take code 0 or 15.
+
+With the mismatch sizing the nominal cell reads -5.51 mV (ss, -40 C) to +5.74 mV (fs, 85 C) over the corners, and the range about code 8 is -71.2 to +59.7 mV at tt, 27 C (the sizing's signoff run). The untrimmed centre of signoff's 20 samples has a mean of +15.3 mV and a sigma of 79.5 mV, from -96.7 to +158.1 mV, and 9 of the 20 take code 0 or 15 with the centre outside the row, the failing case of review finding R2 (doc/mismatch_samples.md, `signoff sim` on the same cell). Of the 11 samples inside the range, sample 16 (code 1) drifts to -10.14 mV at -40 C. The linear budget of studies/mismatch_budget.py gives the untrimmed centre a sigma of 75.1 mV, 63.7 mV of it from M3 and M5, whose size the slope and PG's headroom fix, and a drift to -40 C of 5.07 mV of sigma with the code held (doc/mismatch_sizing.md). The row would need an untrimmed sigma of about 20 mV, and centre_mc stands in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts).
 
 ### Slope under mismatch
 The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 10 percent about 1.25 V/uA. The slope is set by the output conductance at the standing current, and mismatch between M3 and M5, M4 and M6, and M6 and M6B moves that current. Schematic runs of the trimmed bench at tt, -40, 27 and 85 C, seeds 1 to 20, with sizes changed in a render of the cell of commit fb4dbe5 (the runner is not committed), read:
@@ -328,7 +330,21 @@ The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 
 
 Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent against a window of 10 percent leaves most of 20 samples inside but not all, and even four times the NMOS area leaves 3 of 54 values outside, two of them at seed 6, whose centre lies beyond the trim's reach. The larger NMOS was not taken. With it the trim's fixed sink MTS (eight units, mirrored from NG at L 2 um against M6 at 0.35 um) rises from 49 to 89 nA at ss between 85 and -40 C, against 49 to 59 nA in the cell, and the centre at ss, -40 C moves from -14.2 to -20.9 mV (operating points of the schematic at code 8). The signoff run at commit fb4dbe5 read 4 of 60 values outside and the signoff run 8 of 60, on other samples. These runs were made with the old trim, whose fixed sink is gone with the body trim, so the larger NMOS no longer moves a trim current; it was not tried again here (neuron mismatch-sizing issue).
 
-With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.117 to 1.556 V/uA, 7 of 60 values outside, at samples 8, 15, 16, 17 and 20 (the trim's signoff run, other draws than before, because each netlist draws its own samples). The attempts above are not repeated here (neuron mismatch-sizing issue).
+With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.117 to 1.556 V/uA, 7 of 60 values outside, at samples 8, 15, 16, 17 and 20 (the trim's signoff run, other draws than before, because each netlist draws its own samples).
+
+The mismatch sizing (doc/mismatch_sizing.md) found where the spread comes from and tried eight sizings in 20 samples on the schematic. The kit draws a threshold shift alone, and the budget of studies/mismatch_budget.py gives each device's share: before the sizing, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all. M4, M6 and M6B are one size, so that M4 copies IBIAS, and they grow until the settling row stops them, because M4's drain is on IN and couples IN's swing into NG. The cell takes sixteen fingers of 5/0.35 um for each, four times the area, with the devices mirrored from NG (MAT, MBT and M1B) widened to keep their currents and amplifier A's tail doubled for the settling. M3 and M5 keep four fingers of 4/0.7 um: a longer M3 raises the slope beyond the window at the current that the supply row allows, and a wider one lowers PG's margin and the slope (Length of M3 and M5, and PG's headroom). Their share, 3.79 percent at -40 C, is the floor of the slope's spread.
+
+The slope budget, against the row's 10 percent, at -40 C, where the spread is widest:
+
+| Term | Figure | Run |
+|---|---|---|
+| corner residue | -1.1 (sf, 85 C) to +2.9 percent (fs, 27 C) about 1.25 V/uA: 1.236 to 1.286 V/uA | the sizing's signoff run, slope row |
+| spread of 20 samples, about 2 sigma | 2 x 4.84 = 9.7 percent (sigma 4.84, 4.10 and 3.64 percent at -40, 27 and 85 C) | the sizing's signoff run, slope_mc |
+| the same with the share of M3 and M5 alone | 2 x 3.79 = 7.6 percent | studies/mismatch_budget.py at commit f2af475 |
+| the reference's shaped leg | 3 percent | the reference_current row's window |
+| sum | 15.6 percent; 13.5 percent with the share of M3 and M5 alone | |
+
+The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stands in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts).
 
 ## Simulation notes
 
@@ -360,7 +376,7 @@ The ramp against the DC sweep, the greatest difference of OUT over the 201 point
 | tt, 85 C, sample 7 | 0.005 | 0.005 | 15.4 | 1.3 |
 | fs, -40 C, 0.5 V | 0.006 | 0.011 | 17.1 | 1.3 |
 
-The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which is a listed miss: there the DC sweep reads 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
+The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test is now the listed miss, beside a case with reltol 1e-5 that holds. The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
 
 Every run of the tool and of signoff uses ngspice's behaviour ``hsa``, which the kit's mismatch needs: signoff/activation.toml sets it under ``[spice]``, and pastrimsizer/spice.py writes it into each run folder's .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads 127.519 mV, 1.10952 V/uA and 137.338 mV of worst deviation through both, and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour; tests/test_signoff_match.py holds both.
 
@@ -407,59 +423,59 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 20 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices share one row in a common-centroid order (M6 M4 M6B M6B M4 M6 M6 M4 M6B M6B M4 M6), as do M3 and M5 (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 22 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take two rows of 48 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first row, and M6B M4 M6 M6 M4 M6B in the second), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us.
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run).
 
-| Check | Result (the trim's signoff run) |
+| Check | Result (the sizing's signoff run) |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 14544 um2, against the 400 um2 stretch row (10743 um2 before the trim) |
+| Area | 17157 um2, against the 400 um2 stretch row (14544 um2 before the mismatch sizing, 10743 um2 before the trim) |
 
 ## Results
 
-All figures are from the trim's signoff run (commit 107d1d8), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
+All figures are from the sizing's signoff run (the cell of commit f2af475), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | **132.1** | -3.51 | 1.266 | 1.417 | 0.35 |
-| tt | 27 | 8 | 29.5 | -0.91 | 1.271 | 1.648 | 0.39 |
-| tt | 85 | 8 | 44.0 | +1.32 | 1.268 | 1.846 | 0.41 |
-| ss | -40 | 8 | **118.6** | -5.21 | 1.277 | 1.399 | 0.37 |
-| ss | 27 | 8 | 35.9 | -1.94 | 1.281 | 1.628 | 0.40 |
-| ss | 85 | 8 | 48.8 | +0.23 | 1.279 | 1.824 | 0.42 |
-| ff | -40 | 8 | **146.0** | -2.34 | 1.259 | 1.442 | 0.34 |
-| ff | 27 | 8 | 43.0 | +0.11 | 1.262 | 1.674 | 0.38 |
-| ff | 85 | 8 | 37.9 | +3.15 | 1.259 | 1.877 | 0.40 |
-| sf | -40 | 8 | **87.5** | -3.06 | 1.248 | 1.403 | 0.36 |
-| sf | 27 | 8 | 39.8 | -0.77 | 1.251 | 1.634 | 0.39 |
-| sf | 85 | 8 | 44.5 | +1.21 | 1.248 | 1.832 | 0.41 |
-| fs | -40 | 8 | **174.5** | -4.89 | 1.294 | 1.435 | 0.34 |
-| fs | 27 | 8 | **69.4** | -0.86 | 1.297 | 1.669 | 0.38 |
-| fs | 85 | 8 | 35.8 | +5.73 | 1.291 | 1.882 | 0.43 |
+| tt | -40 | 8 | **132.3** | -3.67 | 1.257 | 1.455 | 0.62 |
+| tt | 27 | 8 | 29.5 | -0.93 | 1.260 | 1.676 | 0.65 |
+| tt | 85 | 8 | 42.8 | +1.35 | 1.257 | 1.869 | 0.73 |
+| ss | -40 | 8 | **118.7** | -5.51 | 1.267 | 1.433 | 0.78 |
+| ss | 27 | 8 | 34.4 | -1.97 | 1.270 | 1.653 | 0.68 |
+| ss | 85 | 8 | 47.7 | +0.25 | 1.267 | 1.845 | 0.77 |
+| ff | -40 | 8 | **146.2** | -2.46 | 1.250 | 1.484 | 0.55 |
+| ff | 27 | 8 | 43.2 | +0.10 | 1.252 | 1.705 | 0.62 |
+| ff | 85 | 8 | 36.5 | +3.19 | 1.247 | 1.904 | 0.70 |
+| sf | -40 | 8 | **94.1** | -3.16 | 1.239 | 1.439 | 0.79 |
+| sf | 27 | 8 | 38.5 | -0.79 | 1.240 | 1.660 | 0.69 |
+| sf | 85 | 8 | 43.4 | +1.24 | 1.236 | 1.855 | 0.73 |
+| fs | -40 | 8 | **174.6** | -5.32 | 1.285 | 1.475 | 0.55 |
+| fs | 27 | 8 | **69.6** | -0.89 | 1.286 | 1.698 | 0.63 |
+| fs | 85 | 8 | 36.3 | +5.74 | 1.279 | 1.906 | 0.76 |
 
 ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| worst_deviation | at most 60 mV | 174.5 mV (fs, -40 C) | missed, pending |
-| centre | within 10 mV | -5.21 and +5.73 mV (ss, -40 C and fs, 85 C) | met |
-| slope | 1.125 to 1.375 V/uA | 1.248 and 1.297 V/uA (sf, 85 C and fs, 27 C) | met |
-| supply_current | at most 2 uA | 1.882 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.43 us (fs, 85 C) | met |
-| startup_centre (the project's) | within 10 mV | -5.26 and +5.70 mV (ss, -40 C and fs, 85 C) | met |
-| startup_supply (the project's) | at most 2 uA | 1.883 uA (fs, 85 C) | met |
-| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.85 mV (-30 nA, code 12) and +2.05 mV (+30 nA, code 4) | met |
-| worst_deviation_mc | at most 60 mV | 156.3 mV (tt, -40 C, sample 4) | missed, pending |
-| centre_mc | within 10 mV | -132.40 mV (tt, -40 C, sample 7) | missed, pending |
-| slope_mc | 1.125 to 1.375 V/uA | 1.117 and 1.556 V/uA (tt, -40 C, samples 20 and 8) | missed, pending |
-| half_supply (stretch) | at most 30 mV | 407.8 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 14544 um2 | missed |
+| worst_deviation | at most 60 mV | 174.6 mV (fs, -40 C) | missed, pending |
+| centre | within 10 mV | -5.51 and +5.74 mV (ss, -40 C and fs, 85 C) | met |
+| slope | 1.125 to 1.375 V/uA | 1.236 and 1.286 V/uA (sf, 85 C and fs, 27 C) | met |
+| supply_current | at most 2 uA | 1.906 uA (fs, 85 C) | met |
+| settling | at most 2 us | 0.79 us (sf, -40 C) | met |
+| startup_centre (the project's) | within 10 mV | -5.57 and +5.72 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.908 uA (fs, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.81 mV (-30 nA, code 12) and +1.96 mV (+30 nA, code 4) | met |
+| worst_deviation_mc | at most 60 mV | 150.4 mV (tt, -40 C, sample 4) | missed, pending |
+| centre_mc | within 10 mV | +90.07 mV (tt, 85 C, sample 4) | missed, pending, out of reach in this circuit |
+| slope_mc | 1.125 to 1.375 V/uA | 1.109 V/uA (tt, -40 C, sample 9); greatest 1.347 V/uA | missed, pending, out of reach in this circuit |
+| half_supply (stretch) | at most 30 mV | 409.1 mV (sf, -40 C, 0.5 V) | missed |
+| neuron_area (stretch) | at most 400 um2 | 17157 um2 | missed |
 
 The centre rows hold at every item with the body trim, where the old trim missed at -40 C (-14.24 mV at ss, the signoff run). The worst deviation is set by the bend: the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.344 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 7 of the 20 samples take code 0 or 15 at 27 C, at the ends of the trim's range (Centre). centre_mc has 20 of 60 values outside, slope_mc 7 and worst_deviation_mc 32.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.285 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 9 of the 20 samples take code 0 or 15 at 27 C with the centre outside the row (Centre, doc/mismatch_samples.md). centre_mc has 24 of 60 values outside, slope_mc 1 and worst_deviation_mc 30; the trim's signoff run had 20, 7 and 32.
 
-The planted faults are caught (the trim's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0730 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -193.4 mV at -30 nA and -115.4 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
+The planted faults are caught (the sizing's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0642 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -192.1 mV at -30 nA and -114.6 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
