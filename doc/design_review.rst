@@ -25,8 +25,8 @@ Findings of the plan's review
    * - R2
      - 8.8 mV of centre for each mV of threshold offset on M3. A 1 um2 PMOS mirror gives about 135 mV of centre sigma, and 20 samples reach about plus or minus 300 mV.
      - Serious
-     - Not fixed in this release. The built core is worse than the case, because M3 and M4 run in weak inversion at 1 uA: the untrimmed centre of the 20 samples at tt, 27 C has a sigma of 130.6 mV, 10 of 20 samples choose code 0 or 15, and 11 of 20 end within the row at 27 C (the signoff run). With the regulated programming the sigma at code 8 is 105.4 mV in 19 samples (studies/pg_headroom.py, with the cell of commit fb4dbe5), because M3 and M5 were kept small for PG's headroom (G3). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) made M4, M6 and M6B four times as large; M3 and M5 can't grow (G3, F4), and their share of the untrimmed centre is a sigma of 63.7 mV (studies/mismatch_budget.py). The case is not fixed: 9 of signoff's 20 samples take code 0 or 15 with the centre outside the row, and centre_mc is out of reach in this circuit, with its analysis and four recorded attempts in its pending row.
-     - The 20-sample run at tt with the chosen codes, ``signoff sim signoff/activation.toml trimmed --samples 20 --corner tt``, reported in doc/mismatch_samples.md for the cell of commit f2af475, which fails the case at 9 samples; the centre_mc row in every signoff run, which stands in signoff/pending with its figure.
+     - Not fixed in this release. The built core is worse than the case, because M3 and M4 run in weak inversion at 1 uA: the untrimmed centre of the 20 samples at tt, 27 C has a sigma of 130.6 mV, 10 of 20 samples choose code 0 or 15, and 11 of 20 end within the row at 27 C (the signoff run). With the regulated programming the sigma at code 8 is 105.4 mV in 19 samples (studies/pg_headroom.py, with the cell of commit fb4dbe5), because M3 and M5 were kept small for PG's headroom (G3). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) made M4, M6 and M6B four times as large; M3 and M5 can't grow (G3, F4), and their share of the untrimmed centre is a sigma of 63.7 mV (studies/mismatch_budget.py). The case is not fixed: 8 of signoff's 20 samples take code 0 or 15 with the centre outside the row, and centre_mc is out of reach in this circuit, with its analysis and four recorded attempts in its pending row.
+     - The 20-sample run at tt with the chosen codes, ``signoff sim signoff/activation.toml trimmed --samples 20 --corner tt``, reported in doc/mismatch_samples.md for the cell of commit f2af475, which fails the case at 8 samples; the centre_mc row in every signoff run, which stands in signoff/pending with its figure.
    * - R3
      - The plan searched the codes again at every temperature, which a die can't do, and the benches would have passed rows that a held code misses.
      - Serious

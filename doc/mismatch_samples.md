@@ -11,11 +11,17 @@ the bias and centre codes searched at 27 C and held. The table is read from each
 untrimmed centre at code 8 at 27 C, the centre with the code held and the slope at each temperature). The samples
 and figures are those of the signoff run at the same commit. Figures outside a row are in bold.
 
-R2 asks that no sample take code 0 or 15 with its centre outside the row at 27 C. 9 of the 20 do: the untrimmed
+R2 asks that no sample take code 0 or 15 with its centre outside the row at 27 C. 8 of the 20 do: the untrimmed
 centre at code 8 has a mean of +15.3 mV and a sample deviation of 79.5 mV, from -96.7 to +158.1 mV, against a
-range of -71.2 to +59.7 mV about code 8 (codes 0 and 15 of the nominal cell at tt, 27 C, in the same run). Of the 11
+range of -71.2 to +59.7 mV about code 8 (codes 0 and 15 of the nominal cell at tt, 27 C, in the same run). Of the 12
 samples inside the range, sample 16 (code 1, seven steps from code 8) reads -10.14 mV at -40 C. Sample 9 reads a
 slope of 1.109 V/uA at -40 C, below the row's 1.125 V/uA; no other sample leaves the slope window.
+
+The 12 samples whose code lies between 1 and 14 move from 27 to -40 C by their centre's change less the nominal
+cell's (-3.67 mV at -40 C against -0.93 mV at 27 C): from -5.86 mV (sample 8) to +3.79 mV (sample 7), an rms of
+3.39 mV, and to 85 C an rms of 1.80 mV. These drifts do not follow the samples' untrimmed offsets (a correlation of
+-0.19 at -40 C): sample 8 drifts -5.86 mV from +12.5 mV, sample 2 +0.03 mV from -10.6 mV. The code held from 27 C
+cancels the sum of the devices' offsets, and each device's share drifts on its own (doc/mismatch_sizing.md).
 
 | Sample | Code | Untrimmed at code 8, 27 C (mV) | Centre -40 C (mV) | Centre 27 C (mV) | Centre 85 C (mV) | Slope -40 C (V/uA) | Slope 27 C (V/uA) | Slope 85 C (V/uA) | R2 |
 |---|---|---|---|---|---|---|---|---|---|

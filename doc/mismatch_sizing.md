@@ -52,7 +52,10 @@ Each sizing changes only the fingers of M4, M6 and M6B (one size, so that M4 cop
 mirrored from NG (amplifier A's tail MAT, amplifier B's tail MBT and the follower chain's bias M1B), and of M3 and M5
 (one size). Every finger keeps its 5/0.35 um (NMOS) or 4/0.7 um (PMOS). Corners are tt, ss, ff, sf and fs at -40, 27
 and 85 C without mismatch; samples are seeds 1 to 20 at tt. Settling is on the schematic, which lacks the wiring:
-the extracted cell settles two to three times slower (0.43 against 0.15 us before). Values outside a row are in bold.
+the extracted cell settles two to three times slower (0.43 against 0.15 us before). Values outside a row are in bold. The
+corner figures of the cell before read the trim's signoff run on the extracted cell to the digits printed (slope
+1.248 to 1.297 V/uA, centre -5.21 to +5.73 mV, supply 1.882 uA), because the extraction is capacitance only and these
+are DC figures; those of the chosen cell read the signoff run at commit f2af475 the same way.
 
 | Sizing | M4, M6, M6B; MAT, MBT, M1B; M3, M5 (fingers) | Slope over corners (V/uA) | Centre over corners (mV) | Supply at most (uA) | Settling at most (us) | PG margin at fs, 85 C (V) | Slope sigma at -40, 27, 85 C (percent) | Slope values outside (of 60) | Untrimmed centre sigma at 27 C (mV) | Samples at code 0 or 15 | Centre values outside (of 60) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -96,13 +99,16 @@ percent for 20 samples, and with the corner residue of +2.9 percent and the refe
 chosen cell's budget reads 2.9 + 2 x 4.84 + 3 = 15.6 percent (the signoff run). In the signoff run 1 of 60 values
 lies outside (sample 9, 1.109 V/uA at -40 C). The row is out of reach in this circuit.
 
-Centre. The 4-bit trim spans -71.2 to +59.7 mV about code 8 at tt, 27 C (the signoff run), a step of 8.7 mV that
-the centre row's budget needs (half a step, the nominal drift and a sample's drift within 10 mV). The PMOS share
-alone is a sigma of 63.7 mV, so about a third of all samples lie beyond the range. A sample inside it drifts from 27
-to -40 C by about 6.7 percent of its untrimmed offset (the budget: 5.07 mV of drift for 75.1 mV of offset), so an
-offset of 60 mV, trimmed to within half a step, drifts 4 mV more, beside the nominal cell's -2.7 mV at tt, -40 C (-3.67 mV, against -0.93 mV at 27 C, in the signoff run).
-The row needs an untrimmed sigma of about 20 mV; the PMOS pair alone gives 63.7 mV. The row is out of reach in this
-circuit.
+Centre. The 4-bit trim spans -71.2 to +59.7 mV about code 8 at tt, 27 C (the signoff run), with a step of 8.7 mV
+that the centre row's budget needs (half a step, the nominal drift and a sample's drift within 10 mV). The PMOS share
+alone is a sigma of 63.7 mV, so about a third of all samples lie beyond the range. Inside it, the code held from 27 C
+leaves each device's share drifting on its own, so a sample's drift does not follow its net offset: the budget gives
+the drift to -40 C a sigma of 5.07 mV beside the nominal cell's -2.7 mV at tt, -40 C (-3.67 mV, against -0.93 mV at
+27 C, in the signoff run). The 12 samples of the signoff run whose code lies between 1 and 14 drift by an rms of
+3.39 mV beyond the nominal drift (1.80 mV to 85 C), uncorrelated with their untrimmed offsets (a correlation of
+-0.19; doc/mismatch_samples.md). Half a step, the nominal drift and two sigma of drift make 4.4 + 2.7 + 10.1 = 17.2 mV
+against 10 mV, so the drift alone asks for shares about three times smaller, an untrimmed sigma of about 20 mV, and
+the range asks for about the same. The PMOS pair alone gives 63.7 mV. The row is out of reach in this circuit.
 
 Not tried, with the reason:
 - Trim units of M3's own length, so that moving current between M3 and the units leaves the PMOS conductance and so

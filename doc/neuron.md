@@ -315,7 +315,7 @@ The budget closes for the nominal cell at each corner, but not for every sample.
 
 The range must hold the untrimmed spread at 27 C and 3 sigma of mismatch. The spread of the nominal cell is -1.94 to +0.11 mV at code 8 over the seven corners, and the range about code 8 is -69.8 to +60.2 mV at ss, the narrowest. Mismatch is not held: the untrimmed centre at code 8 of the 20 samples at tt, 27 C has a mean of +3.4 mV and a sigma of 81.3 mV, from -177.7 to +163.3 mV (the trim's signoff run). 7 of the 20 samples take code 0 or 15.
 
-With the mismatch sizing the nominal cell reads -5.51 mV (ss, -40 C) to +5.74 mV (fs, 85 C) over the corners, and the range about code 8 is -71.2 to +59.7 mV at tt, 27 C (the sizing's signoff run). The untrimmed centre of signoff's 20 samples has a mean of +15.3 mV and a sigma of 79.5 mV, from -96.7 to +158.1 mV, and 9 of the 20 take code 0 or 15 with the centre outside the row, the failing case of review finding R2 (doc/mismatch_samples.md, `signoff sim` on the same cell). Of the 11 samples inside the range, sample 16 (code 1) drifts to -10.14 mV at -40 C. The linear budget of studies/mismatch_budget.py gives the untrimmed centre a sigma of 75.1 mV, 63.7 mV of it from M3 and M5, whose size the slope and PG's headroom fix, and a drift to -40 C of 5.07 mV of sigma with the code held (doc/mismatch_sizing.md). The row would need an untrimmed sigma of about 20 mV, and centre_mc stands in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts).
+With the mismatch sizing the nominal cell reads -5.51 mV (ss, -40 C) to +5.74 mV (fs, 85 C) over the corners, and the range about code 8 is -71.2 to +59.7 mV at tt, 27 C (the sizing's signoff run). The untrimmed centre of signoff's 20 samples has a mean of +15.3 mV and a sigma of 79.5 mV, from -96.7 to +158.1 mV, and 8 of the 20 take code 0 or 15 with the centre outside the row, the failing case of review finding R2 (doc/mismatch_samples.md, `signoff sim` on the same cell). Of the 12 samples inside the range, sample 16 (code 1) drifts to -10.14 mV at -40 C. The linear budget of studies/mismatch_budget.py gives the untrimmed centre a sigma of 75.1 mV, 63.7 mV of it from M3 and M5, whose size the slope and PG's headroom fix, and a drift to -40 C of 5.07 mV of sigma with the code held (doc/mismatch_sizing.md). The row would need an untrimmed sigma of about 20 mV, and centre_mc stands in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts).
 
 ### Slope under mismatch
 The slope row under mismatch allows the same 1.125 to 1.375 V/uA, plus or minus 10 percent about 1.25 V/uA. The slope is set by the output conductance at the standing current, and mismatch between M3 and M5, M4 and M6, and M6 and M6B moves that current. Schematic runs of the trimmed bench at tt, -40, 27 and 85 C, seeds 1 to 20, with sizes changed in a render of the cell of commit fb4dbe5 (the runner is not committed), read:
@@ -476,6 +476,6 @@ ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no pas
 
 The centre rows hold at every item with the body trim, where the old trim missed at -40 C (-14.24 mV at ss, the signoff run). The worst deviation is set by the bend: the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.285 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 9 of the 20 samples take code 0 or 15 at 27 C with the centre outside the row (Centre, doc/mismatch_samples.md). centre_mc has 24 of 60 values outside, slope_mc 1 and worst_deviation_mc 30; the trim's signoff run had 20, 7 and 32.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.285 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 8 of the 20 samples take code 0 or 15 at 27 C with the centre outside the row (Centre, doc/mismatch_samples.md). centre_mc has 24 of 60 values outside, slope_mc 1 and worst_deviation_mc 30; the trim's signoff run had 20, 7 and 32.
 
 The planted faults are caught (the sizing's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0642 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -192.1 mV at -30 nA and -114.6 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.

@@ -12,7 +12,7 @@ fingers, MBT and M1B four (one before); M3 and M5 four fingers of 4/0.7 um as be
 |---|---|---|
 | slope sigma at -40, 27, 85 C | 5.23, 4.40, 3.85 percent | 4.84, 4.10, 3.64 percent |
 | slope_mc values outside | 2 of 60 | 1 of 60 (sample 9, 1.109 V/uA at -40 C) |
-| untrimmed centre at code 8, 27 C | sigma 52.9 mV; 5 samples at code 0 or 15 | sigma 79.5 mV; 9 samples at code 0 or 15 |
+| untrimmed centre at code 8, 27 C | sigma 52.9 mV; 5 samples at code 0 or 15 | sigma 79.5 mV; 8 samples at code 0 or 15 |
 | centre_mc values outside | 16 of 60 | 24 of 60 (worst +90.07 mV, sample 4 at 85 C) |
 | slope over the corners | 1.236 to 1.286 V/uA | 1.236 to 1.286 V/uA |
 | centre over the corners | -5.51 to +5.74 mV | -5.51 to +5.74 mV |
