@@ -26,7 +26,7 @@ Findings of the plan's review
      - 8.8 mV of centre for each mV of threshold offset on M3. A 1 um2 PMOS mirror gives about 135 mV of centre sigma, and 20 samples reach about plus or minus 300 mV.
      - Serious
      - Not fixed in this release. The built core is worse than the case, because M3 and M4 run in weak inversion at 1 uA: the untrimmed centre of the 20 samples at tt, 27 C has a sigma of 130.6 mV, 10 of 20 samples choose code 0 or 15, and 11 of 20 end within the row at 27 C (the signoff run). With the regulated programming the sigma at code 8 is 105.4 mV in 19 samples (studies/pg_headroom.py, with the cell of commit fb4dbe5), because M3 and M5 were kept small for PG's headroom (G3). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) made M4, M6 and M6B four times as large; M3 and M5 can't grow (G3, F4), and their share of the untrimmed centre is a sigma of 63.7 mV (studies/mismatch_budget.py). The case is not fixed: 8 of signoff's 20 samples take code 0 or 15 with the centre outside the row, and centre_mc is out of reach in this circuit, with its analysis and four recorded attempts in its pending row.
-     - The 20-sample run at tt with the chosen codes, ``signoff sim signoff/activation.toml trimmed --samples 20 --corner tt``, reported in doc/mismatch_samples.md for the cell of commit f2af475, which fails the case at 8 samples; the centre_mc row in every signoff run, which stands in signoff/pending with its figure.
+     - The 20-sample run at tt with the chosen codes, ``signoff sim signoff/activation.toml trimmed --samples 20 --corner tt``, reported in doc/mismatch_samples.md for the cell of commit f2af475, which fails the case at 8 samples, and the centre_mc row in every signoff run, which stands in signoff/pending with its figure.
    * - R3
      - The plan searched the codes again at every temperature, which a die can't do, and the benches would have passed rows that a held code misses.
      - Serious
@@ -192,7 +192,7 @@ Findings built in the regulated programming
      - With 20 um2 NMOS and 40 um2 PMOS programming devices the slope sigma was 6.0 percent and 6 of 60 values fell outside the window.
      - Serious
      - Not met, and out of reach in this circuit. M5 is held small by PG's headroom (G3). Four attempts with the old trim are recorded in doc/neuron.md (Slope under mismatch). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) found each device's share with studies/mismatch_budget.py: before it, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all, which 20 drawn samples read as 8.45 percent. It tried eight sizings in 20 samples (studies/mismatch_sizing.py) and took M4, M6 and M6B at four times the area with the devices mirrored from NG widened; eight times settles beyond 2 us on the schematic, and wider M3 and M5 lower PG's margin and the slope. The cell reads a slope sigma of 4.84 percent at -40 C and 1 of 60 values outside (sample 9, 1.109 V/uA) (the signoff run at commit f2af475, where the trim's signoff run had 7 of 60). M3 and M5 alone leave 3.79 percent at -40 C, so the budget does not close (G5).
-     - The slope_mc row in every signoff run, which stands in signoff/pending with its figure and the out_of_reach records of four attempts (doc/attempts); doc/mismatch_sizing.md, the slope sigma of each sizing tried, from ``studies/mismatch_sizing.py``, whose counting and spread are held by tests/test_studies.py.
+     - The slope_mc row in every signoff run, which stands in signoff/pending with its figure and the out_of_reach records of four attempts (doc/attempts), and doc/mismatch_sizing.md, the slope sigma of each sizing tried, from ``studies/mismatch_sizing.py``, whose counting and spread are held by tests/test_studies.py.
    * - G1
      - With 20 nA tails the phase margins were 23.5 to 57.7 degrees (A) and 13.8 to 39.1 degrees (B), and with 50 nA tails both loops oscillated at fs, -40 C.
      - Serious

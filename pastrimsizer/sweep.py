@@ -28,11 +28,12 @@ def counts(temps, step, searched):
 
 
 def run_corner(corner, settings, temps, folder, netlists, codes=None, step=True, scan="up",
-               limit=runner.POINT_LIMIT):
-    """One corner in one ngspice process: its codes and the figures at each temperature, by temperature."""
+               limit=runner.POINT_LIMIT, mismatch=False, seed=1):
+    """One corner in one ngspice process: its codes and the figures at each temperature, by temperature; with
+    mismatch, the kit's mismatch sample drawn from seed."""
     deck = netlist.render_sweep(temps, codes, step, scan)
     text = spice.compose(deck, netlists, settings["process"], 27, f"sweep of corner {corner}", vdd=settings["vdd"],
-                         res=settings["res"], cap=settings["cap"])
+                         res=settings["res"], cap=settings["cap"], mismatch=mismatch, seed=seed)
     printed = runner.run(text, folder, counts(temps, step, codes is None), limit)
     if printed["point_temp"] != [float(temp) for temp in temps]:
         raise RuntimeError(f"the run in {folder} stepped {printed['point_temp']} C, not {list(temps)} C")

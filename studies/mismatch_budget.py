@@ -32,6 +32,9 @@ from pastrimsizer.tools import sky130a  # noqa: E402
 TEMPS = (-40, 27, 85)
 OFFSET_MV = 1.0
 STEP_NA = 10.0
+# the slope is read where OUT crosses half supply, found by a straight line through the first sweep; a crossing
+# that misses half supply by more than this voids the run
+RECENTRED_MAX_MV = 1.0
 FINGER = re.compile(r"^X(?P<device>[A-Z0-9]+)_\d+ .*sky130_fd_pr__(?P<model>[np]fet)_01v8_lvt ")
 
 
@@ -69,13 +72,9 @@ def devices_of(cell):
 
 def deck(device):
     """The neuron on the stand-ins at code 8 (and 7 and 9 without an offset), read at three input currents."""
-    standins = netlist.environment().get_template("standins.sp").render()
-    lines = ["mismatch budget", ".param dvt = 0", "vdd vdd 0 {vdd}", standins, "iin 0 in dc 0",
-             "vcode code 0 8",
-             "bc0 c0 0 v = v(vdd)*(floor(v(code) + 0.5) - 2*floor(floor(v(code) + 0.5)/2))",
-             "bc1 c1 0 v = v(vdd)*(floor(floor(v(code) + 0.5)/2) - 2*floor(floor(v(code) + 0.5)/4))",
-             "bc2 c2 0 v = v(vdd)*(floor(floor(v(code) + 0.5)/4) - 2*floor(floor(v(code) + 0.5)/8))",
-             "bc3 c3 0 v = v(vdd)*floor(floor(v(code) + 0.5)/8)",
+    templates = netlist.environment()
+    lines = ["mismatch budget", ".param dvt = 0", "vdd vdd 0 {vdd}", templates.get_template("standins.sp").render(),
+             "iin 0 in dc 0", templates.get_template("code_sources.sp").render(),
              "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron", ".options klu", ".control", "set num_threads=1"]
     # each point is an operating point of its own under the HSPICE behaviour; the input's points are read as
     # one DC sweep for each offset
@@ -110,6 +109,10 @@ def shares(figures, nominal, sigma_mv):
     step27 = step_mv(nominal[27])
     for temp in TEMPS:
         run, base = figures[temp], nominal[temp]
+        for tag in ("n", "p"):
+            if abs(one(run, f"recentred_{tag}_mv")) > RECENTRED_MAX_MV:
+                raise ValueError(f"at {temp} C the output crosses {one(run, f'recentred_{tag}_mv'):+.3f} mV from half "
+                                 f"supply, not within {RECENTRED_MAX_MV} mV")
         centre = (one(run, "centre_p_mv") - one(run, "centre_n_mv")) / (2 * OFFSET_MV)
         slope = 100 * (one(run, "slope_p_v_per_ua") - one(run, "slope_n_v_per_ua")) / (
             2 * OFFSET_MV * one(base, "slope_z_v_per_ua"))

@@ -22,7 +22,7 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from pastrimsizer import netlist, runner, spice, sweep  # noqa: E402
+from pastrimsizer import netlist, runner, sweep  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 85.0)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -86,17 +86,11 @@ def worst(points, name, pick):
 
 
 def run_point(cell, folder, process, mismatch, seed, step):
-    deck = netlist.render_sweep(TEMPS, step=step)
-    text = spice.compose(deck, cell, process, 27, f"mismatch sizing at {process}", mismatch=mismatch, seed=seed)
-    printed = runner.run(text, folder, sweep.counts(TEMPS, step, True))
-    names = sweep.TRIMMED + (sweep.STEP if step else ())
-    points = {temp: {name: printed[name][index] for name in names if name != "iref_ua"}
-              for index, temp in enumerate(TEMPS)}
-    held = list(zip(printed["held_bias_code"], printed["held_centre_code"]))
-    codes = (int(printed["bias_code"][0]), int(printed["centre_code"][0]))
-    if any(pair != codes for pair in held):
-        raise RuntimeError(f"the run in {folder} held codes {held}, not {codes}")
-    return {"codes": codes, "points": points, "centre_code8_mv": printed["centre_code8_mv"][0]}
+    """The sweep deck at one process corner of the specification, with the codes searched at 27 C."""
+    settings = runner.read_corners()[process]
+    result = sweep.run_corner(process, settings, TEMPS, folder, cell, step=step, mismatch=mismatch, seed=seed)
+    return {"codes": result["codes"], "points": result["points"],
+            "centre_code8_mv": result["searched"]["centre_code8_mv"]}
 
 
 def study(name, changes, samples, pool, scratch):
@@ -145,8 +139,10 @@ def report(name, changes, result):
 def rows(name, result):
     for seed, run in result["samples"].items():
         for temp, figures in run["points"].items():
+            # the legs' currents of biasref stay out of the table
             yield {"sizing": name, "seed": seed, "temp": temp, "centre_code": run["codes"][1],
-                   "centre_code8_mv": run["centre_code8_mv"], **figures}
+                   "centre_code8_mv": run["centre_code8_mv"],
+                   **{figure: value for figure, value in figures.items() if figure != "iref_ua"}}
 
 
 def main(argv=None):

@@ -403,9 +403,9 @@ def test_budget_cell_without_transistors_fails():
         budget.devices_of(".subckt t A B\nR1 A B 1k\n.ends\n")
 
 
-def budget_runs(centre_n, centre_p, slope_n, slope_p):
+def budget_runs(centre_n, centre_p, slope_n, slope_p, recentred=0.0):
     return {"centre_n_mv": [centre_n], "centre_p_mv": [centre_p], "slope_n_v_per_ua": [slope_n],
-            "slope_p_v_per_ua": [slope_p]}
+            "slope_p_v_per_ua": [slope_p], "recentred_n_mv": [recentred], "recentred_p_mv": [-recentred]}
 
 
 def budget_nominal(slope, code7, code9):
@@ -427,6 +427,18 @@ def test_budget_shares_worked_by_hand():
     assert shares[-40]["drift_mv"] == pytest.approx(5)
     assert shares[85]["drift_mv"] == pytest.approx(0)
     assert shares[27]["slope_pct"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("recentred, fails", [(1.0, False), (1.001, True)])
+def test_budget_slope_read_off_half_supply_fails(recentred, fails):
+    budget = study("mismatch_budget")
+    figures = {temp: budget_runs(25, -25, 1.26, 1.24, recentred if temp == 85 else 0.0) for temp in budget.TEMPS}
+    nominal = {temp: budget_nominal(1.25, -10, 10) for temp in budget.TEMPS}
+    if fails:
+        with pytest.raises(ValueError, match="at 85 C the output crosses"):
+            budget.shares(figures, nominal, 2.0)
+    else:
+        assert budget.shares(figures, nominal, 2.0)[85]["centre_mv"] == pytest.approx(50)
 
 
 def test_budget_shares_without_a_temperature_fail():

@@ -425,3 +425,19 @@ def test_the_sweep_reads_as_signoff_on_the_schematic(kit_runs, tmp_path):
     for name, value in values.items():
         readings = swept[name] if isinstance(swept[name], list) else [swept[name]]
         assert min(abs(reading - value) for reading in readings) <= tolerance(name), (name, readings, value)
+
+
+@pytest.mark.parametrize("mismatch, seed, switch", [(False, 1, "0"), (True, 7, "1")])
+def test_a_corner_run_draws_the_mismatch_sample_asked(mismatch, seed, switch, monkeypatch, tmp_path):
+    decks = []
+
+    def captured(deck_text, folder, counts, limit):
+        decks.append(deck_text)
+        raise RuntimeError("stopped after composing the deck")
+    monkeypatch.setattr(runner, "run", captured)
+    settings = runner.read_corners()["tt"]
+    with pytest.raises(RuntimeError, match="stopped after composing"):
+        sweep.run_corner("tt", settings, (27.0,), tmp_path, "", mismatch=mismatch, seed=seed)
+    lines = decks[0].splitlines()
+    assert f".param MC_MM_SWITCH={switch}" in lines
+    assert f".option seed={seed}" in lines

@@ -15,7 +15,7 @@ R2 asks that no sample take code 0 or 15 with its centre outside the row at 27 C
 centre at code 8 has a mean of +15.3 mV and a sample deviation of 79.5 mV, from -96.7 to +158.1 mV, against a
 range of -71.2 to +59.7 mV about code 8 (codes 0 and 15 of the nominal cell at tt, 27 C, in the same run). Of the 12
 samples inside the range, sample 16 (code 1, seven steps from code 8) reads -10.14 mV at -40 C. Sample 9 reads a
-slope of 1.109 V/uA at -40 C, below the row's 1.125 V/uA; no other sample leaves the slope window.
+slope of 1.109 V/uA at -40 C, below the row's 1.125 V/uA, and no other sample leaves the slope window.
 
 The 12 samples whose code lies between 1 and 14 move from 27 to -40 C by their centre's change less the nominal
 cell's (-3.67 mV at -40 C against -0.93 mV at 27 C): from -5.86 mV (sample 8) to +3.79 mV (sample 7), an rms of

@@ -246,7 +246,7 @@ The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a
 | fs | 27 | 64.12 | 68.43 | 63.80 | 63.52 | 0.699 | 0.141 |
 | fs | 85 | 81.74 | 71.63 | 56.32 | **44.28** | 0.494 | 0.110 |
 
-The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). With the mismatch sizing they are 60.02 degrees for A (fs, -40 C), 53.81 degrees for B (sf, -40 C) and 42.99 dB (fs, 85 C) (`pastrimsizer loop` on the cell of commit f2af475); the sizing also quadruples the drain junction of M6B on Y, loop B's input node, which these runs do not isolate as the cause of B's lower margin. The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
+The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). With the mismatch sizing they are 60.02 degrees for A (fs, -40 C), 53.81 degrees for B (sf, -40 C) and 42.99 dB (fs, 85 C) (`pastrimsizer loop` on the cell of commit f2af475). The sizing also quadruples the drain junction of M6B on Y, loop B's input node, which these runs do not isolate as the cause of B's lower margin. The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
 
 The extracted cell is less damped than the schematic. After a step of 2 percent in IBIAS at zero input, OUT comes within 0.2 mV of its final value in 2.3 to 5.5 us on the schematic and in 13.4 to 18.5 us on the extracted netlist of the signoff run, over the 15 points (studies/loop_kick.py at commit 92eebdb). Runs during this issue that took the extracted wiring capacitance off one net at a time found most of the difference on amplifier A's nodes (IBIAS and its mirror nodes DA1 to DA3), whose gates are small (0.5/1 um), so that some femtofarads of wiring lower their poles towards A's crossover. The loop command runs on the schematic and does not see this, and it stands in signoff/pending (brief:study:loop_damping).
 
@@ -342,7 +342,7 @@ The slope budget, against the row's 10 percent, at -40 C, where the spread is wi
 | spread of 20 samples, about 2 sigma | 2 x 4.84 = 9.7 percent (sigma 4.84, 4.10 and 3.64 percent at -40, 27 and 85 C) | the sizing's signoff run, slope_mc |
 | the same with the share of M3 and M5 alone | 2 x 3.79 = 7.6 percent | studies/mismatch_budget.py at commit f2af475 |
 | the reference's shaped leg | 3 percent | the reference_current row's window |
-| sum | 15.6 percent; 13.5 percent with the share of M3 and M5 alone | |
+| sum | 15.6 percent, and 13.5 percent with the share of M3 and M5 alone | |
 
 The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stands in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts).
 
@@ -476,6 +476,6 @@ ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no pas
 
 The centre rows hold at every item with the body trim, where the old trim missed at -40 C (-14.24 mV at ss, the signoff run). The worst deviation is set by the bend: the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.285 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 8 of the 20 samples take code 0 or 15 at 27 C with the centre outside the row (Centre, doc/mismatch_samples.md). centre_mc has 24 of 60 values outside, slope_mc 1 and worst_deviation_mc 30; the trim's signoff run had 20, 7 and 32.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.285 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 8 of the 20 samples take code 0 or 15 at 27 C with the centre outside the row (Centre, doc/mismatch_samples.md). centre_mc has 24 of 60 values outside, slope_mc 1 and worst_deviation_mc 30, where the trim's signoff run had 20, 7 and 32.
 
 The planted faults are caught (the sizing's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0642 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -192.1 mV at -30 nA and -114.6 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
