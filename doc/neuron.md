@@ -30,7 +30,7 @@ Two gates are shared by the programming branches and the centre branch. NG drive
 M6 therefore carries IBIAS at a drain voltage of VDD/2, M6B copies it at the same drain voltage, and M5 carries the same current at a source-drain voltage of VDD/2. At zero input IN sits near VDD/2, where M3 and M4 see exactly the bias of M5 and M6, so the standing current equals IBIAS whatever the threshold voltages and the output conductances are. The current ratio holds at every corner (X lies 1.19 to 1.95 mV and Y -5.06 to +4.89 mV from MID, `x_offset_mv` and `y_offset_mv` of the trimmed bench in the signoff run), and the slope then follows the output conductance of M3 and M4 at that current.
 
 ### Amplifiers
-Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet 0.42/2 um). The tail current is thus a fixed fraction of IBIAS, about 10 nA at tt, 27 C (operating point of the schematic at commit fb4dbe5), which bounds each amplifier's transconductance and moves it with the standing current. Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
+Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet fingers of 0.42/2 um, eight for MAT and four for MBT, so that against the sixteen fingers of M6 they keep the ratio that one finger had against four before the mismatch sizing, and MAT twice that). The tail current is thus a fixed fraction of IBIAS, about 10 nA at tt, 27 C before the mismatch sizing (operating point of the schematic at commit fb4dbe5), and twice that fraction of IBIAS in amplifier A since, which bounds each amplifier's transconductance and moves it with the standing current. Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
 
 | Amplifier | Input pair | Mirror load | Output | Senses | Drives |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ M1 (pfet, 0.42/0.35 um, source on IN, drain on VSS) sinks current once IN rises 
 
 | Follower | Bias chain | Current at tt, 27 C |
 |---|---|---|
-| M1 | M1S (pfet diode from VDD, eight fingers of 1/0.35 um) sets Y1, M1D (pfet diode, eight fingers of 4/0.35 um) sets VB1 below it, M1B (nfet 0.42/1.5 um on NG) sinks the chain | 15.6 nA |
+| M1 | M1S (pfet diode from VDD, eight fingers of 1/0.35 um) sets Y1, M1D (pfet diode, eight fingers of 4/0.35 um) sets VB1 below it, M1B (nfet, four fingers of 0.42/1.5 um on NG) sinks the chain | 15.6 nA |
 | M2 | M2B (pfet 0.42/0.7 um on PG) feeds the chain, M2D (nfet diode, eight fingers of 4/0.35 um) sets VB2 above X2, M2S (nfet diode to VSS, eight fingers of 4/0.35 um) sets X2 | 28.9 nA |
 
 The currents are operating points of the schematic at zero input and code 8 (commit fb4dbe5). The followers are sized weak and only shape the tails, and their sizing over corners is part of the neuron bend issue. VB1 and VB2 couple to IN and OUT through wiring and gate capacitance, and the chains must carry enough current to recover from each edge of the step bench. M2B was 0.42/2 um until the extracted step bench settled in 2.99 us (signoff run at commit b881c88), and the lower chain now carries about five times its former current.
