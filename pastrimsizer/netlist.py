@@ -102,10 +102,8 @@ def cell_files(cell, *suffixes):
     return paths
 
 
-def render_cell(cell, sizes_path=None, opened=False, changes=None):
-    """The cell's schematic; changes, such as {"M3": {"w": 4.0}}, replace sizes of the file's devices."""
-    if sizes_path is None:
-        sizes_path, = cell_files(cell, ".toml")
+def changed_devices(sizes_path, changes=None):
+    """The devices of a sizes file, with changes, such as {"M3": {"w": 4.0}}, replacing sizes of its devices."""
     devices = read_sizes(sizes_path).get("device", {})
     for name, fields in (changes or {}).items():
         if name not in devices:
@@ -116,6 +114,14 @@ def render_cell(cell, sizes_path=None, opened=False, changes=None):
         devices[name] = dict(devices[name], **fields)
     if changes:
         check_devices(devices, f"{shown(sizes_path)} as changed")
+    return devices
+
+
+def render_cell(cell, sizes_path=None, opened=False, changes=None):
+    """The cell's schematic; changes, such as {"M3": {"w": 4.0}}, replace sizes of the file's devices."""
+    if sizes_path is None:
+        sizes_path, = cell_files(cell, ".toml")
+    devices = changed_devices(sizes_path, changes)
     try:
         template = environment().get_template(f"{cell}.spice.j2")
     except jinja2.TemplateNotFound:

@@ -161,9 +161,7 @@ def main(argv=None):
         device, field, value = parse_change(text)
         changes.setdefault(device, {})[field] = value
     cell = netlist.render_cell("neuron", changes=changes)
-    sizes = netlist.read_sizes(netlist.cell_files("neuron", ".toml")[0])["device"]
-    for device, fields in changes.items():
-        sizes[device] = dict(sizes[device], **fields)
+    sizes = netlist.changed_devices(netlist.cell_files("neuron", ".toml")[0], changes)
     globals_text = pathlib.Path(sky130a("libs.tech", "combined", "continuous", "models_global.spice")).read_text()
     coefficients = {model: pelgrom_mv(globals_text, model) for model in ("nfet", "pfet")}
     models = devices_of(cell)

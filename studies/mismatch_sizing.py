@@ -26,13 +26,27 @@ from pastrimsizer import netlist, runner, sweep  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 85.0)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-# the specification's limits (signoff/activation.limits.toml): slope, slope_mc, centre, centre_mc,
-# supply_current and settling
-SLOPE = (1.125, 1.375)
-CENTRE = (-10.0, 10.0)
-SUPPLY_MAX_UA = 2.0
-SETTLING_MAX_US = 2.0
+# the specification's rows that the study judges, by the figure that each reads
+ROWS = {"slope": "slope_v_per_ua", "centre": "centre_offset_mv", "supply_current": "idd_zero_ua",
+        "settling": "settle_us", "slope_mc": "slope_v_per_ua", "centre_mc": "centre_offset_mv"}
 END_CODES = (0, 15)
+
+
+def row_limits(rows):
+    """The least and greatest value of each row of ROWS, from the specification's rows as runner.read_rows gives
+    them; a row that is missing, reads another figure or lacks a limit fails."""
+    found = {}
+    for name, figure in ROWS.items():
+        matches = [row for row in rows if row.get("name") == name]
+        if len(matches) != 1:
+            raise ValueError(f"the specification has {len(matches)} rows named {name}, not one")
+        row, = matches
+        if row.get("figure", "").partition(".")[2] != figure:
+            raise ValueError(f"row {name} reads {row.get('figure')!r}, not the figure {figure}")
+        if "min" not in row or "max" not in row:
+            raise ValueError(f"row {name} lacks a least or a greatest value")
+        found[name] = (row["min"], row["max"])
+    return found
 
 
 def sizing(nmos, tail_a, tail_b, bias_1, pmos):
@@ -103,22 +117,22 @@ def study(name, changes, samples, pool, scratch):
             "samples": {seed: future.result() for seed, future in drawn.items()}}
 
 
-def report(name, changes, result):
+def report(name, changes, result, limits):
     lines = [f"## {name}: fingers " + ", ".join(f"{device} {fields['fingers']}" for device, fields in changes.items())]
     points = {(process, temp): figures for process, run in result["nominal"].items()
               for temp, figures in run["points"].items()}
     low, high = worst(points, "slope_v_per_ua", min), worst(points, "slope_v_per_ua", max)
     lines.append(f"corners: slope {low[0]:.3f} ({low[1]} {low[2]:g} C) to {high[0]:.3f} V/uA ({high[1]} {high[2]:g} C),"
-                 f" {outside([p['slope_v_per_ua'] for p in points.values()], *SLOPE)} of {len(points)} outside")
+                 f" {outside([p['slope_v_per_ua'] for p in points.values()], *limits['slope'])} of {len(points)} outside")
     low, high = worst(points, "centre_offset_mv", min), worst(points, "centre_offset_mv", max)
     lines.append(f"corners: centre {low[0]:+.2f} ({low[1]} {low[2]:g} C) to {high[0]:+.2f} mV ({high[1]} "
-                 f"{high[2]:g} C), {outside([p['centre_offset_mv'] for p in points.values()], *CENTRE)} outside")
+                 f"{high[2]:g} C), {outside([p['centre_offset_mv'] for p in points.values()], *limits['centre'])} outside")
     supply, settle = worst(points, "idd_zero_ua", max), worst(points, "settle_us", max)
     margin = worst(points, "pg_margin_v", min)
     lines.append(f"corners: supply at most {supply[0]:.3f} uA ({supply[1]} {supply[2]:g} C, "
-                 f"{outside([p['idd_zero_ua'] for p in points.values()], 0, SUPPLY_MAX_UA)} outside), settling at "
+                 f"{outside([p['idd_zero_ua'] for p in points.values()], *limits['supply_current'])} outside), settling at "
                  f"most {settle[0]:.2f} us ({settle[1]} {settle[2]:g} C, "
-                 f"{outside([p['settle_us'] for p in points.values()], 0, SETTLING_MAX_US)} outside), PG margin at "
+                 f"{outside([p['settle_us'] for p in points.values()], *limits['settling'])} outside), PG margin at "
                  f"least {margin[0]:.3f} V ({margin[1]} {margin[2]:g} C)")
     samples = result["samples"]
     for temp in TEMPS:
@@ -126,8 +140,8 @@ def report(name, changes, result):
         centres = [run["points"][temp]["centre_offset_mv"] for run in samples.values()]
         mean, deviation, least, greatest = spread(slopes)
         lines.append(f"tt {temp:g} C, {len(samples)} samples: slope mean {mean:.3f} V/uA, deviation "
-                     f"{deviation:.2f} percent, {least:.3f} to {greatest:.3f}, {outside(slopes, *SLOPE)} outside; "
-                     f"centre {min(centres):+.2f} to {max(centres):+.2f} mV, {outside(centres, *CENTRE)} outside")
+                     f"{deviation:.2f} percent, {least:.3f} to {greatest:.3f}, {outside(slopes, *limits['slope_mc'])} outside; "
+                     f"centre {min(centres):+.2f} to {max(centres):+.2f} mV, {outside(centres, *limits['centre_mc'])} outside")
     untrimmed = [run["centre_code8_mv"] for run in samples.values()]
     ends = sorted(seed for seed, run in samples.items() if run["codes"][1] in END_CODES)
     lines.append(f"tt 27 C: untrimmed centre at code 8 mean {statistics.mean(untrimmed):+.1f} mV, deviation "
@@ -155,11 +169,12 @@ def main(argv=None):
     if args.samples < 2:
         raise SystemExit("mismatch_sizing: --samples must be 2 or more")
     names = args.sizing or list(SIZINGS)
+    limits = row_limits(runner.read_rows())
     table = []
     with tempfile.TemporaryDirectory() as scratch, concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for name in names:
             result = study(name, SIZINGS[name], args.samples, pool, pathlib.Path(scratch))
-            print(report(name, SIZINGS[name], result), flush=True)
+            print(report(name, SIZINGS[name], result, limits), flush=True)
             table += list(rows(name, result))
     if args.csv:
         with args.csv.open("w", newline="") as handle:

@@ -469,18 +469,40 @@ def test_budget_garbled_change_fails(text):
         budget.parse_change(text)
 
 
+def sizing_limits():
+    sizing = study("mismatch_sizing")
+    return sizing.row_limits(sizing.runner.read_rows())
+
+
 def test_sizing_counts_values_just_past_each_limit_and_not_those_on_it():
     sizing = study("mismatch_sizing")
-    assert sizing.outside([1.125, 1.375], *sizing.SLOPE) == 0
-    assert sizing.outside([1.1249, 1.3751, 1.25], *sizing.SLOPE) == 2
-    assert sizing.outside([-10.0, 10.0, -10.01, 10.01], *sizing.CENTRE) == 2
+    limits = sizing_limits()
+    assert limits["slope_mc"] == limits["slope"] == (1.125, 1.375)
+    assert sizing.outside([1.125, 1.375], *limits["slope_mc"]) == 0
+    assert sizing.outside([1.1249, 1.3751, 1.25], *limits["slope_mc"]) == 2
+    assert sizing.outside([-10.0, 10.0, -10.01, 10.01], *limits["centre_mc"]) == 2
+    assert sizing.outside([2.0, 2.001], *limits["supply_current"]) == 1
+    assert sizing.outside([2.0, 2.001], *limits["settling"]) == 1
 
 
 @pytest.mark.parametrize("values", [[], [1.25, float("nan")]])
 def test_sizing_count_of_no_values_or_a_garbled_one_fails(values):
     sizing = study("mismatch_sizing")
     with pytest.raises(ValueError):
-        sizing.outside(values, *sizing.SLOPE)
+        sizing.outside(values, *sizing_limits()["slope"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: [row for row in rows if row["name"] != "settling"], "0 rows named settling"),
+    (lambda rows: [dict(row, figure="trimmed.worst_dev_mv") if row["name"] == "slope_mc" else row for row in rows],
+     "row slope_mc reads"),
+    (lambda rows: [{key: value for key, value in row.items() if key != "max"} if row["name"] == "centre" else row
+                   for row in rows], "row centre lacks"),
+])
+def test_sizing_limits_of_a_missing_or_garbled_row_fail(change, message):
+    sizing = study("mismatch_sizing")
+    with pytest.raises(ValueError, match=message):
+        sizing.row_limits(change(sizing.runner.read_rows()))
 
 
 def test_sizing_spread_worked_by_hand_and_too_few_values_fail():
