@@ -185,10 +185,11 @@ BIAS_CODES = 32
 CENTRE_CODES = 16
 
 
-def render_sweep(temps, codes=None, step=True, scan="up"):
+def render_sweep(temps, codes=None, step=True, scan="up", curves=False):
     """The deck of one corner for trim and sweep: the trimmed bench's circuit, the codes searched at 27 C (or
     codes, a bias and a centre code, given), then the trimmed figures (and with step, the step bench's settling)
-    at each temperature with the codes held."""
+    at each temperature with the codes held. With curves, each temperature also writes the ramp's points of OUT
+    and of the followers' gates to curve_TEMP.txt in the run folder."""
     if scan not in ("up", "down"):
         raise ValueError(f"scan must be up or down, not {scan!r}")
     if not temps:
@@ -198,7 +199,8 @@ def render_sweep(temps, codes=None, step=True, scan="up"):
         if not (0 <= bias < BIAS_CODES and 0 <= centre < CENTRE_CODES):
             raise ValueError(f"codes {bias}, {centre} lie outside 0 to {BIAS_CODES - 1} and 0 to {CENTRE_CODES - 1}")
     return environment().get_template("sweep.sp.j2").render(
-        temps=[repr(float(temp)) for temp in temps], codes=codes, step=step, scan=scan, seeds=True, sweep="ramp")
+        temps=[repr(float(temp)) for temp in temps], codes=codes, step=step, scan=scan, seeds=True, sweep="ramp",
+        curves=curves)
 
 
 CELLS = ("neuron", "biasref")

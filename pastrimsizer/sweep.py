@@ -1,6 +1,7 @@
 import csv
 import functools
 import math
+import pathlib
 
 from pastrimsizer import netlist, runner, spice, trim
 
@@ -28,10 +29,11 @@ def counts(temps, step, searched):
 
 
 def run_corner(corner, settings, temps, folder, netlists, codes=None, step=True, scan="up",
-               limit=runner.POINT_LIMIT, mismatch=False, seed=1):
+               limit=runner.POINT_LIMIT, mismatch=False, seed=1, curves=False):
     """One corner in one ngspice process: its codes and the figures at each temperature, by temperature; with
-    mismatch, the kit's mismatch sample drawn from seed."""
-    deck = netlist.render_sweep(temps, codes, step, scan)
+    mismatch, the kit's mismatch sample drawn from seed; with curves, each temperature's figures also hold its
+    transfer curve under "curve" (read_curves)."""
+    deck = netlist.render_sweep(temps, codes, step, scan, curves)
     text = spice.compose(deck, netlists, settings["process"], 27, f"sweep of corner {corner}", vdd=settings["vdd"],
                          res=settings["res"], cap=settings["cap"], mismatch=mismatch, seed=seed)
     printed = runner.run(text, folder, counts(temps, step, codes is None), limit)
@@ -53,8 +55,55 @@ def run_corner(corner, settings, temps, folder, netlists, codes=None, step=True,
             else:
                 figures[name] = printed[name][index]
         points[float(temp)] = figures
+    if curves:
+        for temp, curve in read_curves(folder, temps).items():
+            points[temp]["curve"] = curve
     searched = {name: printed[name][0] for name in SEARCHED} if codes is None else {}
     return {"codes": found, "points": points, "searched": searched}
+
+
+# the ramp's points: -1 to +1 uA in steps of 10 nA
+CURVE_POINTS = 201
+CURVE_COLUMNS = ("out_v", "vb1_v", "vb2_v")
+
+
+def read_curves(folder, temps):
+    """The transfer curves that a sweep deck with curves wrote into folder, by temperature: for each, the input in
+    uA and OUT and the followers' gates in V at the ramp's 201 points. A file that is missing, extra or garbled
+    fails."""
+    folder = pathlib.Path(folder)
+    found = {}
+    for path in sorted(folder.glob("curve_*.txt")):
+        try:
+            temp = float(path.stem.partition("_")[2])
+        except ValueError:
+            raise RuntimeError(f"{path} names no temperature") from None
+        if temp in found or temp not in [float(value) for value in temps]:
+            raise RuntimeError(f"{path} is a curve of a temperature not asked or written twice")
+        found[temp] = path
+    missing = [temp for temp in temps if float(temp) not in found]
+    if missing:
+        raise RuntimeError(f"the run in {folder} wrote no curve at {missing} C")
+    curves = {}
+    for temp, path in found.items():
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        if len(rows) != CURVE_POINTS or any(len(row) != 2 * len(CURVE_COLUMNS) for row in rows):
+            raise RuntimeError(f"{path} does not hold {CURVE_POINTS} rows of {2 * len(CURVE_COLUMNS)} numbers")
+        try:
+            values = [[float(value) for value in row] for row in rows]
+        except ValueError:
+            raise RuntimeError(f"{path} holds a value that is not a number") from None
+        if any(not math.isfinite(value) for row in values for value in row):
+            raise RuntimeError(f"{path} holds a value that is not finite")
+        # each column pair starts with the ramp's time, 0.5 s a point
+        if any(abs(row[column] - 0.5 * index) > 1e-6 for index, row in enumerate(values)
+               for column in range(0, len(row), 2)):
+            raise RuntimeError(f"{path} holds a point off the ramp's 0.5 s grid")
+        curve = {"input_ua": [round(-1 + 0.01 * index, 2) for index in range(CURVE_POINTS)]}
+        for column, name in enumerate(CURVE_COLUMNS):
+            curve[name] = [row[2 * column + 1] for row in values]
+        curves[temp] = curve
+    return curves
 
 
 def run_all(corner_names, temps, folder, netlists, codes=None, step=True, jobs=2, scan="up"):

@@ -49,6 +49,11 @@ echo ng_margin_v = $&ngmargin
 echo x_offset_mv = $&xoffset
 echo y_offset_mv = $&yoffset
 echo ibias_ua = $&ibias
+{%- if curves is defined and curves %}
+* the transfer curve of this temperature for a study (sweep deck only): the ramp's 201 points of OUT and of the
+* followers' gates
+wrdata curve_{$pointtemp}.txt v(out) v(xdut.vb1) v(xdut.vb2)
+{%- endif %}
 * the legs of biasref at the run's own temperature with the bias code held
 op
 {%- for leg in range(8) %}
