@@ -533,3 +533,96 @@ def test_sizing_attempts_are_whole_and_the_chosen_one_is_the_cell():
         assert set(changes) == {"M4", "M6", "M6B", "MAT", "MBT", "M1B", "M3", "M5"}, name
         assert changes["M4"] == changes["M6"] == changes["M6B"] and changes["M3"] == changes["M5"], name
     assert all(devices[device]["fingers"] == fields["fingers"] for device, fields in sizing.SIZINGS["chosen"].items())
+
+
+def test_bend_ideal_worked_by_hand():
+    bend = study("bend")
+    assert bend.ideal(0.0, 1.0) == pytest.approx(0.5)
+    # logistic(1) = 0.7310586 and logistic(-5) = 0.0066929
+    assert bend.ideal(0.2, 1.0) == pytest.approx(0.7310586, abs=1e-7)
+    assert bend.ideal(-1.0, 0.9) == pytest.approx(0.9 * 0.0066929, abs=1e-7)
+
+
+@pytest.mark.parametrize("first, second", [(0.030, -0.040), (-0.040, 0.030)])
+def test_bend_worst_error_takes_the_greatest_magnitude_in_either_order(first, second):
+    bend = study("bend")
+    inputs = [-0.2, 0.0, 0.2]
+    outs = [bend.ideal(-0.2, 1.0) + first, 0.5, bend.ideal(0.2, 1.0) + second]
+    curve = {"input_ua": inputs, "out_v": outs}
+    worst, where = bend.worst_error(curve, 1.0)
+    assert worst == pytest.approx(-40.0)
+    assert where == (0.2 if second == -0.040 else -0.2)
+
+
+def test_bend_worst_error_on_a_tie_takes_the_first_point():
+    bend = study("bend")
+    curve = {"input_ua": [-0.2, 0.2], "out_v": [bend.ideal(-0.2, 1.0) - 0.01, bend.ideal(0.2, 1.0) + 0.01]}
+    assert bend.worst_error(curve, 1.0) == (pytest.approx(-10.0), -0.2)
+
+
+def test_bend_error_off_the_grid_or_of_an_empty_curve_fails():
+    bend = study("bend")
+    curve = {"input_ua": [-0.2, 0.0, 0.2], "out_v": [0.27, 0.5, 0.73]}
+    assert bend.error_at(curve, 1.0, 0.0) == pytest.approx(0.0)
+    with pytest.raises(ValueError, match="no single point at 0.1 uA"):
+        bend.error_at(curve, 1.0, 0.1)
+    with pytest.raises(ValueError, match="differ in number or are empty"):
+        bend.errors({"input_ua": [], "out_v": []}, 1.0)
+    with pytest.raises(ValueError, match="differ in number or are empty"):
+        bend.errors({"input_ua": [0.0, 0.1], "out_v": [0.5]}, 1.0)
+
+
+def test_bend_premise_takes_out_each_follower_finger_and_nothing_else():
+    premise = study("bend_premise")
+    cell = "XM1_1 VSS VB1 IN VDD p\nXM1D_1 VB1 VB1 Y1 VDD p\nXM2_1 VDD VB2 IN VSS n\nXM2_2 VDD VB2 IN VSS n\nXM3_1 IN PG VDD VDD p\n"
+    assert premise.without_followers(cell) == "XM1D_1 VB1 VB1 Y1 VDD p\nXM3_1 IN PG VDD VDD p\n"
+    with pytest.raises(ValueError, match="lacks a follower"):
+        premise.without_followers("XM1_1 VSS VB1 IN VDD p\nXM3_1 IN PG VDD VDD p\n")
+
+
+def test_bend_premise_need_of_a_linear_cell_worked_by_hand(tmp_path):
+    premise = study("bend_premise")
+    # a cell that is a 1.25 Mohm resistor to VDD/2 puts (0.5 - V)/1.25 uA into IN
+    path = tmp_path / "sweep.txt"
+    path.write_text("".join(f"{0.005 * k:.6e} {(0.5 - 0.005 * k) / 1.25:.6e}\n" for k in range(201)))
+    points = premise.read_sweep(path)
+    need = premise.needed(points, 1.0)
+    # at -0.3 uA the logistic is at 0.182426 V, where the cell gives 0.254059 uA: the followers must give 0.045941 uA
+    assert need[-0.3] == pytest.approx(0.045941, abs=2e-6)
+    # and at +0.3 uA the upper follower must take the same
+    assert need[0.3] == pytest.approx(-0.045941, abs=2e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.0 1.0\n0.5 0.0\n", "holds 2 points"),
+    ("".join(f"{0.1 * k} {k}\n" for k in range(11)) + "garbled\n", "not two numbers"),
+])
+def test_bend_premise_sweep_short_or_garbled_fails(text, message, tmp_path):
+    premise = study("bend_premise")
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(RuntimeError, match=message):
+        premise.read_sweep(path)
+
+
+def test_bend_premise_voltage_outside_the_sweep_fails():
+    premise = study("bend_premise")
+    points = [(0.1 * k, 1.0 - 0.1 * k) for k in range(11)]
+    assert premise.cell_current(points, 0.25) == pytest.approx(0.75)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        premise.cell_current(points, 1.05)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        premise.cell_current(points, 0.0)
+
+
+def test_bend_taps_rewires_every_chain_device_and_fails_without_one():
+    taps = study("bend_taps")
+    chain = ("XM1_1", "XM2_1", "XM1D_1", "XM2D_1", "XM1S_1", "XM2S_1", "XM1B_1", "XM2B_1")
+    cell = ".subckt neuron\n" + "".join(f"{name} a b c d m\n" for name in chain) + "XM3_1 IN PG VDD VDD p\n.ends\n"
+    rewired = taps.tapped(cell, 20, 8, (0.42, 1.0), (1.0, 0.35))
+    assert "XM1S_1" not in rewired and "XM2S_1" not in rewired
+    assert "XM2D_1 VB2 VB2 X2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20" in rewired
+    assert "XM1D_1 VB1 VB1 Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8" in rewired
+    assert "vq1 X2 VSS 0.25" in rewired and "XM3_1 IN PG VDD VDD p" in rewired
+    with pytest.raises(ValueError, match="lacks the chain devices"):
+        taps.tapped(cell.replace("XM2S_1 a b c d m\n", ""), 20, 8, (0.42, 1.0), (1.0, 0.35))

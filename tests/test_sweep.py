@@ -441,3 +441,55 @@ def test_a_corner_run_draws_the_mismatch_sample_asked(mismatch, seed, switch, mo
     lines = decks[0].splitlines()
     assert f".param MC_MM_SWITCH={switch}" in lines
     assert f".option seed={seed}" in lines
+
+
+# transfer curves for the studies
+
+def test_curves_are_written_at_each_temperature_and_read_by_hand(tmp_path):
+    found = sweep.run_corner("tt", runner.read_corners()["tt"], [27.0, 85.0], tmp_path, ideal("neighbour"),
+                             codes=(16, 8), step=False, curves=True)
+    for temp in (27.0, 85.0):
+        curve = found["points"][temp]["curve"]
+        assert curve["input_ua"][0] == -1.0 and curve["input_ua"][100] == 0.0 and curve["input_ua"][200] == 1.0
+        # the ideal cell is VDD x logistic(Iin/200 nA) plus 15.625 mV a code above code 7.6, worked by hand
+        assert curve["out_v"][0] == pytest.approx(0.0066929 + 0.00625, abs=2e-5)
+        assert curve["out_v"][100] == pytest.approx(0.50625, abs=2e-5)
+        assert curve["out_v"][200] == pytest.approx(0.9933071 + 0.00625, abs=2e-5)
+        # its follower gates are tied to VSS
+        assert max(map(abs, curve["vb1_v"] + curve["vb2_v"])) < 1e-6
+
+
+def write_curve(path, rows=sweep.CURVE_POINTS, columns=6, value="0.5", step=0.5):
+    lines = []
+    for index in range(rows):
+        pairs = [f"{step * index:.6e}", value] * (columns // 2) + ([value] if columns % 2 else [])
+        lines.append(" ".join(pairs))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_curves_of_every_temperature_asked_are_read(tmp_path):
+    write_curve(tmp_path / "curve_-40.txt")
+    write_curve(tmp_path / "curve_85.txt", value="0.25")
+    curves = sweep.read_curves(tmp_path, [-40.0, 85.0])
+    assert sorted(curves) == [-40.0, 85.0]
+    assert curves[85.0]["out_v"] == [0.25] * sweep.CURVE_POINTS
+    assert curves[-40.0]["input_ua"][1] == -0.99
+
+
+@pytest.mark.parametrize("files, message", [
+    ({"curve_27.txt": {}}, r"wrote no curve at \[85\.0\]"),
+    ({"curve_27.txt": {}, "curve_85.txt": {}, "curve_-40.txt": {}}, "not asked or written twice"),
+    ({"curve_27.txt": {}, "curve_85.0.txt": {}, "curve_85.txt": {}}, "not asked or written twice"),
+    ({"curve_27.txt": {}, "curve_hot.txt": {}}, "names no temperature"),
+    ({"curve_27.txt": {}, "curve_85.txt": {"rows": sweep.CURVE_POINTS - 1}}, "does not hold 201 rows"),
+    ({"curve_27.txt": {}, "curve_85.txt": {"rows": sweep.CURVE_POINTS + 1}}, "does not hold 201 rows"),
+    ({"curve_27.txt": {}, "curve_85.txt": {"columns": 5}}, "does not hold 201 rows"),
+    ({"curve_27.txt": {}, "curve_85.txt": {"value": "0.5x"}}, "not a number"),
+    ({"curve_27.txt": {}, "curve_85.txt": {"value": "nan"}}, "not finite"),
+    ({"curve_27.txt": {}, "curve_85.txt": {"step": 0.25}}, "off the ramp's 0.5 s grid"),
+])
+def test_a_curve_missing_extra_or_garbled_fails(files, message, tmp_path):
+    for name, options in files.items():
+        write_curve(tmp_path / name, **options)
+    with pytest.raises(RuntimeError, match=message):
+        sweep.read_curves(tmp_path, [27.0, 85.0])
