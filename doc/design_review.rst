@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. The bend moved the followers' diodes onto taps of the divider, a change of the architecture, and its plan was reviewed before it was committed (findings B1 to B5). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -35,13 +35,13 @@ Findings of the plan's review
    * - R4
      - A straight 1.25 V/uA line is 57 mV above VDD times logistic at plus or minus 300 nA, and with no bend the worst deviation at ss reaches -62 to -69 mV.
      - Serious
-     - Followers M1 and M2 are built with gate bias from diodes matched to them (M1D, M2D) and fed from copies of the bias. They are sized weak in this release, so that they shape only the tails. Sizing the bend at ss first and the rival ``neuron_mod`` are part of the neuron bend issue.
-     - The worst_deviation rows run in every signoff run. The trimmed bench at ss 85 C and ff 85 C with the error plotted, and the tool's predicted worst deviation against ngspice, are not covered yet (neuron bend issue).
+     - Followers M1 and M2 were first built with gate bias from diodes matched to them (M1D, M2D) and fed from copies of the bias, in stacks referred to the rails, whose knee moved with the threshold of the bottom diode: 174.6 mV at fs, -40 C (signoff run at commit f2af475). The neuron bend issue moved each matched diode's source onto a tap of the divider, Q1 at VDD/4 and Q3 at 3VDD/4, with long followers in moderate inversion (doc/bend_plan.md, reviewed in findings B1 onwards below). The extracted cell reads at most 23.5 mV (fs, -40 C), and between -22.9 and +18.7 mV at plus and minus 250 and 300 nA over the 15 points (the bend's signoff run, commit COMMIT_BEND; doc/bend.md). The core meets the row, so ``neuron_mod`` was not built as the fallback and stays a study in signoff/pending.
+     - The worst_deviation rows in every signoff run. ``studies/bend.py --extracted`` at all 15 points, with the error against the input plotted at ss, 85 C, ff, 85 C and tt, 27 C in doc/bend.md. The tool's predicted worst deviation against ngspice is not covered yet (``size neuron`` stands in signoff/pending as brief:command:size).
    * - R5
      - With the current fixed, trimmed slopes at L 0.35 um run from 1.106 to 1.472 V/uA, a ratio of 1.33 against the window's 1.22. A scan of mirror lengths gave no better than 1.48.
      - Serious
      - The slope loop was withdrawn after finding D2. The standing current is programmed at the centre's own drain voltage (F1) from a shaped IBIAS, and the extracted cell reads 1.229 to 1.280 V/uA at all 21 corner and temperature items (the signoff run at commit fb4dbe5).
-     - The slope row in every signoff run, and the slope_mc row, which stands in signoff/pending with its figure. ``sweep neuron`` is not built yet (brief:command:sweep).
+     - The slope row in every signoff run, and the slope_mc row, which holds in the bend's signoff run. ``sweep neuron`` is not built yet (brief:command:sweep).
    * - R6
      - ngspice 45 applies no temperature coefficient to the res_xhigh_po body, so a PTAT/R core simulates a narrower spread than the model card gives.
      - Serious for silicon, invisible to signoff
@@ -157,7 +157,7 @@ Findings built in the regulated programming
      - The offset current gm x dVt adds to the 100 nA step of a slope loop built on two replicas, about 11.5 percent of slope per mV, and in 20 samples the loop-set slope ran from 0.40 to 2.60 V/uA.
      - Serious
      - The slope loop is not built. The standing current is programmed at the centre's own drain voltage (F1) from an IBIAS of 65 percent PTAT, chosen from the scan of studies/shape.py (doc/neuron.md, Shape of IBIAS). The extracted cell reads 1.229 to 1.280 V/uA at all 21 items (signoff run at commit 92eebdb).
-     - The slope and slope_mc rows in every signoff run (slope_mc stands in signoff/pending with its figure), and studies/shape.py.
+     - The slope and slope_mc rows in every signoff run (slope_mc holds in the bend's signoff run), and studies/shape.py.
    * - D3
      - A PMOS diode ladder of eight 1/4 um diodes carries 0.14 pA at sf, -40 C, and 11 us after a 1 us supply ramp its 4/8 tap reads 0.301 V.
      - Serious
@@ -182,7 +182,7 @@ Findings built in the regulated programming
      - Holds with ideal amplifiers: slope 1.209 to 1.292 V/uA at 15 points with a shaped IBIAS, the centre within 0.011 mV of MID.
      - Holds
      - With real amplifiers and the stand-in at 65 percent PTAT the slope is 1.229 to 1.280 V/uA (the signoff run). The centre holds within -14.24 to +7.13 mV with the code found at 27 C and held, 3 of 21 items outside the row, all at -40 C (the signoff run). The untrimmed centre's sigma at 27 C is 105.4 mV in the 19 of 20 samples whose loops are not latched, against the 21.5 to 31.2 mV of the case, because M4 and M6 (7 um2) and M3 and M5 (11.2 um2) are smaller than the case's devices and run in weak inversion (studies/pg_headroom.py after commit fb4dbe5, with the cell of that commit). Seed 1 sits in the latched state of case C3.
-     - The slope and centre rows in every signoff run. The centre row stands in signoff/pending with its figure.
+     - The slope and centre rows in every signoff run. The centre row stood in signoff/pending until the body trim, and holds in every signoff run since (the trim's signoff run onwards).
    * - F3
      - At fs, 85 C amplifier B needs PG at 1.05 to 1.10 V with W/L of 160 to 400, and with PG held at the rail the centre runs to 0.81 to 0.98 V.
      - Serious
@@ -192,7 +192,7 @@ Findings built in the regulated programming
      - With 20 um2 NMOS and 40 um2 PMOS programming devices the slope sigma was 6.0 percent and 6 of 60 values fell outside the window.
      - Serious
      - Not met, and out of reach in this circuit. M5 is held small by PG's headroom (G3). Four attempts with the old trim are recorded in doc/neuron.md (Slope under mismatch). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) found each device's share with studies/mismatch_budget.py: before it, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all, which 20 drawn samples read as 8.45 percent. It tried eight sizings in 20 samples (studies/mismatch_sizing.py) and took M4, M6 and M6B at four times the area with the devices mirrored from NG widened; eight times settles beyond 2 us on the schematic, and wider M3 and M5 lower PG's margin and the slope. The cell reads a slope sigma of 4.84 percent at -40 C and 1 of 60 values outside (sample 9, 1.109 V/uA) (the signoff run at commit f2af475, where the trim's signoff run had 7 of 60). M3 and M5 alone leave 3.79 percent at -40 C, so the budget does not close (G5).
-     - The slope_mc row in every signoff run, which stands in signoff/pending with its figure and the out_of_reach records of four attempts (doc/attempts), and doc/mismatch_sizing.md, the slope sigma of each sizing tried, from ``studies/mismatch_sizing.py``, whose counting and spread are held by tests/test_studies.py.
+     - The slope_mc row in every signoff run, which stood in signoff/pending with its figure and the out_of_reach records of four attempts (doc/attempts) until the bend's signoff run, whose samples hold it (1.160 to 1.345 V/uA), and doc/mismatch_sizing.md, the slope sigma of each sizing tried, from ``studies/mismatch_sizing.py``, whose counting and spread are held by tests/test_studies.py.
    * - G1
      - With 20 nA tails the phase margins were 23.5 to 57.7 degrees (A) and 13.8 to 39.1 degrees (B), and with 50 nA tails both loops oscillated at fs, -40 C.
      - Serious
@@ -202,7 +202,7 @@ Findings built in the regulated programming
      - With 20 nA tails and 2 pF, OUT is still at VDD 30 us after a 1 us ramp at all 15 points, with PG at 0.27 to 0.42 V and NG at 0.05 to 0.14 V.
      - Serious
      - A slew boost (MSY, MSX, MSN, MATS, MBTS) and a follower MF from VDD to NG (doc/neuron.md, Start-up aid). Without them the cell never leaves the state of case C3 after the ramp (OUT at VDD 80 us after it at all 15 points, studies/startup_aid.py at commit 92eebdb). With them OUT is within 1 mV of its final value by 27.7 us at every item on the extracted cell, and at the check time of 80 us the start-up bench reads the trimmed bench's centre within 0.05 mV and its supply current within 2 nA (the signoff run). The aid passes under 0.25 nA at every point once the loops are there (studies/startup_aid.py).
-     - The start-up bench in every signoff run, rows startup_centre and startup_supply. startup_centre misses at -40 C where the centre row misses and stands in signoff/pending with its figure.
+     - The start-up bench in every signoff run, rows startup_centre and startup_supply. startup_centre missed at -40 C where the centre row missed, until the body trim; both hold in every signoff run since.
    * - G3
      - A real amplifier can't put PG above VDD, and a PMOS of 0.7/16.4 um that keeps PG at 0.882 V gave a centre sigma of 49.4 mV.
      - Serious
@@ -216,7 +216,7 @@ Findings built in the regulated programming
    * - G5
      - A programming branch 1/k as wide as the main branch carries 1/k of its current, and the budget of a 3.5 percent residue, 2 x 4.3 percent and 3 percent sums to 15.1 percent. A deck run without ``set ngbehavior=hsa`` read a slope sigma of 4.22 percent where the same deck with it read 5.52 percent.
      - Serious, blocks slope_mc
-     - The budget is not closed (F4). It is recomputed for 20 samples in doc/neuron.md (Slope under mismatch): a corner residue of 2.9 percent, 2 x 4.84 percent for the spread and the reference's 3 percent make 15.6 percent, and the share of M3 and M5 alone leaves 13.5 percent (the signoff run at commit f2af475 and studies/mismatch_budget.py). The NMOS pair took the area first, four times, which the settling row bounds; slope_mc stands in signoff/pending with 1 of 60 values outside, as out of reach in this circuit, with four recorded attempts. Signoff's runs set ``ngbehavior=hsa`` through ``init`` under ``[spice]`` in signoff/activation.toml, and the tool's run folders through their .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads the same centre, slope and worst deviation through ``signoff sim`` and through the tool (127.519 mV, 1.10952 V/uA, 137.338 mV), and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour (runs of tests/test_signoff_match.py's cases at commit 92eebdb).
+     - The budget is not closed (F4). It is recomputed for 20 samples in doc/neuron.md (Slope under mismatch): a corner residue of 2.9 percent, 2 x 4.84 percent for the spread and the reference's 3 percent make 15.6 percent, and the share of M3 and M5 alone leaves 13.5 percent (the signoff run at commit f2af475 and studies/mismatch_budget.py). The NMOS pair took the area first, four times, which the settling row bounds; slope_mc stood in signoff/pending with 1 of 60 values outside, as out of reach in this circuit, with four recorded attempts; the bend's signoff run, whose layout draws other samples, holds it with no value outside, and the budget still does not close. Signoff's runs set ``ngbehavior=hsa`` through ``init`` under ``[spice]`` in signoff/activation.toml, and the tool's run folders through their .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads the same centre, slope and worst deviation through ``signoff sim`` and through the tool (127.519 mV, 1.10952 V/uA, 137.338 mV), and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour (runs of tests/test_signoff_match.py's cases at commit 92eebdb).
      - The slope_mc row in every signoff run, doc/mismatch_sizing.md (the budget against 20 drawn samples), and tests/test_signoff_match.py, which fails when the two readings part or when the reading without the behaviour no longer differs.
 
 
@@ -526,6 +526,46 @@ The plan took the worst deviation over a DC sweep of the input. Finding T5 of th
      - Minor
      - In part. The comparison runs at tt, 27 C, ff, -40 C, fs, 85 C and two samples, where the DC form is cheaper than at ss, -40 C (about 100 s of the tests in all, the CI run of commit eb177f8). The reviewer's proposal of one deck that runs the searches once and then both sweeps was not taken: the DC sweep itself is the cost.
      - The test durations of the CI run.
+
+Findings of the bend's review
+-----------------------------
+
+The neuron bend issue moved each follower's matched diode from a stack referred to a rail onto a tap of the divider (doc/bend_plan.md). The plan, with the requirements, was given to a reviewer with no part in it before the change was committed, who broke it with ngspice runs on the schematic of a copy of the plan's premise (studies/bend_taps.py on the cell of commit 527a244, with probes of the reviewer's own, not committed), with the taps as ideal sources and in the stand-in divider, under the study's own mismatch samples 1 to 60, with a column of neurons on the taps, with the taps late after the supply ramp and at 0.9 V. While the review ran, the cell was built with the plan's topology and retuned sizes (M2 0.42/19 um, M1 0.42/6 um, M2B 0.42/1.5 um and CB2); the reviewer reran B1 to B3 on those sizes, and the fixes below came after the review. "The bend's signoff run" is ``signoff run signoff/activation.toml`` on the cell of commit COMMIT_BEND; "the chain's operating points" are operating points of the schematic at zero input and code 8 at the 15 points, and "the column study" is ``studies/bend_column.py --neurons 8``, both on the schematic of the same cell during the issue. The fixes were checked with the runs named in their rows, not by a second reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The diodes' currents are not about 10 nA following IBIAS: M2D carried 5.18 (ss, -40 C) to 18.75 nA (ff, 85 C), following the PMOS corner because M2B (0.42/1 um) does not have the geometry of its reference M5 (4/0.7 um), and M1D 1.61 (sf, -40 C) to 9.27 nA; the worst error sat where M2D was highest, +30.6 mV at ff, -40 C. With the built sizes M2D carried 3.55 to 11.18 nA.
+     - Serious
+     - Both diodes now take their current from one NMOS mirror on NG (M1B, and its copy M2C turned by the PMOS pair MPD and M2B), of the same geometry as each other, so that they follow the NMOS corner alike: M2D carries 2.93 to 11.79 nA and M1D 2.96 to 9.59 nA over the 15 points (the chain's operating points). A mirror of M5's own finger geometry would carry about 150 nA a finger and was not taken. The worst deviation over the 15 points is set by the corners at which the diodes carry least and most, and it holds: 23.5 mV (fs, -40 C) (``studies/bend.py --extracted`` on the bend's signoff run's netlists).
+     - The worst_deviation rows at all 21 items in every signoff run; doc/neuron.md (Budgets, Supply) gives the diodes' currents.
+   * - B2
+     - A column moves Q1 and MID, and signoff can't see it: each neuron shifted MID by 125 kohm times the difference of the two diodes' currents, +1.42 mV at ff, -40 C for one neuron; with 8 neurons on the stand-in divider Q1 moved +21.5 to +23.2 mV and MID +9.3 to +11.1 mV, the code at 27 C fell from 8 to 7 and the worst deviation read 44.2 mV, and 12 neurons on a divider 1.35 times as resistive read 57.8 mV with the centre at +9.26 mV (fs, 85 C). With the built sizes 12 neurons on that divider read 33.7 mV, and MID drifted from +4.2 to -5.5 mV between -40 and 85 C at sf.
+     - Serious
+     - In part. The two diodes' currents are now copies of one mirror (B1), so that Q1 takes in about what Q3 gives out and MID, between them, carries only their difference: at most 0.47 mV of MID's shift for one neuron (fs, 85 C, the chain's operating points, where M2B's 9.92 nA and M1B's 7.24 nA differ through their drain voltages). With 8 neurons on the stand-in divider every corner keeps code 8, the worst deviation of the neuron under test reads at most 22.6 mV, and its centre moves by at most +3.22 mV, to +9.15 mV at fs, 85 C (the column study). The taps themselves still move inwards with the column's current, and the divider of the bias reference, part 2, must be sized for its column; the stand-in's pending row says so.
+     - The column study, run by hand, not by CI. signoff runs one neuron, and the column of eight stands in signoff/pending (brief:next:column, brief:standin:taps).
+   * - B3
+     - M1D has no headroom at the cold slow-PMOS corners: VB1 = 3VDD/4 - VSG(M1D) read 0.010 V at sf, -40 C, 0.049 V at ss, -40 C and 0.075 V at sf, 27 C, so M1B sat in triode and M1D got 1.6 nA, and M1 carried 4.6 nA at +250 nA at sf, -40 C, below the 13 to 35 nA that the plan's table asks there; the row still held (+15.2 mV), and at 0.9 V VB1 read 0.002 V and the worst deviation 38.3 mV (ss, -40 C).
+     - Serious
+     - M1 and M1D each stand in an n-well tied to its own source (IN and Q3), which takes away their back bias and keeps them matched whatever IN's voltage: VB1 now reads 0.045 V at sf, -40 C, 0.117 V at ss, -40 C and 0.151 V at sf, 27 C, and M1D carries 3.94 nA at sf, -40 C against 4.44 nA in M2D (the chain's operating points). At sf, -40 C M1B still stands with about two thermal voltages across it. The supply of 0.9 V is not a corner of the specification and was not rerun.
+     - The worst_deviation rows in every signoff run; the chain's operating points in doc/neuron.md (Followers). A check of VB1 against a floor is not built.
+   * - B4
+     - The plan's criterion, a mismatch sample inside the trim's range within the row, replaces a row of the lock that asks for all 20 samples: sample 12 of the study read 97.3 mV, samples 6, 19 and 17 lay at code 15 or 0 though the plan counted 19 samples inside the range, samples 42 and 59 read 63.4 and 63.5 mV, and the 42 of 60 samples whose centre lay within the row read at most 36.3 mV.
+     - Blocks worst_deviation_mc
+     - No change of the circuit: the samples outside are those whose centre the trim can't bring within the row. worst_deviation_mc stays in signoff/pending beside centre_mc, as out of reach in this circuit while centre_mc is, with its analysis and attempts (doc/attempts/bend_1_taps.md): in the bend's signoff run every item outside lies in samples 3 and 8, whose centre the trim leaves 76.9 and 109.4 mV from VDD/2, and the 14 samples whose centre it brings within the row read at most 31.5 mV. The plan's count of samples inside the range was wrong, as the reviewer found.
+     - The worst_deviation_mc row in every signoff run, which stands in signoff/pending with its figure.
+   * - B5
+     - The premise ran with the taps at 0.25 and 0.75 V, not fractions of VDD; the plan shows no sizing at ss first; and with eight neurons' diodes as copied devices the input ramp at fs stalled at +0.98 uA and hit the runner's limit of 20000 points, while a fixed-input transient there held VB1 to 1 nV over 30 us.
+     - Minor
+     - studies/bend_taps.py now sets the taps at 0.25 and 0.75 of the deck's VDD. The sizes were chosen against all 15 points at once, ss among them, where the extracted cell reads at most 22.9 mV (ss, -40 C, the bend's signoff run); the issue's order of sizing ss first was not followed. The stalled ramp is a solver's case of the reviewer's deck; the column study, whose copies are whole neurons, ran at all 15 points without it.
+     - tests/test_studies.py holds the taps of the premise as fractions of VDD; the column study.
 
 Checked against the plan
 ------------------------

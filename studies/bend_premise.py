@@ -47,7 +47,7 @@ def deck():
     return "\n".join([
         "bend premise: the neuron without followers, IN held and swept", "vdd vdd 0 {vdd}", standins, codes,
         "vin in 0 dc 0.5",
-        "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron",
+        "xdut vdd 0 in out ib mid fbb q1 q3 c0 c1 c2 c3 neuron",
         ".control",
         f"dc vin 0 1 {STEP_V}",
         "let icell = 1e6*i(vin)",

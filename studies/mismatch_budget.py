@@ -75,7 +75,7 @@ def deck(device):
     templates = netlist.environment()
     lines = ["mismatch budget", ".param dvt = 0", "vdd vdd 0 {vdd}", templates.get_template("standins.sp").render(),
              "iin 0 in dc 0", templates.get_template("code_sources.sp").render(),
-             "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron", ".options klu", ".control", "set num_threads=1"]
+             "xdut vdd 0 in out ib mid fbb q1 q3 c0 c1 c2 c3 neuron", ".options klu", ".control", "set num_threads=1"]
     # each point is an operating point of its own under the HSPICE behaviour; the input's points are read as
     # one DC sweep for each offset
     settings = [("n", -OFFSET_MV), ("p", OFFSET_MV)] if device else [("z", 0.0)]

@@ -58,6 +58,17 @@ def sizing(nmos, tail_a, tail_b, bias_1, pmos):
     return {device: {"fingers": count} for device, count in counts.items()}
 
 
+# M1B was the upper follower chain's bias, four fingers of 0.42/1.5 um in the chosen sizing, until the neuron bend
+# issue made it one finger of 1/0.35 um that feeds M1D on the tap Q3 (doc/bend_plan.md). The study's figures in
+# doc/mismatch_sizing.md are of the cell of commit f2af475; on later cells a sizing leaves M1B as the cell draws it
+FOLLOWER_BIAS = "M1B"
+
+
+def applied(changes):
+    """The changes that the study applies to the current cell: every one but the follower chain's bias."""
+    return {device: fields for device, fields in changes.items() if device != FOLLOWER_BIAS}
+
+
 # the sizings tried. "before" is the cell of commit 1967d10 and "chosen" the cell that follows this study. The
 # first three widen M4, M6 and M6B alone, which leaves the devices mirrored from NG with a half, a quarter and an
 # eighth of their current; the "mirrored" ones widen those devices as well
@@ -108,7 +119,7 @@ def run_point(cell, folder, process, mismatch, seed, step):
 
 
 def study(name, changes, samples, pool, scratch):
-    cell = netlist.render_cell("neuron", changes=changes) + netlist.render_cell("biasref")
+    cell = netlist.render_cell("neuron", changes=applied(changes)) + netlist.render_cell("biasref")
     nominal = {process: pool.submit(run_point, cell, scratch / name / process, process, False, 1, True)
                for process in PROCESSES}
     drawn = {seed: pool.submit(run_point, cell, scratch / name / f"seed{seed}", "tt", True, seed, False)

@@ -19,7 +19,7 @@ BIASREF = (pathlib.Path(__file__).resolve().parent.parent / "cells" / "biasref.s
 STATES = {"PG at VDD, NG at VSS": (1.0, 0.0), "PG and NG at VSS": (0.0, 0.0), "PG at VSS, NG at VDD": (0.0, 1.0)}
 POINTS = tuple((process, temp) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 85))
 FIGURES = "* figures at the run's own temperature"
-INSTANCE = "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron"
+INSTANCE = "xdut vdd 0 in out ib mid fbb q1 q3 c0 c1 c2 c3 neuron"
 
 
 def state_deck(bench_text, pg, ng):

@@ -75,7 +75,7 @@ def neuron_deck(cell, sweep="dc", process="tt", temp=27, seed=0, vdd=1.0, option
         lines.append(f"iin 0 in dc -1u pwl({points})")
     else:
         lines.append("iin 0 in dc 0")
-    lines += ["vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 {vdd}", "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron"]
+    lines += ["vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 {vdd}", "xdut vdd 0 in out ib mid fbb q1 q3 c0 c1 c2 c3 neuron"]
     lines += [f"vhold{node} xdut.{node} 0 {HELD[node]}" for node in held]
     lines += [f".options klu {options}", ".control"]
     if sweep == "ramp":

@@ -249,10 +249,11 @@ def test_ramp_reads_as_the_dc_sweep(process, temp, seed, tmp_path):
 
 
 @pytest.mark.parametrize("reltol", [
-    # listed miss: with the programming devices of the mismatch sizing the operating point at the deck's own
-    # tolerance reads 1.63233 uA and the ramp 1.63265 uA; with reltol 1e-5 the operating point also reads 1.63265 uA,
-    # so the figure that moves is the operating point's (doc/neuron.md, Simulation notes)
-    pytest.param(None, marks=pytest.mark.xfail(strict=True, reason="listed miss: the operating point 0.32 nA short")),
+    # a listed miss from commit f2af475 until the neuron bend issue: with the programming devices of the mismatch
+    # sizing the operating point at the deck's own tolerance read 1.63233 uA and the ramp 1.63265 uA, and with
+    # reltol 1e-5 the operating point also read 1.63265 uA (doc/neuron.md, Simulation notes); with the followers'
+    # diodes on the taps the two agree within the test's 0.1 nA at the deck's own tolerance too
+    None,
     "1e-5",
 ])
 def test_ramp_reads_the_supply_of_the_operating_point_at_zero_input(reltol, tmp_path):

@@ -210,7 +210,7 @@ def test_trim_range_deck_holds_each_code():
     trim_range = study("trim_range")
     text = trim_range.range_deck(trim_range.netlist.render_bench("trimmed"))
     assert text.count(".control") == 1 and "tran " not in text and "dc vcode" not in text
-    assert "xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron" in text.splitlines()
+    assert "xdut vdd 0 in out ib mid fbb q1 q3 c0 c1 c2 c3 neuron" in text.splitlines()
     for code in (0, 8, 15):
         assert f"alter vcode dc = {code}" in text.splitlines()
         assert f"echo centre_code{code}_mv = $&centre" in text.splitlines()
@@ -532,7 +532,9 @@ def test_sizing_attempts_are_whole_and_the_chosen_one_is_the_cell():
     for name, changes in sizing.SIZINGS.items():
         assert set(changes) == {"M4", "M6", "M6B", "MAT", "MBT", "M1B", "M3", "M5"}, name
         assert changes["M4"] == changes["M6"] == changes["M6B"] and changes["M3"] == changes["M5"], name
-    assert all(devices[device]["fingers"] == fields["fingers"] for device, fields in sizing.SIZINGS["chosen"].items())
+    chosen = sizing.applied(sizing.SIZINGS["chosen"])
+    assert set(chosen) == set(sizing.SIZINGS["chosen"]) - {"M1B"}
+    assert all(devices[device]["fingers"] == fields["fingers"] for device, fields in chosen.items())
 
 
 def test_bend_ideal_worked_by_hand():
@@ -618,11 +620,61 @@ def test_bend_premise_voltage_outside_the_sweep_fails():
 def test_bend_taps_rewires_every_chain_device_and_fails_without_one():
     taps = study("bend_taps")
     chain = ("XM1_1", "XM2_1", "XM1D_1", "XM2D_1", "XM1S_1", "XM2S_1", "XM1B_1", "XM2B_1")
-    cell = ".subckt neuron\n" + "".join(f"{name} a b c d m\n" for name in chain) + "XM3_1 IN PG VDD VDD p\n.ends\n"
+    cell = (".subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3\n" + "".join(f"{name} a b c d m\n" for name in chain)
+            + "XM3_1 IN PG VDD VDD p\n.ends\n")
     rewired = taps.tapped(cell, 20, 8, (0.42, 1.0), (1.0, 0.35))
     assert "XM1S_1" not in rewired and "XM2S_1" not in rewired
     assert "XM2D_1 VB2 VB2 X2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20" in rewired
     assert "XM1D_1 VB1 VB1 Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8" in rewired
-    assert "vq1 X2 VSS 0.25" in rewired and "XM3_1 IN PG VDD VDD p" in rewired
+    assert "vq1 X2 VSS {0.25*vdd}" in rewired and "XM3_1 IN PG VDD VDD p" in rewired
+    assert rewired.startswith(".subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3\n")
+    with pytest.raises(ValueError, match="lacks the port line"):
+        taps.tapped(cell.replace(" FBB C0", " FBB Q1 Q3 C0"), 20, 8, (0.42, 1.0), (1.0, 0.35))
     with pytest.raises(ValueError, match="lacks the chain devices"):
         taps.tapped(cell.replace("XM2S_1 a b c d m\n", ""), 20, 8, (0.42, 1.0), (1.0, 0.35))
+
+
+def test_bend_region_errors_take_least_and_greatest_and_fail_on_an_empty_region():
+    bend = study("bend")
+    inputs = [round(-1 + 0.01 * k, 2) for k in range(201)]
+    offsets = {-0.7: 0.012, -0.61: -0.003, -0.3: -0.020, 0.0: 0.004, 0.3: 0.007, 0.9: -0.015}
+    curve = {"input_ua": inputs, "out_v": [bend.ideal(value, 1.0) + offsets.get(value, 0.0) for value in inputs]}
+    found = bend.region_errors(curve, 1.0)
+    assert found["outer low"] == (pytest.approx(-3.0), pytest.approx(12.0))
+    assert found["knee low"] == (pytest.approx(-20.0), pytest.approx(0.0, abs=1e-9))
+    assert found["linear"] == (pytest.approx(0.0, abs=1e-9), pytest.approx(4.0))
+    assert found["knee high"] == (pytest.approx(0.0, abs=1e-9), pytest.approx(7.0))
+    assert found["outer high"] == (pytest.approx(-15.0), pytest.approx(0.0, abs=1e-9))
+    with pytest.raises(ValueError, match="no point in the region outer low"):
+        bend.region_errors({"input_ua": inputs[50:], "out_v": curve["out_v"][50:]}, 1.0)
+
+
+def test_bend_rows_name_their_variant_at_every_point():
+    bend = study("bend")
+    inputs = [round(-1 + 0.01 * k, 2) for k in range(201)]
+    curve = {"input_ua": inputs, "out_v": [bend.ideal(value, 1.0) for value in inputs]}
+    figures = {"curve": curve, "worst_dev_mv": 0.0, "slope_v_per_ua": 1.25}
+    result = {"tt": {"codes": (16, 8), "rail": 1.0, "points": {-40.0: figures, 85.0: figures}}}
+    rows = list(bend.table_rows("chosen", result))
+    assert [row["variant"] for row in rows] == ["chosen", "chosen"]
+
+
+def test_bend_column_puts_copies_on_the_cells_own_taps():
+    col = study("bend_column")
+    cell = col.PORTS + "\nXM2D_1 VB2 VB2 Q1 VSS n\n.ends neuron\n"
+    text = col.column(cell, 3)
+    assert text.count(".subckt neuron_copy VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3") == 1
+    assert text.count(".ends neuron_copy\n") == 1 and text.count(".ends neuron\n") == 1
+    assert "xcopy2 VDD VSS INC2 OUTC2 IBC2 MID FBB Q1 Q3 C0 C1 C2 C3 neuron_copy" in text
+    assert "xcopy3" not in text and text.count("bcopy") == 2
+    assert col.column(cell, 1) == cell
+
+
+@pytest.mark.parametrize("cell, neurons, message", [
+    (".subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3\n.ends\n", 2, "not one neuron subcircuit"),
+    (".subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3\n.ends\n", 0, "at least one neuron"),
+])
+def test_bend_column_of_another_cell_or_no_neuron_fails(cell, neurons, message):
+    col = study("bend_column")
+    with pytest.raises(ValueError, match=message):
+        col.column(cell, neurons)

@@ -9,7 +9,7 @@ iin 0 in dc 0 pwl(
 iin 0 in dc 0
 {%- endif %}
 {% include "code_sources.sp" %}
-xdut vdd 0 in out ib mid fbb c0 c1 c2 c3 neuron
+xdut vdd 0 in out ib mid fbb q1 q3 c0 c1 c2 c3 neuron
 * biasref after the neuron, so that the neuron draws the same mismatch as in a deck without biasref
 {% include "bias_sources.sp" %}
 

@@ -4,7 +4,7 @@
 * loop B: PG less 0.7 V -> -1 mS into 10 Meg || 159.155 pF (100 Hz) -> +1 uS into 1 Meg || 0.530516 pF
 *         (300 kHz) -> unity buffer -> 10 k out to PGD; PG loaded by 1 Meg, so T(0) = 10000 x 1 Meg/1.01 Meg
 * the closed loops hold NG at 0.2 V and PG at 0.7 V, within 1/T(0)
-.subckt neuron_loop VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3 NGD NG PGD PG
+.subckt neuron_loop VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3 NGD NG PGD PG
 rin IN VSS 1Meg
 rout OUT VSS 1Meg
 rx IBIAS VSS 100k

@@ -1,6 +1,6 @@
 * ideal neuron for bench tests: VDD times logistic(Iin/200 nA), 12.5 mV per code about code 7, 1 mV/K about 27 C
 * with a bump of 0.045 V at +500 nA and -0.061 V at -300 nA, and 1 uA drawn from VDD
-.subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3
+.subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3
 vsense IN VSS 0
 * the programming loops' nodes at fixed, unequal distances: PG 0.2 V below VDD, NG 0.35 V above VSS,
 * X (the IBIAS node) 2 mV and Y 3 mV above MID

@@ -1,7 +1,7 @@
 * ideal neuron for the trim tests: VDD times logistic(Iin/200 nA) and 15.625 mV per code about code 7.6, so that
 * code 8 (6.25 mV above VDD/2) is better than its neighbour code 7 (9.375 mV below); no temperature term
 * and 1 uA drawn from VDD
-.subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3
+.subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3
 vsense IN VSS 0
 * the programming loops' nodes at fixed, unequal distances: PG 0.2 V below VDD, NG 0.35 V above VSS,
 * X (the IBIAS node) 2 mV and Y 3 mV above MID

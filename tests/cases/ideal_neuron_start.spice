@@ -1,7 +1,7 @@
 * ideal neuron for start-up bench tests: OUT is held at VDD, as in the latched state of case C3, until t0, then
 * relaxes with the time constant tau to VDD/2 + 3 mV; a pulse of 5 mV and 0.5 us at tglitch disturbs it once.
 * The supply current is 1 uA through a 1 Meg resistor, and 4 uA more while latched
-.subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3 t0=60u tau=2u tglitch=1
+.subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3 t0=60u tau=2u tglitch=1
 vsense IN VSS 0
 * the programming loops' nodes at fixed values: PG 0.2 V below VDD, NG 0.35 V above VSS, the IBIAS node 2 mV
 * above MID, its current going to VSS and not to VDD

@@ -1,7 +1,7 @@
 * ideal neuron for the trim tests: VDD times logistic(Iin/200 nA) and 15.625 mV per code about code 7.5, so that
 * codes 7 and 8 lie exactly 7.8125 mV either side of VDD/2 (both exact in binary) and tie; no temperature term
 * and 1 uA drawn from VDD
-.subckt neuron VDD VSS IN OUT IBIAS MID FBB C0 C1 C2 C3
+.subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3
 vsense IN VSS 0
 * the programming loops' nodes at fixed, unequal distances: PG 0.2 V below VDD, NG 0.35 V above VSS,
 * X (the IBIAS node) 2 mV and Y 3 mV above MID

@@ -1,6 +1,6 @@
 # Bias reference
 
-`biasref` is the constant-gm reference of the first release, part 1: a weak-inversion beta-multiplier core, a CTAT part, a start-up branch, a 5-bit binary-weighted trim on a fixed base and eight identical 1 uA distribution legs. It is drawn with nfet_01v8_lvt, pfet_01v8_lvt and res_xhigh_po only, at 1.0 V. The shaped legs SLOPE0 to SLOPE7, the MID and FBB divider, the MIX strap and the resistor-coefficient study are part 2 of the bias reference and are not built.
+`biasref` is the constant-gm reference of the first release, part 1: a weak-inversion beta-multiplier core, a CTAT part, a start-up branch, a 5-bit binary-weighted trim on a fixed base and eight identical 1 uA distribution legs. It is drawn with nfet_01v8_lvt, pfet_01v8_lvt and res_xhigh_po only, at 1.0 V. The shaped legs SLOPE0 to SLOPE7, the divider, the MIX strap and the resistor-coefficient study are part 2 of the bias reference and are not built. Since the neuron bend issue the divider must give the taps Q1 (VDD/4) and Q3 (3VDD/4) beside MID and FBB, into which each neuron puts about 4 to 11 nA and from which it draws about 2 to 9 nA (doc/neuron.md, Followers and Budgets), so its taps must be stiff enough for a column of neurons.
 
 Device sizes are in cells/biasref.toml, which both the netlist template (pastrimsizer/templates/biasref.spice.j2) and the layout writer read. The schematic cells/biasref.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger and each resistor segment. The floorplan rows at the end of cells/biasref.toml are written by cells/biasref_floorplan.py.
 

@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit COMMIT_BEND, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -14,6 +14,7 @@ Device sizes are in cells/neuron.toml, which both the netlist template and the l
 | IBIAS | input | one leg of `biasref`, sourced into the cell; its node is held at MID |
 | MID | input | VDD/2 from a divider in `biasref`; it draws only gate current |
 | FBB | input | 7/8 of VDD from the same divider, the well bias of a trim bit that is high; it carries only junction leakage |
+| Q1, Q3 | input | VDD/4 and 3VDD/4 from the same divider, the taps on which the followers' diodes sit; Q1 takes in about 7 nA and Q3 gives out about 10 nA |
 | C0 to C3 | input | centre trim code at VDD or VSS, C3 the most significant bit |
 
 ## Circuit
@@ -67,20 +68,29 @@ Until `biasref` gives its shaped legs and its divider, every bench feeds IBIAS, 
 | Input | Stand-in | Pending row |
 |---|---|---|
 | IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run) | brief:standin:ibias |
-| MID | the middle tap of a divider of 125, 375 and 500 kohm in series, 1 Mohm in all | brief:standin:mid |
+| MID | the middle tap of a divider of 1 Mohm in all, 500 kohm above and below it | brief:standin:mid |
 | FBB | the upper tap of the same divider, 7/8 of the leg supply | brief:standin:fbb |
+| Q1, Q3 | the taps at 1/4 and 3/4 of the same divider, whose segments are 125 kohm (leg supply to FBB), 125 kohm (to Q3), 250 kohm (to MID), 250 kohm (to Q1) and 250 kohm (to VSS) since the neuron bend issue | brief:standin:taps |
 
 The stand-ins are written once, in pastrimsizer/templates/standins.sp, which the trimmed, offset, step, loop and start-up benches include. IBIAS was 0.7 uA at 27 C until the body trim, whose units take part of the PMOS side's current at a low output conductance (Trim units).
 
 ### Followers
-M1 (pfet, 0.42/0.35 um, source on IN, drain on VSS) sinks current once IN rises far enough above its gate VB1, and M2 (nfet, 0.42/0.35 um, drain on VDD, source on IN) sources current once IN falls far enough below its gate VB2. Each gate is biased from a diode matched in length to its follower, so that the bend moves with the follower's own threshold:
+M2 (nfet, 0.42/19 um, drain on VDD, source on IN) sources current into IN once IN falls below the tap Q1, and M1 (pfet, 0.42/6 um, source on IN, drain on VSS) sinks current once IN rises above the tap Q3. Each gate comes from a diode matched to its follower whose source sits on the tap, so that the follower carries its diode's current where IN stands at the tap, whatever the threshold at the process corner and the temperature. The taps are fractions of VDD, as the logistic is. The plan is doc/bend_plan.md, and its review's findings B1 to B5, which changed the diodes' mirrors and the wells of M1 and M1D, are in doc/design_review.rst.
 
-| Follower | Bias chain | Current at tt, 27 C |
-|---|---|---|
-| M1 | M1S (pfet diode from VDD, eight fingers of 1/0.35 um) sets Y1, M1D (pfet diode, eight fingers of 4/0.35 um) sets VB1 below it, M1B (nfet, four fingers of 0.42/1.5 um on NG) sinks the chain | 15.6 nA |
-| M2 | M2B (pfet 0.42/0.7 um on PG) feeds the chain, M2D (nfet diode, eight fingers of 4/0.35 um) sets VB2 above X2, M2S (nfet diode to VSS, eight fingers of 4/0.35 um) sets X2 | 28.9 nA |
+| Device | Size | Connection | Role |
+|---|---|---|---|
+| M2 | nfet 0.42/19 um | drain VDD, gate VB2, source IN | lower follower |
+| M2D | nfet 0.42/19 um | diode on VB2, source Q1 | matched diode of M2 |
+| CB2 | nfet, two fingers of 6/10 um | gate VB2, drain, source and body VSS | holds VB2 while M2's channel forms |
+| M1 | pfet 0.42/6 um | drain VSS, gate VB1, source IN, body IN | upper follower, in a well of its own |
+| M1D | pfet 0.42/6 um | diode on VB1, source Q3, body Q3 | matched diode of M1, in a well of its own |
+| M1B | nfet 1/0.35 um | drain VB1, gate NG, source VSS | draws M1D's current out of Q3 |
+| M2C | nfet 1/0.35 um | drain PD, gate NG, source VSS | copy of M1B |
+| MPD, M2B | pfet 0.42/1.5 um each | MPD a diode on PD; M2B drain VB2, gate PD, source VDD | turn M2C's current to feed M2D into Q1 |
 
-The currents are operating points of the schematic at zero input and code 8 (commit fb4dbe5). The followers are sized weak and only shape the tails, and their sizing over corners is part of the neuron bend issue. VB1 and VB2 couple to IN and OUT through wiring and gate capacitance, and the chains must carry enough current to recover from each edge of the step bench. M2B was 0.42/2 um until the extracted step bench settled in 2.99 us (signoff run at commit b881c88), and the lower chain now carries about five times its former current.
+The followers are long so that they work in moderate inversion, where their current grows by about a factor of four over the 150 mV below a tap, as the current that the logistic asks of them does (Bend). Both diodes' currents are copies of one NMOS mirror on NG, so that Q1 takes in about what Q3 gives out and MID, which lies between them on the divider, carries only their difference (finding B2): M2D carries 2.93 to 11.79 nA and M1D 2.96 to 9.59 nA over the 15 points, and MID moves by at most 0.47 mV for one neuron (fs, 85 C), where M2B's and M1B's drain voltages differ most (operating points of the schematic at zero input and code 8, during the neuron bend issue). M1 and M1D stand in wells tied to their own sources, so that neither carries back bias: VB1 = Q3 - VSG(M1D) then reads at least 0.045 V (sf, -40 C), where the wells on VDD left 0.013 V and M1B in triode (finding B3, the same operating points). The followers carry 0.1 to 37 pA at zero input.
+
+When IN falls to VSS, M2's channel forms and draws its charge from VB2. With the diode's few nA alone VB2 dipped by 210 mV and took the fall of the step bench to 1.26 us at sf, -40 C on the schematic, and CB2 holds the dip to about 12 mV (studies/bend_taps.py with `--step`, and the step bench with VB2 written out, during the neuron bend issue, before the review's changes).
 
 ### Centre trim
 The trim is a body trim of small PMOS units beside M3. The units share M3's gate PG and source current from VDD into IN, and they are grouped by bit into n-wells of their own (1, 2, 4 and 8 units on the wells W0 to W3, each unit a pfet finger of 1.0/4 um in MT0 to MT3 and one of 0.42/4 um in ML0 to ML3). A bit at VSS holds its well at VDD, and a bit at VDD moves it to FBB, 7/8 of VDD. The forward body bias of 125 mV lowers the units' threshold, so that they source more current and raise the centre. Branch Y carries a copy of the 15 units, MY8 and MZ8 (8 units with their well on FBB) and MY7 and MZ7 (7 units with their well on VDD), so that at code 8 the PMOS side of the centre branch is the same as that of branch Y, and the loops leave the centre where they put Y. The range is therefore minus 8 to plus 7 steps about code 8.
@@ -213,6 +223,23 @@ The units take part of the PMOS side's current at a low output conductance, whic
 
 The stand-in's IBIAS therefore went from 0.70 to 0.78 uA at 27 C, which centres the slope in its window and leaves the supply 0.11 uA below its row on the schematic. The offset of a threshold mismatch is gm x R x dVt, and gm and 1/R both scale with the standing current in weak inversion, so the higher current does not widen the centre's spread. The cell was built and run through signoff in three earlier forms: one finger of 1.0/4 um a unit (signoff run at commit 51ea42b, centre_mc 34 of 60 items outside), two fingers of 0.42/4 um (commit f854653), whose step of 5.1 mV at tt, 27 C left a range of -41.8 to +34.5 mV and 54 of 60 items of centre_mc outside, and three fingers of 0.42/4 um (commit 7f788ba, 30 of 60 outside).
 
+### Bend
+The worst-deviation row allows 60 mV over plus or minus 1 uA, and a straight 1.25 V/uA line is 57 mV off the logistic at plus or minus 300 nA (finding R4), so the followers must take over by about plus or minus 250 nA. studies/bend_premise.py takes M1 and M2 out of the cell, holds IN with a swept voltage source and reads the current that the rest of the cell puts into IN. With OUT on the logistic, the followers must carry 19 to 35 nA at -250 nA (OUT at 0.223 V), 67 to 93 nA at -400 nA (0.119 V) and 101 to 143 nA at -500 nA (0.076 V) over the 15 points, and the mirror image above, while near the rails the cell's own devices leave saturation and need less (doc/bend_plan.md gives the whole table, schematic at commit 527a244). Between about 0.08 and 0.22 V the need hardly depends on the process corner or the temperature, so a follower must give a current that is a fixed function of IN's voltage: a knee near VDD/4 and 3VDD/4, and about 230 mV a decade, which moderate inversion gives.
+
+The cell before this issue took each follower's gate from a stack of two diodes referred to a rail, and the lower one's knee followed the threshold of its bottom diode: at tt VB2 read 0.760, 0.572 and 0.409 V at -40, 27 and 85 C, and the worst deviation reached 174.6 mV at fs, -40 C (the sizing's signoff run). A matched diode whose source sits on a tap of the divider cancels the follower's threshold and refers its knee to VDD. studies/bend_taps.py tried it on a copy of that cell (doc/bend_plan.md): with M2 0.42/10 and M1 0.42/4 um the worst deviation read 55.9 mV, with 0.42/20 and 0.42/8 um 30.6 mV, and with 0.42/19 and 0.42/6 um and M2B at 0.42/1.5 um 22.9 mV (sf, 85 C), on the schematic; with the review's changes (both diodes fed from one mirror, M1 and M1D in wells of their own) the extracted cell reads at most 23.5 mV (fs, -40 C, doc/bend.md). Gates at fixed voltages read 137.9 mV, because a fixed gate leaves the follower's threshold in the knee.
+
+The error by region over the 15 points on the extracted cell (doc/bend.md, the bend's signoff run):
+
+| Region | Input (uA) | Error (mV) | What sets it |
+|---|---|---|---|
+| outer, low | -1 to -0.6 | -7.6 to +14.3 | M4 in triode beside M2 |
+| knee, low | -0.59 to -0.25 | -22.9 to +12.8 | M2's current against the need: late with the slow NMOS at -40 C, early at ff, 85 C |
+| linear | -0.24 to +0.24 | -23.5 to +15.1 | the centre (-5.52 to +5.93 mV) and the line's departure from the logistic before the followers take over, most at the cold corners |
+| knee, high | +0.25 to +0.59 | -16.5 to +19.2 | M1's current against the need: late with the slow PMOS at -40 C, early at 85 C |
+| outer, high | +0.6 to +1 | -17.2 to +11.7 | M3 in triode beside M1, at 85 C where the standing current is highest |
+
+Under mismatch the centre's offset adds to every region, and the followers' own mismatch moves each knee: the lower diode and follower are single fingers of 8.0 um2 and the upper ones of 2.5 um2, 1.9 and 6.9 mV of threshold sigma each (the kit's coefficients over the square root of the area), and the mirrors M2B (0.42/1.5 um) and M1B (1/0.35 um), with 13.7 and 9.2 mV, move each diode's current and so its knee. The 14 samples of the bend's signoff run whose centre the trim brings within the row at 27 C read at most 31.5 mV.
+
 ### Margins of the gates
 | Corner | PG to VDD, -40 C (V) | 27 C | 85 C | NG to VSS, -40 C (V) | 27 C | 85 C |
 |---|---|---|---|---|---|---|
@@ -295,7 +322,7 @@ The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with
 | M2B, M2D, M2S, lower follower chain | 25.5 |
 | total | 1648.1 |
 
-The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run).
+The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run). The neuron bend issue replaced the two follower chains of the table (42.7 nA) with M2B, which feeds M2D 2.9 to 11.8 nA from VDD into Q1 over the 15 points, its diode MPD, which carries M2C's copy of M1B's current from VDD, and M1B, which draws 3.0 to 9.6 nA out of Q3 through M1D; 6.6 nA in M2B and 6.1 nA in M1B at tt, 27 C (operating points of the schematic at zero input and code 8, during that issue). The highest reading is then 1.862 uA at fs and ff, 85 C, 0.138 uA below the row (the bend's signoff run).
 
 ### Centre
 The centre row allows 10 mV at every corner and temperature, with the code found at 27 C and held. Its budget has three terms: half a step, the held-code drift of the nominal cell, and the held-code drift of a trimmed-out mismatch offset (second-review case C2). Each is given with the run that made it.
@@ -344,7 +371,7 @@ The slope budget, against the row's 10 percent, at -40 C, where the spread is wi
 | the reference's shaped leg | 3 percent | the reference_current row's window |
 | sum | 15.6 percent, and 13.5 percent with the share of M3 and M5 alone | |
 
-The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stands in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts).
+The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stood in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts). In the bend's signoff run, whose layout draws other samples, it reads 1.160 to 1.345 V/uA with no value outside, and its pending row is gone; the budget above still does not close, so a layout that draws other samples may miss it again, and the row then fails CI.
 
 ## Simulation notes
 
@@ -376,7 +403,7 @@ The ramp against the DC sweep, the greatest difference of OUT over the 201 point
 | tt, 85 C, sample 7 | 0.005 | 0.005 | 15.4 | 1.3 |
 | fs, -40 C, 0.5 V | 0.006 | 0.011 | 17.1 | 1.3 |
 
-The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test is now the listed miss, beside a case with reltol 1e-5 that holds. The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
+The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test was the listed miss until the neuron bend issue, whose cell (the followers' diodes on the taps) passes it at the deck's own tolerance as well as with reltol 1e-5 (`make test` on the working tree of that issue). The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
 
 Every run of the tool and of signoff uses ngspice's behaviour ``hsa``, which the kit's mismatch needs: signoff/activation.toml sets it under ``[spice]``, and pastrimsizer/spice.py writes it into each run folder's .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads 127.519 mV, 1.10952 V/uA and 137.338 mV of worst deviation through both, and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour; tests/test_signoff_match.py holds both.
 
@@ -423,59 +450,59 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 22 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take two rows of 48 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first row, and M6B M4 M6 M6 M4 M6B in the second), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, and the boost tails, MSN and MF a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 25 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take two rows of 48 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first row, and M6B M4 M6 M6 M4 M6B in the second), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, CB2's two fingers end the rows of CPG, M2 stands beside its diode M2D in a row of their own, M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3, MPD stands beside M2B and M2C beside M1B, and the boost tails, MSN and MF take a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run).
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). With the followers on the taps and CB2 on VB2 it settles in at most 0.73 us (ss_rlow, 85 C, the bend's signoff run).
 
-| Check | Result (the sizing's signoff run) |
+| Check | Result (the bend's signoff run) |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 17157 um2, against the 400 um2 stretch row (14544 um2 before the mismatch sizing, 10743 um2 before the trim) |
+| Area | 18764 um2, against the 400 um2 stretch row (17157 um2 before the bend, 14544 um2 before the mismatch sizing, 10743 um2 before the trim) |
 
 ## Results
 
-All figures are from the sizing's signoff run (the cell of commit f2af475), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold.
+All figures are from the bend's signoff run (the cell of commit COMMIT_BEND), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8 (studies/bend.py on the same netlists, doc/bend.md).
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | **132.3** | -3.67 | 1.257 | 1.455 | 0.62 |
-| tt | 27 | 8 | 29.5 | -0.93 | 1.260 | 1.676 | 0.65 |
-| tt | 85 | 8 | 42.8 | +1.35 | 1.257 | 1.869 | 0.73 |
-| ss | -40 | 8 | **118.7** | -5.51 | 1.267 | 1.433 | 0.78 |
-| ss | 27 | 8 | 34.4 | -1.97 | 1.270 | 1.653 | 0.68 |
-| ss | 85 | 8 | 47.7 | +0.25 | 1.267 | 1.845 | 0.77 |
-| ff | -40 | 8 | **146.2** | -2.46 | 1.250 | 1.484 | 0.55 |
-| ff | 27 | 8 | 43.2 | +0.10 | 1.252 | 1.705 | 0.62 |
-| ff | 85 | 8 | 36.5 | +3.19 | 1.247 | 1.904 | 0.70 |
-| sf | -40 | 8 | **94.1** | -3.16 | 1.239 | 1.439 | 0.79 |
-| sf | 27 | 8 | 38.5 | -0.79 | 1.240 | 1.660 | 0.69 |
-| sf | 85 | 8 | 43.4 | +1.24 | 1.236 | 1.855 | 0.73 |
-| fs | -40 | 8 | **174.6** | -5.32 | 1.285 | 1.475 | 0.55 |
-| fs | 27 | 8 | **69.6** | -0.89 | 1.286 | 1.698 | 0.63 |
-| fs | 85 | 8 | 36.3 | +5.74 | 1.279 | 1.906 | 0.76 |
+| tt | -40 | 8 | 17.1 | -3.67 | 1.257 | 1.423 | 0.63 |
+| tt | 27 | 8 | 11.4 | -0.92 | 1.258 | 1.646 | 0.67 |
+| tt | 85 | 8 | 15.8 | +1.36 | 1.253 | 1.843 | 0.71 |
+| ss | -40 | 8 | 22.9 | -5.52 | 1.267 | 1.411 | 0.66 |
+| ss | 27 | 8 | 16.5 | -1.99 | 1.269 | 1.634 | 0.69 |
+| ss | 85 | 8 | 14.5 | +0.22 | 1.264 | 1.829 | 0.73 |
+| ff | -40 | 8 | 12.5 | -2.41 | 1.249 | 1.436 | 0.62 |
+| ff | 27 | 8 | 9.7 | +0.17 | 1.250 | 1.660 | 0.66 |
+| ff | 85 | 8 | 17.0 | +3.28 | 1.242 | 1.862 | 0.69 |
+| sf | -40 | 8 | 13.0 | -3.11 | 1.238 | 1.420 | 0.69 |
+| sf | 27 | 8 | 8.6 | -0.79 | 1.239 | 1.643 | 0.66 |
+| sf | 85 | 8 | 17.2 | +1.21 | 1.232 | 1.842 | 0.69 |
+| fs | -40 | 8 | 23.5 | -5.30 | 1.285 | 1.425 | 0.65 |
+| fs | 27 | 8 | 15.7 | -0.82 | 1.284 | 1.650 | 0.69 |
+| fs | 85 | 8 | 14.5 | +5.93 | 1.275 | 1.862 | 0.72 |
 
-ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
+ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device, except the settling at ss_rlow, 85 C (0.73 us).
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| worst_deviation | at most 60 mV | 174.6 mV (fs, -40 C) | missed, pending |
-| centre | within 10 mV | -5.51 and +5.74 mV (ss, -40 C and fs, 85 C) | met |
-| slope | 1.125 to 1.375 V/uA | 1.236 and 1.286 V/uA (sf, 85 C and fs, 27 C) | met |
-| supply_current | at most 2 uA | 1.906 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.79 us (sf, -40 C) | met |
-| startup_centre (the project's) | within 10 mV | -5.57 and +5.72 mV (ss, -40 C and fs, 85 C) | met |
-| startup_supply (the project's) | at most 2 uA | 1.908 uA (fs, 85 C) | met |
-| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.81 mV (-30 nA, code 12) and +1.96 mV (+30 nA, code 4) | met |
-| worst_deviation_mc | at most 60 mV | 150.4 mV (tt, -40 C, sample 4) | missed, pending |
-| centre_mc | within 10 mV | +90.07 mV (tt, 85 C, sample 4) | missed, pending, out of reach in this circuit |
-| slope_mc | 1.125 to 1.375 V/uA | 1.109 V/uA (tt, -40 C, sample 9); greatest 1.347 V/uA | missed, pending, out of reach in this circuit |
-| half_supply (stretch) | at most 30 mV | 409.1 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 17157 um2 | missed |
+| worst_deviation | at most 60 mV | 23.5 mV (fs, -40 C) | met |
+| centre | within 10 mV | -5.52 and +5.93 mV (ss, -40 C and fs, 85 C) | met |
+| slope | 1.125 to 1.375 V/uA | 1.232 and 1.285 V/uA (sf, 85 C and fs, -40 C) | met |
+| supply_current | at most 2 uA | 1.862 uA (fs, 85 C) | met |
+| settling | at most 2 us | 0.73 us (ss_rlow, 85 C) | met |
+| startup_centre (the project's) | within 10 mV | -6.51 and +5.90 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.864 uA (ff_rhigh, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.66 mV (-30 nA) and +1.85 mV (+30 nA) | met |
+| worst_deviation_mc | at most 60 mV | 117.6 mV (tt, -40 C, sample 3) | missed, pending, out of reach in this circuit while centre_mc is |
+| centre_mc | within 10 mV | -116.39 mV (tt, -40 C, sample 3) | missed, pending, out of reach in this circuit |
+| slope_mc | 1.125 to 1.375 V/uA | 1.160 and 1.345 V/uA (sample 8, 85 C and sample 20, -40 C) | met in these samples |
+| half_supply (stretch) | at most 30 mV | 410.7 mV (sf, -40 C, 0.5 V) | missed |
+| neuron_area (stretch) | at most 400 um2 | 18764 um2 | missed |
 
-The centre rows hold at every item with the body trim, where the old trim missed at -40 C (-14.24 mV at ss, the signoff run). The worst deviation is set by the bend: the cold corners and fs, 27 C miss the row, because the followers are weak and not sized over corners (neuron bend issue).
+The worst deviation holds at every item since the followers' diodes moved onto the taps; the sizing's signoff run (commit f2af475) read 174.6 mV at fs, -40 C with the diodes referred to the rails. doc/bend.md gives the error against the input and by region.
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state (NG stands 0.285 V or more above VSS in every sample). Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist. 8 of the 20 samples take code 0 or 15 at 27 C with the centre outside the row (Centre, doc/mismatch_samples.md). centre_mc has 24 of 60 values outside, slope_mc 1 and worst_deviation_mc 30, where the trim's signoff run had 20, 7 and 32.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, so this run's samples are not those of the sizing's signoff run. centre_mc has 18 of 60 values outside, slope_mc none and worst_deviation_mc 6, where the sizing's signoff run had 24, 1 and 30. slope_mc, which doc/mismatch_sizing.md's budget shows out of reach for a sigma of about 4 percent, holds in these 20 samples (1.160 to 1.345 V/uA), and its pending row is gone; a layout that draws other samples may miss it again. Every item of worst_deviation_mc outside lies in samples 3 and 8, whose centre at 27 C stands at -109.4 and +76.9 mV, beyond the trim's range, and the worst deviation of a sample can't be less than its centre's offset. The 14 samples whose centre the trim brings within the row at 27 C read at most 31.5 mV, and the four others whose centre the trim leaves outside it, within 45.9 mV, at most 50.4 mV (doc/attempts/bend_1_taps.md).
 
-The planted faults are caught (the sizing's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope: 1.0642 V/uA at ff, 85 C, all 21 items outside the slope row. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y: the offset row reads -192.1 mV at -30 nA and -114.6 mV at +30 nA, both outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
+The planted faults are caught (the bend's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
