@@ -35,7 +35,7 @@ Findings of the plan's review
    * - R4
      - A straight 1.25 V/uA line is 57 mV above VDD times logistic at plus or minus 300 nA, and with no bend the worst deviation at ss reaches -62 to -69 mV.
      - Serious
-     - Followers M1 and M2 were first built with gate bias from diodes matched to them (M1D, M2D) and fed from copies of the bias, in stacks referred to the rails, whose knee moved with the threshold of the bottom diode: 174.6 mV at fs, -40 C (signoff run at commit f2af475). The neuron bend issue moved each matched diode's source onto a tap of the divider, Q1 at VDD/4 and Q3 at 3VDD/4, with long followers in moderate inversion (doc/bend_plan.md, reviewed in findings B1 onwards below). The extracted cell reads at most 23.5 mV (fs, -40 C), and between -22.9 and +18.7 mV at plus and minus 250 and 300 nA over the 15 points (the bend's signoff run, commit COMMIT_BEND; doc/bend.md). The core meets the row, so ``neuron_mod`` was not built as the fallback and stays a study in signoff/pending.
+     - Followers M1 and M2 were first built with gate bias from diodes matched to them (M1D, M2D) and fed from copies of the bias, in stacks referred to the rails, whose knee moved with the threshold of the bottom diode: 174.6 mV at fs, -40 C (signoff run at commit f2af475). The neuron bend issue moved each matched diode's source onto a tap of the divider, Q1 at VDD/4 and Q3 at 3VDD/4, with long followers in moderate inversion (doc/bend_plan.md, reviewed in findings B1 onwards below). The extracted cell reads at most 23.5 mV (fs, -40 C), and between -22.9 and +18.7 mV at plus and minus 250 and 300 nA over the 15 points (the bend's signoff run, commit c3a71c8; doc/bend.md). The core meets the row, so ``neuron_mod`` was not built as the fallback and stays a study in signoff/pending.
      - The worst_deviation rows in every signoff run. ``studies/bend.py --extracted`` at all 15 points, with the error against the input plotted at ss, 85 C, ff, 85 C and tt, 27 C in doc/bend.md. The tool's predicted worst deviation against ngspice is not covered yet (``size neuron`` stands in signoff/pending as brief:command:size).
    * - R5
      - With the current fixed, trimmed slopes at L 0.35 um run from 1.106 to 1.472 V/uA, a ratio of 1.33 against the window's 1.22. A scan of mirror lengths gave no better than 1.48.
@@ -530,7 +530,7 @@ The plan took the worst deviation over a DC sweep of the input. Finding T5 of th
 Findings of the bend's review
 -----------------------------
 
-The neuron bend issue moved each follower's matched diode from a stack referred to a rail onto a tap of the divider (doc/bend_plan.md). The plan, with the requirements, was given to a reviewer with no part in it before the change was committed, who broke it with ngspice runs on the schematic of a copy of the plan's premise (studies/bend_taps.py on the cell of commit 527a244, with probes of the reviewer's own, not committed), with the taps as ideal sources and in the stand-in divider, under the study's own mismatch samples 1 to 60, with a column of neurons on the taps, with the taps late after the supply ramp and at 0.9 V. While the review ran, the cell was built with the plan's topology and retuned sizes (M2 0.42/19 um, M1 0.42/6 um, M2B 0.42/1.5 um and CB2); the reviewer reran B1 to B3 on those sizes, and the fixes below came after the review. "The bend's signoff run" is ``signoff run signoff/activation.toml`` on the cell of commit COMMIT_BEND; "the chain's operating points" are operating points of the schematic at zero input and code 8 at the 15 points, and "the column study" is ``studies/bend_column.py --neurons 8``, both on the schematic of the same cell during the issue. The fixes were checked with the runs named in their rows, not by a second reviewer.
+The neuron bend issue moved each follower's matched diode from a stack referred to a rail onto a tap of the divider (doc/bend_plan.md). The plan, with the requirements, was given to a reviewer with no part in it before the change was committed, who broke it with ngspice runs on the schematic of a copy of the plan's premise (studies/bend_taps.py on the cell of commit 527a244, with probes of the reviewer's own, not committed), with the taps as ideal sources and in the stand-in divider, under the study's own mismatch samples 1 to 60, with a column of neurons on the taps, with the taps late after the supply ramp and at 0.9 V. While the review ran, the cell was built with the plan's topology and retuned sizes (M2 0.42/19 um, M1 0.42/6 um, M2B 0.42/1.5 um and CB2); the reviewer reran B1 to B3 on those sizes, and the fixes below came after the review. "The bend's signoff run" is ``signoff run signoff/activation.toml`` on the cell of commit c3a71c8; "the chain's operating points" are operating points of the schematic at zero input and code 8 at the 15 points, and "the column study" is ``studies/bend_column.py --neurons 8``, both on the schematic of the same cell during the issue. The fixes were checked with the runs named in their rows, not by a second reviewer.
 
 .. list-table::
    :header-rows: 1

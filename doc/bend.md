@@ -6,7 +6,7 @@ Finding R4 of the design review: a straight 1.25 V/uA line is 57 mV above VDD ti
 
     .venv/bin/python studies/bend.py --extracted --jobs 5 --plot doc/bend --csv build/bend.csv
 
-It runs the deck of `pastrimsizer sweep` (the trimmed bench's circuit, the codes searched at 27 C and held) on the netlists that `signoff run signoff/activation.toml` extracted, at tt, ss, ff, sf and fs and -40, 27 and 85 C, and writes each temperature's transfer curve. The figures below are of the bend's signoff run, the cell of commit COMMIT_BEND (doc/neuron.md), run in the same working tree after it. Its worst deviation at each point is the signoff run's own within 0.01 mV.
+It runs the deck of `pastrimsizer sweep` (the trimmed bench's circuit, the codes searched at 27 C and held) on the netlists that `signoff run signoff/activation.toml` extracted, at tt, ss, ff, sf and fs and -40, 27 and 85 C, and writes each temperature's transfer curve. The figures below are of the bend's signoff run, the cell of commit c3a71c8 (doc/neuron.md), run in the same working tree after it. Its worst deviation at each point is the signoff run's own within 0.01 mV.
 
 ## Error against the input
 

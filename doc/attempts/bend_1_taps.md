@@ -1,6 +1,6 @@
 # Bend, attempt 1: the followers' diodes on the taps Q1 and Q3
 
-Record of the attempt taken into the cell (neuron bend issue), for the rows worst_deviation and worst_deviation_mc. Runs: `signoff run signoff/activation.toml` on the cell of commit COMMIT_BEND (the bend's signoff run, on the extracted layout, signoff's own 20 samples at tt), and `.venv/bin/python studies/bend.py --extracted` on its netlists (doc/bend.md). The plan is doc/bend_plan.md.
+Record of the attempt taken into the cell (neuron bend issue), for the rows worst_deviation and worst_deviation_mc. Runs: `signoff run signoff/activation.toml` on the cell of commit c3a71c8 (the bend's signoff run, on the extracted layout, signoff's own 20 samples at tt), and `.venv/bin/python studies/bend.py --extracted` on its netlists (doc/bend.md). The plan is doc/bend_plan.md.
 
 Change: each follower's gate comes from a diode matched to it whose source sits on a tap of the divider, Q1 at VDD/4 for M2 (nfet 0.42/19 um) and Q3 at 3VDD/4 for M1 (pfet 0.42/6 um, with M1D, each in a well tied to its source), both diodes fed from one NMOS mirror on NG (M1B, and M2C turned by MPD and M2B), with CB2 on M2's gate, in place of diode stacks referred to the rails.
 
