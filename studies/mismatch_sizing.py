@@ -14,7 +14,6 @@ Run: .venv/bin/python studies/mismatch_sizing.py [--sizing NAME ...] [--samples 
 
 import argparse
 import concurrent.futures
-import csv
 import math
 import pathlib
 import statistics
@@ -188,10 +187,7 @@ def main(argv=None):
             print(report(name, SIZINGS[name], result, limits), flush=True)
             table += list(rows(name, result))
     if args.csv:
-        with args.csv.open("w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=list(table[0]))
-            writer.writeheader()
-            writer.writerows(table)
+        sweep.write_csv(args.csv, table)
     return 0
 
 

@@ -273,7 +273,7 @@ The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a
 | fs | 27 | 64.12 | 68.43 | 63.80 | 63.52 | 0.699 | 0.141 |
 | fs | 85 | 81.74 | 71.63 | 56.32 | **44.28** | 0.494 | 0.110 |
 
-The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). With the mismatch sizing they are 60.02 degrees for A (fs, -40 C), 53.81 degrees for B (sf, -40 C) and 42.99 dB (fs, 85 C) (`pastrimsizer loop` on the cell of commit f2af475). The sizing also quadruples the drain junction of M6B on Y, loop B's input node, which these runs do not isolate as the cause of B's lower margin. The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
+The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). With the mismatch sizing they are 60.02 degrees for A (fs, -40 C), 53.81 degrees for B (sf, -40 C) and 42.99 dB (fs, 85 C) (`pastrimsizer loop` on the cell of commit f2af475). With the followers of the bend they are 60.07 degrees (fs, -40 C), 53.78 degrees (sf, -40 C) and 42.99 dB (fs, 85 C), and A's DC loop gain at sf, 85 C reads 27.2 dB, which has no floor in the command (`pastrimsizer loop` on the cell of commit c3a71c8); M1B and M2C now hang on NG beside MF, and these runs do not isolate the cause of the lower gain. The sizing also quadruples the drain junction of M6B on Y, loop B's input node, which these runs do not isolate as the cause of B's lower margin. The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
 
 The extracted cell is less damped than the schematic. After a step of 2 percent in IBIAS at zero input, OUT comes within 0.2 mV of its final value in 2.3 to 5.5 us on the schematic and in 13.4 to 18.5 us on the extracted netlist of the signoff run, over the 15 points (studies/loop_kick.py at commit 92eebdb). Runs during this issue that took the extracted wiring capacitance off one net at a time found most of the difference on amplifier A's nodes (IBIAS and its mirror nodes DA1 to DA3), whose gates are small (0.5/1 um), so that some femtofarads of wiring lower their poles towards A's crossover. The loop command runs on the schematic and does not see this, and it stands in signoff/pending (brief:study:loop_damping).
 
