@@ -93,9 +93,14 @@ def study(name, changes, samples, pool, scratch, extracted=False):
         cell = runner.cell_netlists(extracted=True)
     else:
         cell = netlist.render_cell("neuron", changes=changes) + netlist.render_cell("biasref")
-    runs = {process: pool.submit(run_point, cell, scratch / name / process, process, False, 1)
-            for process in PROCESSES}
-    runs.update({f"tt seed {seed}": pool.submit(run_point, cell, scratch / name / f"seed{seed}", "tt", True, seed)
+    return run_cell(cell, samples, pool, scratch / name)
+
+
+def run_cell(cell, samples, pool, folder):
+    """The curves of a cell's netlists at the five process corners and at tt in mismatch samples 1 to samples, by
+    the label of each run."""
+    runs = {process: pool.submit(run_point, cell, folder / process, process, False, 1) for process in PROCESSES}
+    runs.update({f"tt seed {seed}": pool.submit(run_point, cell, folder / f"seed{seed}", "tt", True, seed)
                  for seed in range(1, samples + 1)})
     return {label: future.result() for label, future in runs.items()}
 

@@ -1,10 +1,10 @@
 """Study: a column of neurons on one divider (finding B2 of the bend's review). The neuron under test is the cell of
-cells/neuron.toml, and N - 1 copies of it share its VDD, MID, FBB, Q1, Q3 and code ports, each with an IBIAS source of
-the stand-in's law of its own inside the wrapper and its input open, so that their followers' diodes load the
-stand-in divider's taps as a column would. The copies' IBIAS and supply currents flow from VDD, so the supply
-figure counts them. The deck of `pastrimsizer sweep` runs on the schematic at tt, ss, ff, sf and fs with the codes
-searched at 27 C, and the study prints the centre and the worst deviation of the neuron under test beside those of
-the same cell alone; the centre moves as MID does, because the loops hold IN at MID.
+cells/neuron.toml, and N - 1 copies of it share its VDD, MID, FBB, Q1, Q3 and code ports, each with an IBIAS source
+of its own inside the wrapper, of the stand-in's law from the bench's parameters, and its input open, so that their
+followers' diodes load the stand-in divider's taps as a column would. The copies' IBIAS and supply currents flow
+from VDD, so the supply figure counts them. The deck of `pastrimsizer sweep` runs on the schematic at tt, ss, ff, sf
+and fs with the codes searched at 27 C, and the study prints the centre and the worst deviation of the neuron under
+test beside those of the same cell alone; the centre moves as MID does, because the loops hold IN at MID.
 Run: .venv/bin/python studies/bend_column.py [--neurons N] [--jobs N]
 """
 
@@ -21,8 +21,8 @@ import bend  # noqa: E402
 from pastrimsizer import netlist  # noqa: E402
 
 PORTS = ".subckt neuron VDD VSS IN OUT IBIAS MID FBB Q1 Q3 C0 C1 C2 C3"
-# the stand-in's IBIAS at 27 C and its PTAT share (pastrimsizer/templates/standins.sp)
-IBIAS = "0.78u*(0.35 + 0.65*(temper + 273.15)/300.15)"
+# the stand-in's law of IBIAS, from the bench's own parameters of it (pastrimsizer/templates/standins.sp)
+IBIAS = "{ibias_ua}*1u*(1 - {ptat_share} + {ptat_share}*(temper + 273.15)/300.15)"
 
 
 def column(cell_text, neurons):

@@ -105,11 +105,7 @@ def main(argv=None):
                           f"{figures['settle_rise_us']:.3f}, fall {figures['settle_fall_us']:.3f}), supply "
                           f"{figures['idd_zero_ua']:.4f} uA, PG margin {figures['pg_margin_v']:.3f} V")
             return 0
-        runs = {process: pool.submit(bend.run_point, cell, scratch / process, process, False, 1)
-                for process in bend.PROCESSES}
-        runs.update({f"tt seed {seed}": pool.submit(bend.run_point, cell, scratch / f"seed{seed}", "tt", True, seed)
-                     for seed in range(1, args.samples + 1)})
-        result = {label: future.result() for label, future in runs.items()}
+        result = bend.run_cell(cell, args.samples, pool, scratch)
     print(bend.report(name, {}, list(bend.table_rows(name, result))))
     return 0
 

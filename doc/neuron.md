@@ -88,7 +88,7 @@ M2 (nfet, 0.42/19 um, drain on VDD, source on IN) sources current into IN once I
 | M2C | nfet 1/0.35 um | drain PD, gate NG, source VSS | copy of M1B |
 | MPD, M2B | pfet 0.42/1.5 um each | MPD a diode on PD; M2B drain VB2, gate PD, source VDD | turn M2C's current to feed M2D into Q1 |
 
-The followers are long so that they work in moderate inversion, where their current grows by about a factor of four over the 150 mV below a tap, as the current that the logistic asks of them does (Bend). Both diodes' currents are copies of one NMOS mirror on NG, so that Q1 takes in about what Q3 gives out and MID, which lies between them on the divider, carries only their difference (finding B2): M2D carries 2.93 to 11.79 nA and M1D 2.96 to 9.59 nA over the 15 points, and MID moves by at most 0.47 mV for one neuron (fs, 85 C), where M2B's and M1B's drain voltages differ most (operating points of the schematic at zero input and code 8, during the neuron bend issue). M1 and M1D stand in wells tied to their own sources, so that neither carries back bias: VB1 = Q3 - VSG(M1D) then reads at least 0.045 V (sf, -40 C), where the wells on VDD left 0.013 V and M1B in triode (finding B3, the same operating points). The followers carry 0.1 to 37 pA at zero input.
+The followers are long so that they work in moderate inversion, where their current grows by about a factor of four over the 150 mV below a tap, as the current that the logistic asks of them does (Bend). Both diodes' currents are copies of one NMOS mirror on NG, so that Q1 takes in about what Q3 gives out and MID, which lies between them on the divider, carries only their difference (finding B2): M2D carries 2.93 to 11.79 nA and M1D 2.96 to 9.59 nA over the 15 points, and MID moves by at most 0.47 mV for one neuron (fs, 85 C), where M2B's and M1B's drain voltages differ most (operating points of the schematic at zero input and code 8, during the neuron bend issue). M1 and M1D stand in wells tied to their own sources, so that neither carries back bias: VB1 = Q3 - VSG(M1D) then reads at least 0.045 V (sf, -40 C), where the wells on VDD left 0.013 V and M1B in triode (finding B3, the same operating points). At zero input M2 carries 0.1 to 13.9 pA and M1, whose well on IN leaves it no back bias, 5.6 to 161 pA (ff, 85 C), which moves the centre by at most about 0.2 mV through the cell's 1.25 Mohm (the same operating points); the well's own junction to the substrate is not in the schematic.
 
 When IN falls to VSS, M2's channel forms and draws its charge from VB2. With the diode's few nA alone VB2 dipped by 210 mV and took the fall of the step bench to 1.26 us at sf, -40 C on the schematic, and CB2 holds the dip to about 12 mV (studies/bend_taps.py with `--step`, and the step bench with VB2 written out, during the neuron bend issue, before the review's changes).
 
