@@ -59,7 +59,9 @@ def run(args):
     if args.command == "loop":
         from pastrimsizer import loop
 
-        return loop.main(jobs=args.jobs)
+        if args.signoff:
+            return loop.signoff_point()
+        return loop.main(jobs=args.jobs, extracted=args.extracted)
     if args.command == "trim":
         from pastrimsizer import sweep
 
@@ -79,6 +81,9 @@ def main(argv=None):
     layout.add_argument("cell")
     loop = commands.add_parser("loop", help="print both loop gains of the neuron at every corner and temperature")
     loop.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    loop.add_argument("--extracted", action="store_true", help="run on the netlist that signoff extracted")
+    loop.add_argument("--signoff", action="store_true",
+                      help="one run for signoff's loop bench, from its SIGNOFF_ variables, instead of the 15 points")
 
     trim = commands.add_parser("trim", help="search the bias and centre codes of the neuron at each corner at 27 C")
     trim.add_argument("cell", choices=["neuron"])

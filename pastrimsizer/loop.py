@@ -1,11 +1,13 @@
 """The loop-gain bench of the neuron's two programming loops at every corner and temperature.
 
 The bench (benches/loop.sp) opens one loop at a time at its amplifier's output. It runs on the
-cell variant neuron_loop, rendered from the neuron's template with both amplifier outputs brought
-out, so it runs on the schematic only and not in signoff, which judges the cell itself.
+cell variant neuron_loop, whose amplifier outputs are brought out as NGD and PGD. The variant of
+the schematic is rendered from the neuron's template; that of an extracted netlist is made from it
+by connectivity (open_cell), since extraction renumbers the devices.
 """
 
 import functools
+import os
 import pathlib
 import sys
 
@@ -34,9 +36,87 @@ def figures_of(printed, where):
     return {name: printed[name][0] for name in FIGURES}
 
 
-def run_point(cell_path, folder, process, temp):
-    printed = spice.run_bench("loop", [cell_path], folder, process=process, temp=temp)
+def run_point(cell_path, folder, process, temp, **corner):
+    printed = spice.run_bench("loop", [cell_path], folder, process=process, temp=temp, **corner)
     return figures_of(printed, f"{process}, {temp} C")
+
+
+def transistors(text, cell):
+    """The transistor lines of .subckt cell in text, as (index, words), with the subcircuit's first and last
+    line index; ValueError where the cell is missing or unterminated."""
+    lines = text.splitlines()
+    start = next((k for k, line in enumerate(lines)
+                  if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == cell), None)
+    if start is None:
+        raise ValueError(f"the netlist has no .subckt {cell}")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].split()[:1] == [".ends"]
+                or lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise ValueError(f"the .subckt {cell} of the netlist has no .ends")
+    found = []
+    for k in range(start + 1, end):
+        words = lines[k].split()
+        if words and words[0][0] in "xX" and len(words) > 5 and words[5].startswith("sky130_fd_pr__"):
+            found.append((k, words))
+    return lines, start, end, found
+
+
+def signature(words):
+    """What identifies a finger whatever its name and the order of its diffusions: model, gate, the pair of
+    diffusion nets and the size."""
+    sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+    try:
+        size = (round(float(sizes["w"]), 4), round(float(sizes["l"]), 4))
+    except (KeyError, ValueError):
+        raise ValueError(f"the finger {words[0]} has no w and l that can be read") from None
+    return words[5], words[2].lower(), frozenset((words[1].lower(), words[3].lower())), size
+
+
+def openings():
+    """Each finger that the loop variant of the schematic moves: its signature in the cell, the net that it leaves
+    and the net that it joins, with the number of such fingers."""
+    plain = transistors(netlist.render_cell("neuron"), "neuron")[3]
+    opened = transistors(netlist.render_cell("neuron", opened=True), "neuron_loop")[3]
+    moves = {}
+    for (_, before), (_, after) in zip(plain, opened):
+        if before == after:
+            continue
+        changed = [(old, new) for old, new in zip(before[1:5], after[1:5]) if old != new]
+        if before[0] != after[0] or len(changed) != 1 or before[2] != after[2]:
+            raise ValueError(f"the loop variant changes {before[0]} otherwise than by one diffusion")
+        key = (signature(before), changed[0][0].lower(), changed[0][1])
+        moves[key] = moves.get(key, 0) + 1
+    return moves
+
+
+def open_cell(text, cell="neuron"):
+    """The cell of a netlist (schematic or extracted) as neuron_loop: the diffusion of each amplifier output
+    finger on NG or PG moved onto NGD or PGD, the fingers found by their connections and sizes, and the four nets
+    added as ports in the order of the schematic's variant."""
+    lines, start, end, found = transistors(text, cell)
+    nets = {word.lower() for _, words in found for word in words[1:5]}
+    moves = openings()
+    added = []
+    for (sign, old, new), count in moves.items():
+        if new.lower() in nets:
+            raise ValueError(f"the netlist already has a net {new}")
+        hits = [(k, words) for k, words in found if signature(words) == sign]
+        if len(hits) != count:
+            raise ValueError(f"{len(hits)} fingers of the netlist and not {count} are a {sign[0]} with its gate on "
+                             f"{sign[1]} between {' and '.join(sorted(sign[2]))}, which the loop variant moves "
+                             f"from {old.upper()} to {new}")
+        for k, words in hits:
+            place = 1 if words[1].lower() == old else 3
+            lines[k] = " ".join(words[:place] + [new] + words[place + 1:])
+        added += [pair for pair in ((new, old.upper()),) if pair not in added]
+    ports = lines[start].split()[2:]
+    order = ["NGD", "NG", "PGD", "PG"]
+    extra = sorted({name for pair in added for name in pair}, key=lambda name: order.index(name)
+                   if name in order else len(order))
+    if extra != order:
+        raise ValueError(f"the loop variant opens {', '.join(extra)}, not NG and PG")
+    body = lines[start + 1:end]
+    return "\n".join([f".subckt neuron_loop {' '.join(ports + order)}", *body, ".ends neuron_loop"]) + "\n"
 
 
 def least(results, figure):
@@ -72,11 +152,18 @@ def run_all(cell_path, folder, points=POINTS, jobs=2):
                                                          *point)) for point in points], jobs)
 
 
-def main(jobs=2):
-    folder = netlist.project_root() / "build" / "loop"
+def main(jobs=2, extracted=False):
+    """Both loops at the 15 points, on the schematic or, with extracted, on the netlist that signoff extracted."""
+    folder = netlist.project_root() / "build" / ("loop_extracted" if extracted else "loop")
     folder.mkdir(parents=True, exist_ok=True)
     cell_path = folder / "neuron_loop.spice"
-    cell_path.write_text(netlist.render_cell("neuron", opened=True))
+    if extracted:
+        source = netlist.project_root() / runner.EXTRACTED / "neuron.spice"
+        if not source.is_file():
+            raise ValueError(f"{netlist.shown(source)} does not exist; signoff run extracts it")
+        cell_path.write_text(open_cell(netlist.read_text(source)))
+    else:
+        cell_path.write_text(netlist.render_cell("neuron", opened=True))
     results = run_all(cell_path, folder, jobs=jobs)
     for line in table(results):
         print(line)
@@ -84,3 +171,26 @@ def main(jobs=2):
     for line in below:
         print(f"pastrimsizer loop: {line}", file=sys.stderr)
     return 1 if below else 0
+
+
+def signoff_point(environ=None):
+    """One run of the loop bench as signoff's command asks it: the cells that signoff wrote for the corner or
+    sample (SIGNOFF_NETLIST), opened at the amplifiers' outputs, under signoff's models, seed and temperature
+    (SIGNOFF_HEADER), in signoff's run folder (SIGNOFF_DIR). The figures go to stdout as name = number."""
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} is not set; the loop bench's signoff form runs under signoff")
+    cells = pathlib.Path(environ["SIGNOFF_NETLIST"])
+    header = pathlib.Path(environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise ValueError(f"{header} does not exist")
+    where = f"{environ.get('SIGNOFF_CORNER', 'corner')}, {environ.get('SIGNOFF_TEMP', '?')} C" + (
+        f", sample {environ['SIGNOFF_SEED']}" if environ.get("SIGNOFF_SEED") else "")
+    bench = (netlist.project_root() / "benches" / "loop.sp").read_text()
+    deck = (f"* loop bench at {where}\n.include {header}\n" + open_cell(netlist.read_text(cells))
+            + spice.bench_body(bench))
+    figures = figures_of(spice.run(deck, environ["SIGNOFF_DIR"]), where)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.7g}")
+    return 0

@@ -141,3 +141,14 @@ def test_layout_with_a_pdk_root_that_holds_no_sky130a(tmp_path):
     assert line == f"pastrimsizer layout: PDK_ROOT={pdk} holds no sky130A (no {pdk}/sky130A/libs.tech)"
     assert not (folder / "build").exists()
 
+
+
+def test_loop_on_an_extracted_netlist_that_is_not_there_is_one_line(tmp_path):
+    line = error_line(command(project(tmp_path), "loop", "--extracted"))
+    assert line == ("pastrimsizer loop: build/signoff/activation/netlists/neuron.spice does not exist; "
+                    "signoff run extracts it")
+
+
+def test_loop_signoff_form_outside_signoff_is_one_line(tmp_path):
+    line = error_line(command(project(tmp_path), "loop", "--signoff"))
+    assert "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR is not set" in line

@@ -1,10 +1,13 @@
+import csv
 import math
 import pathlib
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from pastrimsizer import loop, netlist
+from pastrimsizer import loop, netlist, spice
 
 CASES = pathlib.Path(__file__).parent / "cases"
 IDEAL = CASES / "ideal_loop_neuron.spice"
@@ -141,3 +144,135 @@ def test_loop_command_fails_when_a_figure_misses_its_floor(monkeypatch, capsys):
     monkeypatch.setattr(loop, "run_all", lambda cell_path, folder, jobs: {("fs", 85): point})
     assert loop.main(jobs=1) == 1
     assert "pm_a_deg = 30 at fs, 85 C is below the floor 45" in capsys.readouterr().err
+
+
+def extracted_form(text):
+    """The schematic as Magic's extraction writes a cell: fingers renumbered, internal nets in lower case and the
+    diffusions of every other finger swapped."""
+    ports = {"VDD", "VSS", "IN", "OUT", "IBIAS", "MID", "FBB", "Q1", "Q3", "C0", "C1", "C2", "C3"}
+    lines, number = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            lines.append(line)
+            continue
+        nets = [net if net in ports else net.lower() for net in words[1:5]]
+        if number % 2:
+            nets[0], nets[2] = nets[2], nets[0]
+        lines.append(" ".join([f"X{number}", *nets, *words[5:]]))
+        number += 1
+    return "\n".join(lines) + "\n"
+
+
+def devices(text):
+    return sorted(" ".join(line.split()[1:]) for line in text.splitlines() if line.startswith("X"))
+
+
+def normal(text):
+    """Device lines with the diffusions in a fixed order and the nets in lower case, for comparing netlists whose
+    fingers are named and ordered otherwise."""
+    found = []
+    for line in text.lower().splitlines():
+        words = line.split()
+        if line.startswith("x"):
+            drain, gate, source, body = words[1:5]
+            found.append(" ".join([*sorted((drain, source)), gate, body, *words[5:]]))
+    return sorted(found)
+
+
+def test_opening_the_schematic_gives_the_rendered_loop_variant():
+    opened = loop.open_cell(netlist.render_cell("neuron"))
+    variant_text = netlist.render_cell("neuron", opened=True)
+    assert devices(opened) == devices(variant_text)
+    assert opened.splitlines()[0] == next(line for line in variant_text.splitlines() if line.startswith(".subckt"))
+
+
+def test_opening_an_extracted_form_moves_the_four_output_fingers():
+    extracted = extracted_form(netlist.render_cell("neuron"))
+    opened = loop.open_cell(extracted)
+    assert normal(opened) == normal(extracted_form(netlist.render_cell("neuron", opened=True)))
+    moved = [line for line in opened.splitlines() if line.startswith("X") and re.search(r"\b(NGD|PGD)\b", line)]
+    assert len(moved) == 4
+
+
+def test_opening_a_netlist_without_an_output_finger_fails():
+    text = netlist.render_cell("neuron")
+    line = next(line for line in text.splitlines() if line.startswith("XMA8_1 "))
+    with pytest.raises(ValueError, match="0 fingers of the netlist and not 1 .* gate on da3"):
+        loop.open_cell(text.replace(line + "\n", ""))
+
+
+def test_opening_a_netlist_with_a_second_output_finger_fails():
+    text = netlist.render_cell("neuron")
+    line = next(line for line in text.splitlines() if line.startswith("XMB5_1 "))
+    with pytest.raises(ValueError, match="2 fingers of the netlist and not 1 .* gate on db2"):
+        loop.open_cell(text.replace(line, line + "\n" + line.replace("XMB5_1", "XMB5_2")))
+
+
+def test_opening_a_netlist_that_has_a_net_ngd_fails():
+    text = netlist.render_cell("neuron").replace("XMXN_1 OUT", "XMXN_1 NGD")
+    with pytest.raises(ValueError, match="already has a net NGD"):
+        loop.open_cell(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt neuron ", ".subckt nokit ", "no .subckt neuron"),
+    (".ends neuron", "", "has no .ends"),
+    (" w=0.5 l=1 ", " w=wide l=1 ", "no w and l that can be read"),
+])
+def test_opening_a_garbled_netlist_fails(old, new, message):
+    text = netlist.render_cell("neuron")
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        loop.open_cell(text.replace(old, new, 1))
+
+
+def test_signoff_form_outside_signoff_fails():
+    with pytest.raises(ValueError, match="SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR is not set"):
+        loop.signoff_point({})
+
+
+def test_signoff_form_without_its_header_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist.render_cell("neuron"))
+    environ = {"SIGNOFF_NETLIST": str(cells), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+               "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(ValueError, match="header.spice does not exist"):
+        loop.signoff_point(environ)
+
+
+def test_signoff_form_reads_the_tools_figures(tmp_path, capsys):
+    # the header as signoff writes one for a sample: the tool's own corner header with mismatch and its seed
+    header = tmp_path / "header.spice"
+    header.write_text(spice.corner_header("tt", -40, mismatch=True, seed=2))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench loop\n" + netlist.render_cell("neuron"))
+    environ = {"SIGNOFF_NETLIST": str(cells), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(tmp_path / "run"),
+               "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "2"}
+    assert loop.signoff_point(environ) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        printed[name] = float(value)
+    assert sorted(printed) == sorted(loop.FIGURES)
+    variant_path = tmp_path / "neuron_loop.spice"
+    variant_path.write_text(netlist.render_cell("neuron", opened=True))
+    tool = loop.run_point(variant_path, tmp_path / "tool", "tt", -40, mismatch=True, seed=2)
+    for name in loop.FIGURES:
+        assert printed[name] == pytest.approx(tool[name], rel=1e-5, abs=1e-9), name
+
+
+def test_signoff_reads_the_loop_bench_as_the_tool_does(tmp_path):
+    """The loop bench through signoff's command at tt, -40 C, sample 2 on the schematic, against the tool's run."""
+    assert shutil.which("signoff"), "signoff is not on the PATH"
+    command = ["signoff", "sim", "signoff/activation.toml", "loop", "--corner", "tt", "--schematic", "--samples", "2",
+               "--at", "temp=-40", "--out", str(tmp_path / "signoff"), "-j", "2"]
+    result = subprocess.run(command, cwd=netlist.project_root(), capture_output=True, text=True)
+    assert result.returncode in (0, 1), result.stdout + result.stderr
+    with open(tmp_path / "signoff" / "spec" / "values.csv", newline="") as table:
+        read = {row["where"]: float(row["value"]) for row in csv.DictReader(table) if row["row"] == "loop_stability"}
+    assert "tt temp=-40.0 sample 2" in read, result.stdout
+    variant_path = tmp_path / "neuron_loop.spice"
+    variant_path.write_text(netlist.render_cell("neuron", opened=True))
+    tool = loop.run_point(variant_path, tmp_path / "tool", "tt", -40, mismatch=True, seed=2)
+    assert read["tt temp=-40.0 sample 2"] == pytest.approx(tool["pm_a_deg"], abs=1e-3)

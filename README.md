@@ -39,7 +39,7 @@ The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on it
 |---|---|
 | `pastrimsizer netlist` | renders cells/*.spice from the sizes files and benches/*.sp from their templates |
 | `pastrimsizer layout CELL` | writes the Magic Tcl of a cell (`neuron` or `biasref`) and builds build/gds/CELL.gds |
-| `pastrimsizer loop [--jobs N]` | runs the loop-gain bench of the neuron's two programming loops on the schematic at all 15 corner and temperature points, prints both phase margins, B's DC loop gain and both gate margins, and exits 1 when a figure falls below the design's floor |
+| `pastrimsizer loop [--extracted] [--jobs N]` | runs the loop-gain bench of the neuron's two programming loops at all 15 corner and temperature points, on the schematic or with `--extracted` on the netlist that `signoff run` extracted, with the centre code found at 27 C, prints both phase margins, B's DC loop gain and both gate margins, and exits 1 when a figure falls below the design's floor. `--signoff` makes one run of the same bench for signoff's command bench `loop`, from the SIGNOFF_ variables that signoff sets |
 | `pastrimsizer trim neuron --codes FILE [--corners LIST] [--jobs N]` | searches the bias code and then the centre code of each corner at 27 C, writes FILE with one row a corner, and prints the trimmed figures at -40, 27 and 85 C with the codes held |
 | `pastrimsizer sweep neuron [--corners LIST] [--temps LIST] [--codes FILE] [--extracted] [--jobs N]` | measures every figure of the trimmed and step benches at each corner and temperature with the codes held, and writes the table build/sweep/neuron.md and build/sweep/neuron.csv |
 
