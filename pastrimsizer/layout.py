@@ -34,6 +34,11 @@ The table may also name signal nets, such as ``signals = ["IN", "OUT"]``. Their
 tracks come next to the row's rail in each channel, with an empty track after
 them, and their trunks come last beside the ring, so that a net that swings with
 the signal runs beside no bias net.
+
+It may also name near nets, such as ``near = ["DA1", "DA2"]``, nodes whose
+capacitance sets a pole. A near net's trunk stands just right of the rows that
+it joins, where no row from its lowest to its highest reaches as far as the
+other trunks, and otherwise first among them, in the order given.
 """
 
 import subprocess
@@ -158,10 +163,10 @@ def read_finger(words, where):
 
 def read_floorplan(path, fingers):
     table = read_toml(path).get("layout")
-    if (not isinstance(table, dict) or "row" not in table or not set(table) <= {"row", "signals"}
+    if (not isinstance(table, dict) or "row" not in table or not set(table) <= {"row", "signals", "near"}
             or not isinstance(table["row"], list)):
         raise ValueError(f"{shown(path)}: the [layout] table must hold [[layout.row]] entries and "
-                         "may hold signals, and nothing else")
+                         "may hold signals and near, and nothing else")
 
     placed = {}
     rows = []
@@ -209,17 +214,59 @@ def read_floorplan(path, fingers):
     return rows
 
 
+def read_nets(path, fingers, key, word):
+    """A list of net names in the [layout] table under key, each a net of some finger."""
+    named = read_toml(path).get("layout", {}).get(key, [])
+    if not isinstance(named, list) or not all(isinstance(net, str) for net in named):
+        raise ValueError(f"{shown(path)}: {key} must be a list of net names")
+    nets = {finger[terminal] for finger in fingers.values() for terminal in terminals_of(finger)}
+    unknown = [net for net in named if net not in nets]
+    if unknown:
+        raise ValueError(f"{shown(path)}: the {word} {unknown[0]} is not a net of any finger")
+    if len(set(named)) != len(named):
+        raise ValueError(f"{shown(path)}: {key} names a net twice")
+    return named
+
+
 def read_signals(path, fingers):
     """The nets named by ``signals`` in the [layout] table: nets that swing with the signal, which the
     writer keeps off the tracks beside bias nets."""
-    signals = read_toml(path).get("layout", {}).get("signals", [])
-    if not isinstance(signals, list) or not all(isinstance(net, str) for net in signals):
-        raise ValueError(f"{shown(path)}: signals must be a list of net names")
-    nets = {finger[terminal] for finger in fingers.values() for terminal in terminals_of(finger)}
-    unknown = [net for net in signals if net not in nets]
-    if unknown:
-        raise ValueError(f"{shown(path)}: the signal {unknown[0]} is not a net of any finger")
-    return signals
+    return read_nets(path, fingers, "signals", "signal")
+
+
+def read_near(path, fingers):
+    """The nets named by ``near`` in the [layout] table, whose trunks the writer places nearest the rows. A
+    signal's trunk goes last, so a net can't be both."""
+    near = read_nets(path, fingers, "near", "near net")
+    both = [net for net in near if net in read_signals(path, fingers)]
+    if both:
+        raise ValueError(f"{shown(path)}: {both[0]} is named both a signal and near")
+    return near
+
+
+def local_trunks(nets, near, appearances, reach, right):
+    """The x of each near net's trunk that can stand beside its own rows: right of the reach of every row from the
+    net's lowest to its highest (appearances gives the row numbers of its tracks), a pitch from any other such
+    trunk whose rows overlap, and a pitch left of the first trunk beyond right. The other nets are not placed."""
+    placed = {}
+    for net in near:
+        if net not in nets:
+            continue
+        low, high = min(appearances[net]), max(appearances[net])
+        x = max(reach[low:high + 1]) + CLEAR + VIA // 2
+        while any(abs(x - other) < PITCH and low <= top and bottom <= high for other, bottom, top in placed.values()):
+            x += PITCH
+        if x <= right + CLEAR + VIA // 2 - PITCH:
+            placed[net] = (x, low, high)
+    return {net: x for net, (x, low, high) in placed.items()}
+
+
+def trunk_order(nets, signals=(), near=()):
+    """The trunks in order from the rows outwards, None for a place left empty: the near nets in the order given,
+    then the other nets in the order given with the signals last after an empty place."""
+    first = [net for net in near if net in nets]
+    rest = [net for net in nets if net not in first]
+    return first + track_order(rest[::-1], signals)[::-1]
 
 
 def track_order(nets, signals, first=None):
@@ -402,7 +449,7 @@ def inside(rect, outer):
     return outer[0] <= rect[0] and outer[1] <= rect[1] and rect[2] <= outer[2] and rect[3] <= outer[3]
 
 
-def plan(rows, geometry, ports, signals=()):
+def plan(rows, geometry, ports, signals=(), near=()):
     instances = []
     shapes = []
     first = RING_METAL // 2 + RING_CLEAR
@@ -410,6 +457,7 @@ def plan(rows, geometry, ports, signals=()):
     # fingers along each row; a row in a well of its own starts inside its island
     offsets = []
     ends = []
+    reach = []
     right = first
     for row in rows:
         x = first + (ISLAND_INSET if row["well"] == "w" else 0)
@@ -420,7 +468,8 @@ def plan(rows, geometry, ports, signals=()):
             x = x - footprint[0] + footprint[2]
             x += FINGER_GAP
         ends.append(x - FINGER_GAP)
-        right = max(right, ends[-1] + (first + ISLAND_WELL_OVER if row["well"] == "w" else 0))
+        reach.append(ends[-1] + (first + ISLAND_WELL_OVER if row["well"] == "w" else 0))
+        right = max(right, reach[-1])
         offsets.append(row_offsets)
 
     # rows and their channels, bottom up
@@ -473,15 +522,18 @@ def plan(rows, geometry, ports, signals=()):
         for net in channel:
             appearances.setdefault(net, []).append(number)
     trunk_nets = [net for net, numbers in appearances.items() if len(numbers) > 1]
-    # the signal trunks go last, beside the ring and after an empty track
-    trunk_order = track_order(trunk_nets[::-1], signals)[::-1]
-    trunk_x = {net: right + CLEAR + VIA // 2 + k * PITCH for k, net in enumerate(trunk_order) if net is not None}
+    # a near trunk stands beside its own rows where it can, and otherwise first among the others; the signal trunks
+    # go last, beside the ring and after an empty track
+    trunk_x = local_trunks(trunk_nets, near, appearances, reach, right)
+    others = [net for net in trunk_nets if net not in trunk_x]
+    trunk_x.update({net: right + CLEAR + VIA // 2 + k * PITCH
+                    for k, net in enumerate(trunk_order(others, signals, near)) if net is not None})
     for net, x in trunk_x.items():
         levels = [tracks[number][2][net] for number in appearances[net]]
         shapes.append(("metal2", (x - VIA // 2, min(levels) - VIA // 2 - VIA_OVER,
                                   x + VIA // 2, max(levels) + VIA // 2 + VIA_OVER)))
         shapes += [("via1", square(x, level)) for level in levels]
-    ring_right = (max(trunk_x.values()) + VIA // 2 if trunk_x else right) + RING_CLEAR + RING_METAL // 2
+    ring_right = max([right] + [x + VIA // 2 for x in trunk_x.values()]) + RING_CLEAR + RING_METAL // 2
 
     # tracks
     labels = {}
@@ -586,6 +638,7 @@ def build(cell):
     ports, fingers = read_schematic(schematic, cell)
     rows = read_floorplan(sizes, fingers)
     signals = read_signals(sizes, fingers)
+    near = read_near(sizes, fingers)
     device_cells = {}
     for row in rows:
         for device in row["devices"]:
@@ -611,7 +664,7 @@ def build(cell):
         measure = resistor_geometry if device["model"] == "res" else device_geometry
         geometry[name] = measure(read_mag(probe / f"{name}.mag"))
 
-    instances, shapes, labels = plan(rows, geometry, ports, signals)
+    instances, shapes, labels = plan(rows, geometry, ports, signals, near)
     script = layout / f"{cell}.tcl"
     script.write_text(layout_tcl(cell, device_cells, instances, shapes, labels, ports))
     run_magic(root, script, rcfile)

@@ -5,8 +5,8 @@ Part 1 runs the committed startup bench on the schematic with and without the ai
 sf and fs at -40, 27 and 85 C) and prints OUT's offset at the check time and the last time at which OUT stood
 more than 1 mV from its value then. Part 2 runs an operating point of the committed trimmed bench's circuit at
 code 8 and zero input at the same points and prints the current of the senses MSY and MSX together, of the
-follower MF, of the diode MSN and of all 16 boost-tail fingers together, beside the current of the tails MAT and
-MBT that they stand beside.
+follower MF, of the diode MSN and of every boost-tail finger together, beside the current of every finger of the tails
+MAT and MBT that they stand beside.
 Run: .venv/bin/python studies/startup_aid.py  (about two minutes on two cores)
 """
 
@@ -37,22 +37,31 @@ def without_aid(cell_text, sizes):
     return "\n".join(kept) + "\n"
 
 
-def current(device, model):
-    return f"@m.xdut.x{device.lower()}_1.msky130_fd_pr__{model}_01v8_lvt[id]"
+def current(device, model, fingers=1):
+    """The drain current of a device's fingers as an ngspice expression: the first finger's times their number,
+    since every finger of a device sees the same voltages."""
+    return f"{fingers}*@m.xdut.x{device.lower()}_1.msky130_fd_pr__{model}_01v8_lvt[id]"
 
 
-def currents_deck(bench_text):
+def currents_deck(bench_text, devices=None):
     """The trimmed bench's circuit with its control section replaced by an operating point at code 8 and zero
-    input that prints the aid's currents in pA."""
+    input that prints the aid's currents in pA. devices gives each device's number of fingers (default: the
+    sizes file of the cell)."""
     if bench_text.count(".control") != 1:
         raise ValueError("the bench does not have exactly one .control section")
+    if devices is None:
+        devices = netlist.read_sizes(pathlib.Path(__file__).resolve().parent.parent / "cells" / "neuron.toml")["device"]
+
+    def fingers(name):
+        return devices[name]["fingers"]
+
     head = bench_text[:bench_text.index(".control")]
     lines = [".control", "op",
-             f"let sense = 1e12*(abs({current('MSY', 'pfet')}) + abs({current('MSX', 'pfet')}))",
-             f"let diode = 1e12*{current('MSN', 'nfet')}",
-             f"let boost = 1e12*8*({current('MATS', 'nfet')} + {current('MBTS', 'nfet')})",
-             f"let tails = 1e12*({current('MAT', 'nfet')} + {current('MBT', 'nfet')})",
-             f"let follower = 1e12*{current('MF', 'nfet')}",
+             f"let sense = 1e12*(abs({current('MSY', 'pfet', fingers('MSY'))}) + abs({current('MSX', 'pfet', fingers('MSX'))}))",
+             f"let diode = 1e12*{current('MSN', 'nfet', fingers('MSN'))}",
+             f"let boost = 1e12*({current('MATS', 'nfet', fingers('MATS'))} + {current('MBTS', 'nfet', fingers('MBTS'))})",
+             f"let tails = 1e12*({current('MAT', 'nfet', fingers('MAT'))} + {current('MBT', 'nfet', fingers('MBT'))})",
+             f"let follower = 1e12*{current('MF', 'nfet', fingers('MF'))}",
              "echo sense_pa = $&sense", "echo follower_pa = $&follower", "echo diode_pa = $&diode", "echo boost_pa = $&boost",
              "echo tails_pa = $&tails", ".endc", ".end"]
     return head + "\n".join(lines) + "\n"
@@ -78,7 +87,7 @@ def main():
             row = [runs[(kind, point)].result() for kind in cells]
             print(f"{point[0]} {point[1]:4d} C " + "   ".join(
                 f"{figures['startup_offset_mv'][0]:8.2f} {figures['startup_settle_us'][0]:6.2f}" for figures in row))
-        print("at code 8 and zero input (pA): senses MSY and MSX, follower MF, diode MSN, 16 boost fingers, tails MAT and MBT")
+        print("at code 8 and zero input (pA): senses MSY and MSX, follower MF, diode MSN, boost tails MATS and MBTS, tails MAT and MBT")
         for point in points:
             figures = currents[point].result()
             print(f"{point[0]} {point[1]:4d} C " + " ".join(

@@ -100,7 +100,8 @@ def test_signals_of_the_mirror(tmp_path):
 @pytest.mark.parametrize("line, message", [
     ('signals = ["NOWHERE"]', "the signal NOWHERE is not a net"),
     ('signals = "OUT"', "signals must be a list"),
-    ('others = ["OUT"]', "may hold signals, and nothing else"),
+    ('others = ["OUT"]', "may hold signals and near, and nothing else"),
+    ('signals = ["OUT", "OUT"]', "signals names a net twice"),
 ])
 def test_bad_signals_fail(tmp_path, line, message):
     text = (CASES / "layout_mirror.toml").read_text().replace("[[layout.row]]", f"[layout]\n{line}\n\n[[layout.row]]", 1)
@@ -109,6 +110,74 @@ def test_bad_signals_fail(tmp_path, line, message):
     with pytest.raises(ValueError, match=message):
         layout.read_signals(path, mirror_fingers())
         layout.read_floorplan(path, mirror_fingers())
+
+
+def test_near_of_the_mirror(tmp_path):
+    text = (CASES / "layout_mirror.toml").read_text().replace("[[layout.row]]", '[layout]\nnear = ["IREF"]\n\n[[layout.row]]', 1)
+    path = tmp_path / "layout_mirror.toml"
+    path.write_text(text)
+    assert layout.read_near(path, mirror_fingers()) == ["IREF"]
+    assert len(layout.read_floorplan(path, mirror_fingers())) == 2
+
+
+@pytest.mark.parametrize("lines, message", [
+    ('near = ["NOWHERE"]', "the near net NOWHERE is not a net"),
+    ('near = "IREF"', "near must be a list"),
+    ('near = ["IREF", "IREF"]', "near names a net twice"),
+    ('signals = ["OUT"]\nnear = ["OUT"]', "OUT is named both a signal and near"),
+])
+def test_bad_near_fails(tmp_path, lines, message):
+    text = (CASES / "layout_mirror.toml").read_text().replace("[[layout.row]]", f"[layout]\n{lines}\n\n[[layout.row]]", 1)
+    path = tmp_path / "layout_mirror.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        layout.read_near(path, mirror_fingers())
+
+
+@pytest.mark.parametrize("nets, signals, near, order", [
+    (["NG", "DA1", "IN", "PG"], ["IN"], ["DA1"], ["DA1", "NG", "PG", None, "IN"]),
+    (["NG", "DA1", "DA2", "PG"], [], ["DA2", "DA1"], ["DA2", "DA1", "NG", "PG"]),
+    (["NG", "DA1", "DA2", "PG"], [], ["DA1", "DA2"], ["DA1", "DA2", "NG", "PG"]),
+    (["NG", "PG"], [], ["DA1"], ["NG", "PG"]),
+    (["NG", "IN", "PG"], ["IN"], [], ["NG", "PG", None, "IN"]),
+])
+def test_near_trunks_come_first_in_their_order(nets, signals, near, order):
+    assert layout.trunk_order(nets, signals, near) == order
+
+
+# rows 0 to 5 reach these x (nm); row 2 and row 5 reach as far as the others' trunks
+REACH = [14000, 12000, 50000, 12000, 14000, 50000]
+BESIDE = 14000 + layout.CLEAR + layout.VIA // 2
+
+
+def test_near_trunks_beside_adjacent_rows_stand_a_pitch_apart():
+    appearances = {"DA1": [3, 4], "DA2": [3, 4], "NG": [0, 5]}
+    placed = layout.local_trunks(["DA1", "DA2", "NG"], ["DA1", "DA2"], appearances, REACH, 50000)
+    assert placed == {"DA1": BESIDE, "DA2": BESIDE + layout.PITCH}
+
+
+def test_near_trunks_take_the_order_given():
+    appearances = {"DA1": [3, 4], "DA2": [3, 4]}
+    placed = layout.local_trunks(["DA1", "DA2"], ["DA2", "DA1"], appearances, REACH, 50000)
+    assert placed == {"DA2": BESIDE, "DA1": BESIDE + layout.PITCH}
+
+
+def test_near_trunks_of_rows_that_do_not_overlap_may_share_a_place():
+    appearances = {"DA1": [0, 1], "DB1": [3, 4], "DB2": [4, 3]}
+    placed = layout.local_trunks(["DA1", "DB1", "DB2"], ["DA1", "DB1", "DB2"], appearances, REACH, 50000)
+    assert placed == {"DA1": BESIDE, "DB1": BESIDE, "DB2": BESIDE + layout.PITCH}
+
+
+@pytest.mark.parametrize("rows", [[1, 2], [4, 5], [0, 3]])
+def test_a_near_trunk_across_a_row_that_reaches_the_others_is_not_placed(rows):
+    assert layout.local_trunks(["DA1"], ["DA1"], {"DA1": rows}, REACH, 50000) == {}
+
+
+def test_a_near_trunk_just_left_of_the_others_is_placed():
+    # the trunk would stand exactly a pitch left of the first of the other trunks
+    right = 14000 + layout.PITCH
+    assert layout.local_trunks(["DA1"], ["DA1"], {"DA1": [3, 4]}, REACH, right) == {"DA1": BESIDE}
+    assert layout.local_trunks(["DA1"], ["DA1"], {"DA1": [3, 4]}, REACH, right - 1) == {}
 
 
 @pytest.mark.parametrize("extra, accepted", [

@@ -96,6 +96,16 @@ def test_currents_deck_replaces_the_control_section():
     assert "echo boost_pa = $&boost" in text
 
 
+def test_currents_deck_counts_every_finger_of_each_device():
+    aid = study("startup_aid")
+    devices = {name: {"fingers": 1} for name in ("MSY", "MSX", "MSN", "MF", "MBTS", "MBT")}
+    devices.update(MATS={"fingers": 8}, MAT={"fingers": 3})
+    text = aid.currents_deck(aid.netlist.render_bench("trimmed"), devices)
+    assert "let tails = 1e12*(3*@m.xdut.xmat_1." in text
+    assert "+ 1*@m.xdut.xmbt_1." in text
+    assert "let boost = 1e12*(8*@m.xdut.xmats_1." in text
+
+
 @pytest.mark.parametrize("bench", ["* no control here\n", ".control\nop\n.endc\n.control\n.endc\n"])
 def test_currents_deck_without_one_control_section_fails(bench):
     aid = study("startup_aid")
@@ -678,3 +688,69 @@ def test_bend_column_of_another_cell_or_no_neuron_fails(cell, neurons, message):
     col = study("bend_column")
     with pytest.raises(ValueError, match=message):
         col.column(cell, neurons)
+
+
+def test_loop_wiring_puts_a_capacitor_on_each_net_before_the_end():
+    module = study("loop_wiring")
+    from pastrimsizer import netlist
+    cell = netlist.render_cell("neuron", opened=True)
+    wired = module.with_wiring(cell, {"DA1": 11.6, "NG": 250.2})
+    added = [line for line in wired.splitlines() if line.startswith("Cwire_")]
+    assert added == ["Cwire_DA1 DA1 VSS 11.6f", "Cwire_NG NG VSS 250.2f"]
+    assert wired.index("Cwire_NG") < wired.index(".ends neuron_loop")
+    assert wired.replace("Cwire_DA1 DA1 VSS 11.6f\nCwire_NG NG VSS 250.2f\n", "") == cell
+
+
+@pytest.mark.parametrize("wiring, cut, message", [
+    ({"NOWHERE": 1.0}, False, "no net NOWHERE"),
+    ({"DA1": 1.0}, True, "no single .ends neuron_loop"),
+])
+def test_loop_wiring_of_an_unknown_net_or_a_cell_without_its_end_fails(wiring, cut, message):
+    module = study("loop_wiring")
+    from pastrimsizer import netlist
+    cell = netlist.render_cell("neuron", opened=True)
+    if cut:
+        cell = cell.replace(".ends neuron_loop", "")
+    with pytest.raises(ValueError, match=message):
+        module.with_wiring(cell, wiring)
+
+
+def test_loop_wiring_sets_the_leg_and_fails_without_the_stand_in_line():
+    module = study("loop_wiring")
+    from pastrimsizer import netlist
+    bench = netlist.render_bench("loop")
+    assert ".param ibias_cap = 0f" in module.with_leg(bench, 0)
+    assert module.LEG not in module.with_leg(bench, 0)
+    with pytest.raises(ValueError, match="no single line"):
+        module.with_leg(bench.replace(module.LEG, ""), 0)
+
+
+@pytest.mark.parametrize("first, second, where", [(40.0, 50.0, ("tt", -40)), (50.0, 40.0, ("fs", 85)),
+                                                  (40.0, 40.0, ("tt", -40))])
+def test_loop_wiring_least_takes_the_smaller_in_either_order(first, second, where):
+    module = study("loop_wiring")
+    figures = {("tt", -40): {"pm_a_deg": first}, ("fs", 85): {"pm_a_deg": second}}
+    assert module.least(figures, "pm_a_deg") == (40.0, where)
+
+
+@pytest.mark.parametrize("word, farads", [("0.11364p", 0.11364e-12), ("41.3975f", 41.3975e-15), ("500a", 5e-16)])
+def test_leg_wire_reads_capacitances_with_their_units(word, farads):
+    assert study("leg_wire").farads(word) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("word", ["0.1", "0.1u", "bigf", ""])
+def test_leg_wire_capacitance_without_a_known_unit_fails(word):
+    with pytest.raises(ValueError):
+        study("leg_wire").farads(word)
+
+
+def test_leg_wire_sums_the_capacitors_of_one_line_by_hand():
+    netlist_text = "\n".join(["* bus", "C0 L4 L3 0.1p", "C1 L5 L4 0.2p", "C2 L3 L2 0.4p", "C3 L4 VSUBS 5f",
+                              "R0 L4 L3 1"])
+    assert study("leg_wire").line_capacitance(netlist_text, "L4") == pytest.approx(0.305e-12)
+
+
+@pytest.mark.parametrize("text, message", [("C0 L3 L2 0.1p", "no capacitor on L4"), ("C0 L4 L3", "has no value")])
+def test_leg_wire_line_missing_or_a_capacitor_without_value_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        study("leg_wire").line_capacitance(text, "L4")
