@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. The bend moved the followers' diodes onto taps of the divider, a change of the architecture, and its plan was reviewed before it was committed (findings B1 to B5). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. The bend moved the followers' diodes onto taps of the divider, a change of the architecture, and its plan was reviewed before it was committed (findings B1 to B5). The loop repair (finding P1, in the start-up aid's table) changed sizes and the floorplan, not the architecture, and was not given to a reviewer. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -196,7 +196,7 @@ Findings built in the regulated programming
    * - G1
      - With 20 nA tails the phase margins were 23.5 to 57.7 degrees (A) and 13.8 to 39.1 degrees (B), and with 50 nA tails both loops oscillated at fs, -40 C.
      - Serious
-     - Each gate carries a lead network, an NMOS capacitor to VSS in series with an NMOS resistor in triode (CNG, eight nfet fingers of 6/12 um, with RZA, 0.42/10 um, on NG; CPG, eight nfet fingers of 5/8 um, with RZB, 0.42/1 um, on PG). CNG was a PMOS to VDD until the start-up issue, whose capacitance fell to 140 fF a finger at ss, -40 C against 491 fF at fs, 85 C, because NG (0.31 to 0.50 V) does not invert it when cold; the NMOS holds 375 to 438 fF (studies/compensation_cap.py). The tails of both amplifiers (MAT, MBT, 0.42/2 um) are mirrored from NG, so their gm scales with IBIAS and is bounded by it. The least margins are 60.84 degrees for A (fs, -40 C) and 59.63 degrees for B (sf, -40 C), with unity gain at 0.44 to 0.85 MHz (A) and 0.11 to 0.23 MHz (B), on the schematic with junction areas (the loop command at commit 92eebdb). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, signoff run at commit 92eebdb). On the extracted cell the loops are less damped than the command shows (finding U4).
+     - Each gate carries a lead network, an NMOS capacitor to VSS in series with an NMOS resistor in triode (CNG, forty nfet fingers of 6/12 um, with RZA, 0.42/6 um, on NG; CPG, eight nfet fingers of 5/8 um, with RZB, 0.42/12 um, on PG, since finding P1). CNG was a PMOS to VDD until the start-up issue, whose capacitance fell to 140 fF a finger at ss, -40 C against 491 fF at fs, 85 C, because NG (0.31 to 0.50 V) does not invert it when cold; the NMOS holds 375 to 438 fF (studies/compensation_cap.py). The tails of both amplifiers (MAT, MBT, 0.42/2 um) are mirrored from NG, so their gm scales with IBIAS and is bounded by it. The least margins are 60.84 degrees for A (fs, -40 C) and 59.63 degrees for B (sf, -40 C), with unity gain at 0.44 to 0.85 MHz (A) and 0.11 to 0.23 MHz (B), on the schematic with junction areas (the loop command at commit 92eebdb). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, signoff run at commit 92eebdb). On the extracted cell the loops are less damped than the command shows (finding U4).
      - The loop command fails below 45 degrees in either loop at any point, and tests/test_loop.py runs it on the cell and holds its reading of two ideal two-pole loops to margins worked by hand (52.10 and 30.70 degrees). The step bench and the start-up bench in every signoff run, and studies/loop_kick.py on the extracted netlist.
    * - G2
      - With 20 nA tails and 2 pF, OUT is still at VDD 30 us after a 1 us ramp at all 15 points, with PG at 0.27 to 0.42 V and NG at 0.05 to 0.14 V.
@@ -252,8 +252,8 @@ The first form of the aid had two senses gated by MID, from IBIAS and from Y, wi
    * - U4
      - Loop A of the extracted cell rang at about 400 kHz with a damping ratio near 0.03 at -40 C, and in 32 of 100 mismatch samples at -40 C OUT was still oscillating 200 us after the ramp, by up to 91.7 mV peak to peak (ss, seed 19). The schematic settled in all 100 within 25.9 us.
      - Serious
-     - In part. CNG is an NMOS to VSS, whose capacitance holds over corners (finding G1), and RZA is 0.42/10 um. In 60 samples at ss, tt and sf, -40 C (seeds 1 to 20) on the extracted cell, 3 ring by more than 1 mV peak to peak between 60 and 80 us after the ramp, at most 2.6 mV (ss, seed 6), and that one decays to 0.017 mV peak to peak after 150 us (runs during the start-up issue, on the cell before MF was added). A step of 2 percent in IBIAS still takes 13.4 to 18.5 us to settle within 0.2 mV on the extracted cell against 2.3 to 5.5 us on the schematic (studies/loop_kick.py at commit 92eebdb), and the loop command, which runs on the schematic, does not see it.
-     - studies/loop_kick.py. The damping after extraction stands in signoff/pending (brief:study:loop_damping).
+     - CNG is an NMOS to VSS, whose capacitance holds over corners (finding G1). In 60 samples at ss, tt and sf, -40 C (seeds 1 to 20) on the extracted cell, 3 rang by more than 1 mV peak to peak between 60 and 80 us after the ramp, at most 2.6 mV (ss, seed 6), and that one decayed to 0.017 mV peak to peak after 150 us (runs during the start-up issue, on the cell before MF was added). The compensation and the amplifiers' rows of finding P1 damp loop A on the extracted cell: a step of 2 percent in IBIAS settles within 0.2 mV in 2.45 to 4.57 us (studies/loop_kick.py at commit 06a7d67).
+     - studies/loop_kick.py and the rows loop_margin and loop_stability (P1). A row that holds the damping stands in signoff/pending (brief:study:loop_damping).
    * - U5
      - Mismatch sample 1 at fs, 85 C needed source stepping for its DC solution, and the tool's run voided it because ngspice logs "True gmin stepping failed" before the source stepping that succeeds.
      - Costs margin
@@ -309,6 +309,11 @@ The first form of the aid had two senses gated by MID, from IBIAS and from Y, wi
      - Serious, not the aid's
      - None here. The held-code drift and the trim's range are the tracking centre trim issue.
      - The centre, startup_centre and centre_mc rows, which stand in signoff/pending.
+   * - P1
+     - Extracted loop A: 16 to 19 degrees at -40 C, none in samples 25, 35.
+     - Serious
+     - Short mirror wiring, forty CNG fingers, RZA 6 um, RZB 12 um, wider MATS: 48.4 degrees with 500 fF on IBIAS.
+     - Rows loop_margin, loop_stability.
 
 Feasibility run of the reference
 --------------------------------

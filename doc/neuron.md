@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -41,14 +41,29 @@ Both amplifiers are single-stage operational transconductance amplifiers with an
 PG sits 0.100 to 0.639 V below VDD over the corners (`pg_margin_v` of the trimmed bench, the signoff run). The cascode MB9 keeps MB8 at about the drain voltage of its diode MB7, so B's systematic offset stays small with PG near the rail, and the long mirror keeps B's gain there (finding G4 of the design review).
 
 ### Compensation
-Each loop has one dominant pole at its gate and a second pole at X or Y. Each gate carries a lead network, an NMOS capacitor to VSS in series with an NMOS resistor in triode, whose zero takes back part of the phase of the second pole:
+Each loop has one dominant pole at its gate and a second at the node that the gate's device drives, X for loop A and Y for loop B, where only that device's output conductance holds the voltage. Each gate carries a lead network, an NMOS capacitor to VSS in series with an NMOS resistor in triode. Above the network's zero the gate's impedance is the resistor, so the loop falls as one integrator on X or Y through its crossover, until the resistor meets the rest of the gate's capacitance:
 
 | Gate | Capacitor | Resistor |
 |---|---|---|
-| NG | CNG, nfet, eight fingers of 6/12 um, gate on NG, source and drain on ZA, body on VSS | RZA, nfet 0.42/10 um from ZA to VSS, gate on VDD |
-| PG | CPG, nfet, eight fingers of 5/8 um, gate on PG, source and drain on ZB | RZB, nfet 0.42/1 um from ZB to VSS, gate on VDD |
+| NG | CNG, nfet, forty fingers of 6/12 um, gate on NG, source and drain on ZA, body on VSS | RZA, nfet 0.42/6 um from ZA to VSS, gate on VDD |
+| PG | CPG, nfet, eight fingers of 5/8 um, gate on PG, source and drain on ZB | RZB, nfet 0.42/12 um from ZB to VSS, gate on VDD |
 
-CNG was a PMOS to VDD until the start-up bench ran on the extracted cell. With its gate at NG (0.31 to 0.50 V over corners) a PMOS to VDD is not in inversion when cold, and its capacitance fell to a third of its hot value, while an NMOS to VSS holds within 17 percent (studies/compensation_cap.py, one 6/12 um finger at NG's operating voltage):
+Loop A's crossover falls as the capacitance on X rises, and X carries the leg of biasref and its wiring beside the cell's own capacitance: on the extracted cell A's crossover lies at 151 to 296 kHz over the 15 points with no leg and at 106 to 175 kHz with the stand-in's 500 fF (Stand-ins for biasref, Loop stability). The zero must lie below the lowest crossover and the pole of RZA with NG's other capacitance above the highest. That capacitance is 0.75 to 1.6 pF between 0.1 and 1 MHz, mostly the gates of M4, M6 and M6B and NG's wiring (an AC run of NG's impedance on the schematic with the extracted wiring of commit 9b8bbd2 on it, the runner not committed), and the zero and the pole stand apart by the ratio of CNG to it whatever RZA is. CNG therefore has forty fingers, five times its earlier eight, and RZA places the zero between the two. RZB at 12 um puts loop B's zero below its crossover; loop B's ringing otherwise shows in loop A's gain near A's crossover, because both tails hang on NG. The boost tail MATS is four times as wide as it was with eight fingers of CNG, so that amplifier A slews into the larger capacitor as fast after the supply ramp (Start-up aid).
+
+The premise was run on the schematic with each net's wiring in the extracted netlist put on it as a capacitor to VSS, which reads lower margins than the extracted cell itself (studies/loop_wiring.py at commit 06a7d67, least over tt, ss, ff, sf and fs at -40 C and fs and sf at 85 C):
+
+| Compensation | Wiring of the mirror nodes | Leg on IBIAS (fF) | Least PM A (deg) | Least PM B (deg) |
+|---|---|---|---|---|
+| CNG 8 fingers, RZA 0.42/10 um, RZB 0.42/1 um | 61 to 70 fF (DA), 49 to 67 fF (DB) | 0 | 16.7 (fs, -40 C) | 18.8 (sf, -40 C) |
+| the same | the same | 500 | 8.6 (sf, -40 C) | 9.1 (sf, -40 C) |
+| the same | 11.0 to 11.6 fF (DA), 22.0 to 23.2 fF (DB) | 0 | 41.7 (fs, -40 C) | 31.1 (sf, -40 C) |
+| the same | the same | 500 | 19.8 (sf, -40 C) | 21.6 (sf, -40 C) |
+| as built | 11.0 to 11.6 fF (DA), 22.0 to 23.2 fF (DB) | 0 | 55.2 (fs, -40 C) | 38.4 (sf, -40 C) |
+| as built | the same | 500 | 42.6 (fs, -40 C) | 35.6 (sf, -40 C) |
+
+In the premise short wiring alone lifts loop A's least margin to 41.7 degrees without the leg but leaves 19.8 degrees with it, and the compensation gives 55.2 and 42.6 degrees. The extracted cell reads 48.38 and 47.90 degrees for A and B at the worst point with the leg (Loop stability).
+
+CNG is an NMOS to VSS. With its gate at NG (0.31 to 0.50 V over corners) a PMOS to VDD is not in inversion when cold, and its capacitance falls to a third of its hot value, while an NMOS to VSS holds within 17 percent (studies/compensation_cap.py, one 6/12 um finger at NG's operating voltage):
 
 | Point | NG (V) | PMOS to VDD (fF) | NMOS to VSS (fF) |
 |---|---|---|---|
@@ -60,14 +75,12 @@ CNG was a PMOS to VDD until the start-up bench ran on the extracted cell. With i
 | sf, 85 C | 0.306 | 369.5 | 375.1 |
 | fs, 85 C | 0.385 | 491.3 | 390.7 |
 
-With the PMOS, loop A of the extracted cell rang at about 400 kHz after the supply ramp at ss, -40 C, still 6.6 mV peak to peak at X between 40 and 50 us, and an added 1 pF on NG stopped it (runs of the start-up bench on the extracted netlist during this issue, the runner not committed). The NMOS takes the same area. RZA was lengthened from 1 to 10 um at the same time, which moves the zero down towards the crossover of loop A and cut the settling of OUT within 0.2 mV after a 2 percent step of IBIAS on the extracted cell from 13 to 40 us to 13 to 18 us (runs of that step on the extracted netlist during this issue). Loop stability gives what is left. The margins over corners and temperatures are given under Loop stability.
-
 ### Stand-ins for biasref
 Until `biasref` gives its shaped legs and its divider, every bench feeds IBIAS, MID and FBB from stand-ins in the bench, never in the cell. All hang from a source at VDD of their own, the leg supply, so that neither counts in the neuron's supply current. Like the PMOS output of a mirror, the IBIAS source gives out within 0.1 V of the leg supply (its current is scaled by the headroom over 0.1 V, limited to 1), so that IBIAS's node can't be driven above VDD while M6 is off. In the start-up bench the leg supply ramps with VDD.
 
 | Input | Stand-in | Pending row |
 |---|---|---|
-| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run) | brief:standin:ibias |
+| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run). 500 fF from IBIAS to VSS stands for the drain of a leg and its wiring: a line of metal 2 between neighbours at the least width and spacing carries 0.232 fF/um, 489 fF over the height of a column of eight of these neurons (studies/leg_wire.py with the cell's height of 263.36 um, at commit 06a7d67), which leaves 11 fF for the leg's own drain, not simulated | brief:standin:ibias |
 | MID | the middle tap of a divider of 1 Mohm in all, 500 kohm above and below it | brief:standin:mid |
 | FBB | the upper tap of the same divider, 7/8 of the leg supply | brief:standin:fbb |
 | Q1, Q3 | the taps at 1/4 and 3/4 of the same divider, whose segments are 125 kohm (leg supply to FBB), 125 kohm (to Q3), 250 kohm (to MID), 250 kohm (to Q1) and 250 kohm (to VSS) since the neuron bend issue | brief:standin:taps |
@@ -136,24 +149,25 @@ Both amplifier tails are mirrored from NG, so the loops have a state in which no
 | MSY | pfet 2/0.5 um | source Y, gate PG, drain SN | conducts while Y stands a threshold above PG |
 | MSX | pfet 2/0.5 um | source IBIAS, gate PG, drain SN | conducts while IBIAS's node stands a threshold above PG |
 | MSN | nfet 0.42/2 um | diode on SN | takes the senses' current |
-| MATS, MBTS | nfet, eight fingers of 0.42/2 um each | from SA and SB to VSS, gate SN | boost tails beside MAT and MBT |
+| MATS | nfet, eight fingers of 1.68/2 um | from SA to VSS, gate SN | boost tail beside MAT, 32 times MSN |
+| MBTS | nfet, eight fingers of 0.42/2 um | from SB to VSS, gate SN | boost tail beside MBT, 8 times MSN |
 | MF | nfet 0.42/4 um | drain VDD, gate IBIAS, source NG | lifts NG while IBIAS's node is high and NG low |
 
-After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and both amplifiers slew at up to eight times the senses' current. At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
+After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and the amplifiers slew at up to 32 (A) and 8 (B) times the senses' current. A's boost is the larger because it charges CNG's forty fingers. With MATS as wide as MBTS the extracted cell at ss, -40 C read 470 mV below the centre 80 us after the ramp, and with MATS three times as wide 13.6 mV (the start-up bench on an extracted netlist of the loop repair's layout with RZB at 1 um, MATS's fingers repeated, the runner not committed); as built it reads -6.67 mV (the loop repair's signoff run). At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
 
-What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 92eebdb, pA):
+What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 06a7d67, pA):
 
-| Point | Senses MSY and MSX | Follower MF | Diode MSN | 16 boost fingers | Tails MAT and MBT |
+| Point | Senses MSY and MSX | Follower MF | Diode MSN | Boost tails MATS and MBTS | Tails MAT and MBT |
 |---|---|---|---|---|---|
-| tt, -40 C | 0.01 | 0.00 | 1.39 | 21.4 | 21719 |
-| tt, 27 C | 0.37 | 0.11 | 2.06 | 34.8 | 20183 |
-| tt, 85 C | 3.75 | 9.86 | 5.65 | 110.1 | 18760 |
-| ss, 85 C | 2.81 | 1.82 | 4.63 | 82.5 | 16580 |
-| ff, 85 C | 5.03 | 50.90 | 7.03 | 161.5 | 20974 |
-| sf, 85 C | 2.90 | 84.27 | 4.98 | 147.7 | 18252 |
-| fs, 85 C | 5.06 | 1.09 | 6.79 | 117.2 | 19293 |
+| tt, -40 C | 0.01 | 0.00 | 1.39 | 46.3 | 40525 |
+| tt, 27 C | 0.30 | 0.64 | 1.99 | 74.3 | 34139 |
+| tt, 85 C | 3.04 | 55.21 | 4.96 | 227.8 | 30418 |
+| ss, 85 C | 2.31 | 10.46 | 4.14 | 199.1 | 27109 |
+| ff, 85 C | 4.01 | 270.52 | 6.02 | 293.1 | 33783 |
+| sf, 85 C | 2.33 | 432.32 | 4.42 | 279.2 | 29551 |
+| fs, 85 C | 4.13 | 6.20 | 5.89 | 274.7 | 31339 |
 
-At every point the aid passes under 0.25 nA, against about 20 nA in the two tails it stands beside. Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and MF passes up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during this issue). The trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, reads the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during this issue, the runner not committed).
+At every point the aid passes under 0.75 nA, against 27 to 44 nA in the two tails it stands beside over the 15 points; MF passes the most, 432 pA at sf, 85 C. Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and MF passes up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during this issue). The trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, reads the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during this issue, the runner not committed).
 
 ## Design choices
 
@@ -253,29 +267,35 @@ The loop command and the trimmed bench of the signoff run read the same margins 
 
 ## Loop stability
 
-The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a time at its amplifier's output, with the other loop closed and every gate load in place, and reads the loop gain by double injection (a voltage run and a current run, combined as Middlebrook's). It runs on a variant of the cell with both amplifier outputs brought out, rendered from the same template, so it runs on the schematic only. The command prints the phase margin, DC loop gain and crossover of both loops and both gate margins at all 15 points, and fails when a figure falls below the design's own floor: 45 degrees in either loop, 40 dB of DC loop gain in B and 50 mV from either gate to its rail.
+The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a time at its amplifier's output, with the other loop closed and every gate load in place, and reads the loop gain by double injection (a voltage run and a current run, combined as Middlebrook's). The centre code is found at 27 C with no input and held, as on a trimmed die, and IBIAS carries the stand-in's 500 fF. On the schematic the bench runs on a variant of the cell with both amplifier outputs brought out as NGD and PGD, rendered from the same template. With `--extracted` it runs on the netlist that signoff extracted, made into the same variant by moving the drains of the four output fingers (MA5 and MA8 on NG, MB5 and MB9 on PG), which are found by their connections and sizes because extraction renumbers them. signoff runs the same bench on its own extraction through the command bench `loop` (`pastrimsizer loop --signoff`). The command prints the phase margin, DC loop gain and crossover of both loops and both gate margins at all 15 points, and fails when a figure falls below the design's own floor: 45 degrees in either loop, 40 dB of DC loop gain in B and 50 mV from either gate to its rail. The rows loop_margin and loop_stability of signoff/activation.toml hold loop A's margin at 45 degrees at every corner and temperature, and above zero in 40 samples at tt, -40 C, where the margin is least.
 
-| Corner | Temp (C) | PM A (deg) | PM B (deg) | DC gain A (dB) | DC gain B (dB) | Crossover A (MHz) | Crossover B (MHz) |
+Both loops on the extracted cell (`pastrimsizer loop --extracted` on the netlists of the loop repair's signoff run):
+
+| Corner | Temp (C) | PM A (deg) | PM B (deg) | DC gain A (dB) | DC gain B (dB) | Crossover A (kHz) | Crossover B (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 68.46 | 65.19 | 65.24 | 69.60 | 0.754 | 0.190 |
-| tt | 27 | 70.76 | 67.99 | 63.82 | 68.98 | 0.619 | 0.144 |
-| tt | 85 | 74.18 | 69.13 | 51.50 | 65.38 | 0.505 | 0.117 |
-| ss | -40 | 68.03 | 59.87 | 65.63 | 68.61 | 0.678 | 0.207 |
-| ss | 27 | 70.64 | 66.47 | 64.56 | 69.53 | 0.549 | 0.138 |
-| ss | 85 | 74.13 | 68.39 | 59.27 | 68.25 | 0.442 | 0.108 |
-| ff | -40 | 68.83 | 67.38 | 64.88 | 69.75 | 0.836 | 0.192 |
-| ff | 27 | 70.99 | 68.77 | 62.01 | 66.89 | 0.692 | 0.152 |
-| ff | 85 | 77.91 | 69.90 | 40.38 | 56.67 | 0.550 | 0.125 |
-| sf | -40 | 76.11 | **59.63** | 65.15 | 69.80 | 0.647 | 0.232 |
-| sf | 27 | 77.74 | 66.84 | 60.39 | 69.79 | 0.538 | 0.151 |
-| sf | 85 | 81.14 | 68.75 | 34.72 | 68.91 | 0.437 | 0.119 |
-| fs | -40 | **60.84** | 67.63 | 65.30 | 67.78 | 0.849 | 0.171 |
-| fs | 27 | 64.12 | 68.43 | 63.80 | 63.52 | 0.699 | 0.141 |
-| fs | 85 | 81.74 | 71.63 | 56.32 | **44.28** | 0.494 | 0.110 |
+| tt | -40 | 49.28 | 52.58 | 66.13 | 70.73 | 164 | 131 |
+| tt | 27 | 52.61 | 59.00 | 63.86 | 69.89 | 133 | 94 |
+| tt | 85 | 55.88 | 62.59 | 44.44 | 65.84 | 114 | 74 |
+| ss | -40 | 49.49 | 50.11 | 66.50 | 69.33 | 157 | 127 |
+| ss | 27 | 53.41 | 58.71 | 65.05 | 70.47 | 125 | 88 |
+| ss | 85 | 56.90 | 62.89 | 54.77 | 68.99 | 106 | 67 |
+| ff | -40 | **48.38** | 53.16 | 65.81 | 71.00 | 172 | 138 |
+| ff | 27 | 51.48 | 58.61 | 60.14 | 67.56 | 141 | 101 |
+| ff | 85 | 55.71 | 62.49 | 32.85 | 56.23 | 123 | 80 |
+| sf | -40 | 50.07 | **47.90** | 65.89 | 71.05 | 154 | 139 |
+| sf | 27 | 53.95 | 57.71 | 56.62 | 70.81 | 124 | 94 |
+| sf | 85 | 58.99 | 62.00 | 27.24 | 69.76 | 108 | 73 |
+| fs | -40 | 48.43 | 56.28 | 66.35 | 68.31 | 175 | 124 |
+| fs | 27 | 50.91 | 59.68 | 64.70 | 63.70 | 143 | 95 |
+| fs | 85 | 56.81 | 66.03 | 56.69 | **42.99** | 117 | 70 |
 
-The least value of each column that has a floor is in bold (the loop command, before the body trim). With the trim and IBIAS at 0.78 uA the least figures are 59.80 degrees for A (fs, -40 C), 60.16 degrees for B (sf, -40 C) and 43.03 dB of B's DC loop gain (fs, 85 C), all above the command's floors (the trim's loop command). With the mismatch sizing they are 60.02 degrees for A (fs, -40 C), 53.81 degrees for B (sf, -40 C) and 42.99 dB (fs, 85 C) (`pastrimsizer loop` on the cell of commit f2af475). With the followers of the bend they are 60.07 degrees (fs, -40 C), 53.78 degrees (sf, -40 C) and 42.99 dB (fs, 85 C), and A's DC loop gain at sf, 85 C reads 27.2 dB, which has no floor in the command (`pastrimsizer loop` on the cell of commit c3a71c8); M1B and M2C now hang on NG beside MF, and these runs do not isolate the cause of the lower gain. The sizing also quadruples the drain junction of M6B on Y, loop B's input node, which these runs do not isolate as the cause of B's lower margin. The schematic carries the junction areas that extraction gives each finger, without which the command read 9 degrees more for A at ss, -40 C. B's DC loop gain falls at fs, 85 C, where PG is nearest the rail and leaves MB5 0.1 V of source-drain voltage. A's DC loop gain falls to 34.7 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; the centre there reads +1.82 mV, as before MF was added (the signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees). The step bench on the extracted cell settles in at most 0.64 us (fs, 85 C, the signoff run).
+The least value of each column that has a floor is in bold. ss_rlow and ff_rhigh read the same as ss and ff in the signoff run's loop_margin row, because the neuron holds no passive device. On the schematic the same command reads at least 48.52 degrees for A (fs, -40 C) and 60.52 degrees for B (ss, -40 C), with crossovers of 141 to 232 kHz (A) and 126 to 258 kHz (B). Against the schematic, the extracted cell reads loop A between 0.9 degrees more and 4.2 degrees less at the 15 points, and loop B 10.4 to 17.0 degrees less, because B's mirror nodes carry twice the wiring of A's (Layout). The DC loop gains and the gate margins are the schematic's within 0.01 dB and 1 mV. A's DC loop gain falls to 27.2 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; no floor is set on it, and the centre there reads +1.21 mV (the loop repair's signoff run).
 
-The extracted cell is less damped than the schematic. After a step of 2 percent in IBIAS at zero input, OUT comes within 0.2 mV of its final value in 2.3 to 5.5 us on the schematic and in 13.4 to 18.5 us on the extracted netlist of the signoff run, over the 15 points (studies/loop_kick.py at commit 92eebdb). Runs during this issue that took the extracted wiring capacitance off one net at a time found most of the difference on amplifier A's nodes (IBIAS and its mirror nodes DA1 to DA3), whose gates are small (0.5/1 um), so that some femtofarads of wiring lower their poles towards A's crossover. The loop command runs on the schematic and does not see this, and it stands in signoff/pending (brief:study:loop_damping).
+Under mismatch at tt, -40 C, loop A reads 35.93 to 64.42 degrees in the row's 40 samples, least at sample 7 (the loop repair's signoff run). The tool's bench on the same netlist reads 35.93 to 65.30 degrees for A and 44.86 to 59.79 degrees for B in samples 1 to 130, with a median of 49.77 degrees for A; samples 25 and 35, which had no margin on the cell of commit 9b8bbd2, read 48.98 and 52.28 degrees (runs of `loop.run_point` on the extracted netlist during the loop repair, the runner not committed).
+
+With no leg on IBIAS, as for a neuron beside the reference, the extracted cell reads 64.17 to 80.00 degrees for A and 50.23 to 67.17 degrees for B, and A's crossover lies at 151 to 296 kHz, against 106 to 175 kHz with the leg (the loop bench with the stand-in's capacitance set to 0 on the netlists of the loop repair's signoff run, the runner not committed).
+
+A step of 2 percent in IBIAS at zero input settles within 0.2 mV of OUT's final value in 2.45 to 4.57 us at the 15 points, with a largest excursion of 0.79 to 1.04 mV (studies/loop_kick.py on the netlists of the loop repair's signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees), and the extracted variant by a test that renumbers the schematic's fingers and swaps their diffusions as extraction does and finds the same four fingers moved.
 
 ## Start-up
 
@@ -371,7 +391,7 @@ The slope budget, against the row's 10 percent, at -40 C, where the spread is wi
 | the reference's shaped leg | 3 percent | the reference_current row's window |
 | sum | 15.6 percent, and 13.5 percent with the share of M3 and M5 alone | |
 
-The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stood in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts). In the bend's signoff run, whose layout draws other samples, it reads 1.160 to 1.345 V/uA with no value outside, and its pending row is gone; the budget above still does not close, so a layout that draws other samples may miss it again, and the row then fails CI.
+The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stood in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts). In the loop repair's signoff run, whose layout draws other samples, it reads 1.172 to 1.482 V/uA with 3 of 60 values outside, all of sample 10 (Results), where the bend's signoff run read 1.160 to 1.345 V/uA with none outside. The budget above does not close, so whether 20 samples hold the row depends on the draw, and the locked pending list no longer admits the row.
 
 ## Simulation notes
 
@@ -450,40 +470,40 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 25 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take two rows of 48 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first row, and M6B M4 M6 M6 M4 M6B in the second), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CNG and CPG take two NMOS rows each, CB2's two fingers end the rows of CPG, M2 stands beside its diode M2D in a row of their own, M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3, MPD stands beside M2B and M2C beside M1B, and the boost tails, MSN and MF take a row of their own; the senses MSY and MSX stand in the amplifiers' PMOS row. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 33 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take two rows of 48 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first row, and M6B M4 M6 M6 M4 M6B in the second), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CPG takes two NMOS rows, which CB2's two fingers end, and CNG ten, followed by a row of RZB, RZA, MXN, M1B and M2C. M2 stands beside its diode M2D in a row of their own, and M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3. The amplifiers stand at the boundary of the two regions: the last three NMOS rows hold the tails with their boost tails, MSN, MF and the trim's inverters, then B's input pair with MB7 to MB9, then A's input pair with MA7 and MA8, and the first two PMOS rows hold A's mirror beside the senses MSY and MSX, then B's mirror beside the well switches. MPD and M2B stand beside the trim's inverters' PMOS in the row of M3 and M5. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). With the followers on the taps and CB2 on VB2 it settles in at most 0.73 us (ss_rlow, 85 C, the bend's signoff run).
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names the amplifiers' mirror nodes DA1 to DA3 and DB1 to DB3 near nets: each takes a trunk of its own just right of the rows that it joins, where those rows end short of the others, so that its tracks run a few um. In the extracted netlist DA1 to DA3 carry 11.0 to 11.6 fF of wiring and DB1 to DB3 22.0 to 23.2 fF (the loop repair's signoff run), against 61.0 to 69.8 fF and 49.2 to 66.9 fF with every trunk beside the ring (the signoff run of commit 9b8bbd2); the wiring of a mirror node sets a pole near its loop's crossover (Compensation). The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). The step now settles in at most 0.63 us (sf, -40 C, the loop repair's signoff run).
 
-| Check | Result (the bend's signoff run) |
+| Check | Result (the loop repair's signoff run) |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 18764 um2, against the 400 um2 stretch row (17157 um2 before the bend, 14544 um2 before the mismatch sizing, 10743 um2 before the trim) |
+| Area | 24666 um2 (93.66 by 263.36 um), against the 400 um2 stretch row; 18764 um2 with eight fingers of CNG (the bend's signoff run) |
 
 ## Results
 
-All figures are from the bend's signoff run (the cell of commit c3a71c8), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8 (studies/bend.py on the same netlists, doc/bend.md).
+All figures are from the loop repair's signoff run (the cell of commit 06a7d67), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8.
 
-| Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) |
-|---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | 17.1 | -3.67 | 1.257 | 1.423 | 0.63 |
-| tt | 27 | 8 | 11.4 | -0.92 | 1.258 | 1.646 | 0.67 |
-| tt | 85 | 8 | 15.8 | +1.36 | 1.253 | 1.843 | 0.71 |
-| ss | -40 | 8 | 22.9 | -5.52 | 1.267 | 1.411 | 0.66 |
-| ss | 27 | 8 | 16.5 | -1.99 | 1.269 | 1.634 | 0.69 |
-| ss | 85 | 8 | 14.5 | +0.22 | 1.264 | 1.829 | 0.73 |
-| ff | -40 | 8 | 12.5 | -2.41 | 1.249 | 1.436 | 0.62 |
-| ff | 27 | 8 | 9.7 | +0.17 | 1.250 | 1.660 | 0.66 |
-| ff | 85 | 8 | 17.0 | +3.28 | 1.242 | 1.862 | 0.69 |
-| sf | -40 | 8 | 13.0 | -3.11 | 1.238 | 1.420 | 0.69 |
-| sf | 27 | 8 | 8.6 | -0.79 | 1.239 | 1.643 | 0.66 |
-| sf | 85 | 8 | 17.2 | +1.21 | 1.232 | 1.842 | 0.69 |
-| fs | -40 | 8 | 23.5 | -5.30 | 1.285 | 1.425 | 0.65 |
-| fs | 27 | 8 | 15.7 | -0.82 | 1.284 | 1.650 | 0.69 |
-| fs | 85 | 8 | 14.5 | +5.93 | 1.275 | 1.862 | 0.72 |
+| Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) | PM A (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 8 | 17.1 | -3.67 | 1.257 | 1.423 | 0.58 | 49.28 |
+| tt | 27 | 8 | 11.4 | -0.92 | 1.258 | 1.646 | 0.59 | 52.61 |
+| tt | 85 | 8 | 15.8 | +1.36 | 1.253 | 1.843 | 0.59 | 55.88 |
+| ss | -40 | 8 | 22.9 | -5.52 | 1.267 | 1.411 | 0.61 | 49.49 |
+| ss | 27 | 8 | 16.5 | -1.99 | 1.269 | 1.634 | 0.61 | 53.41 |
+| ss | 85 | 8 | 14.5 | +0.22 | 1.264 | 1.829 | 0.61 | 56.90 |
+| ff | -40 | 8 | 12.5 | -2.41 | 1.249 | 1.436 | 0.56 | 48.38 |
+| ff | 27 | 8 | 9.7 | +0.17 | 1.250 | 1.660 | 0.58 | 51.48 |
+| ff | 85 | 8 | 17.0 | +3.28 | 1.242 | 1.862 | 0.59 | 55.71 |
+| sf | -40 | 8 | 13.0 | -3.11 | 1.238 | 1.420 | 0.63 | 50.07 |
+| sf | 27 | 8 | 8.6 | -0.79 | 1.239 | 1.643 | 0.60 | 53.95 |
+| sf | 85 | 8 | 17.2 | +1.21 | 1.232 | 1.842 | 0.60 | 58.99 |
+| fs | -40 | 8 | 23.5 | -5.30 | 1.285 | 1.425 | 0.57 | 48.43 |
+| fs | 27 | 8 | 15.7 | -0.82 | 1.284 | 1.650 | 0.59 | 50.91 |
+| fs | 85 | 8 | 14.5 | +5.93 | 1.275 | 1.862 | 0.60 | 56.81 |
 
-ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device, except the settling at ss_rlow, 85 C (0.73 us).
+ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device. The DC figures read as in the bend's signoff run at the precision of the table, because the compensation carries no DC current.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -491,18 +511,18 @@ ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no pas
 | centre | within 10 mV | -5.52 and +5.93 mV (ss, -40 C and fs, 85 C) | met |
 | slope | 1.125 to 1.375 V/uA | 1.232 and 1.285 V/uA (sf, 85 C and fs, -40 C) | met |
 | supply_current | at most 2 uA | 1.862 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.73 us (ss_rlow, 85 C) | met |
-| startup_centre (the project's) | within 10 mV | -6.51 and +5.90 mV (ss, -40 C and fs, 85 C) | met |
-| startup_supply (the project's) | at most 2 uA | 1.864 uA (ff_rhigh, 85 C) | met |
-| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.66 mV (-30 nA) and +1.85 mV (+30 nA) | met |
-| worst_deviation_mc | at most 60 mV | 117.6 mV (tt, -40 C, sample 3) | missed, pending, out of reach in this circuit while centre_mc is |
-| centre_mc | within 10 mV | -116.39 mV (tt, -40 C, sample 3) | missed, pending, out of reach in this circuit |
-| slope_mc | 1.125 to 1.375 V/uA | 1.160 and 1.345 V/uA (sample 8, 85 C and sample 20, -40 C) | met in these samples |
+| settling | at most 2 us | 0.63 us (sf, -40 C) | met |
+| startup_centre (the project's) | within 10 mV | -6.67 and +5.91 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.873 uA (fs, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.66 mV (-30 nA) and +1.84 mV (+30 nA) | met |
+| loop_margin (the project's) | at least 45 degrees | 48.38 degrees (ff, -40 C) | met |
+| loop_stability (the project's, tt, -40 C, 40 samples) | above 0 degrees | 35.93 degrees (sample 7) | met |
+| worst_deviation_mc | at most 60 mV | 80.5 mV (tt, 27 C, sample 14) | missed, pending, out of reach in this circuit while centre_mc is |
+| centre_mc | within 10 mV | -76.94 mV (tt, 27 C, sample 14) | missed, pending, out of reach in this circuit |
+| slope_mc | 1.125 to 1.375 V/uA | **1.482** V/uA (tt, -40 C, sample 10) and 1.172 V/uA (sample 4, -40 C) | **missed**, 3 of 60 values outside |
 | half_supply (stretch) | at most 30 mV | 410.7 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 18764 um2 | missed |
+| neuron_area (stretch) | at most 400 um2 | 24666 um2 | missed |
 
-The worst deviation holds at every item since the followers' diodes moved onto the taps; the sizing's signoff run (commit f2af475) read 174.6 mV at fs, -40 C with the diodes referred to the rails. doc/bend.md gives the error against the input and by region.
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, and Magic's order changes with any change of the layout (a change of RZA's length alone moved 51 of 272 devices of the cell of commit 9b8bbd2 in the extracted netlist, during the loop repair), so this run's samples are not those of the bend's signoff run. centre_mc has 16 of 60 values outside, slope_mc 3 and worst_deviation_mc 7, where the bend's signoff run had 18, 0 and 6. Every item of worst_deviation_mc outside lies in samples 1, 13 and 14, whose centre at 27 C stands at -69.3, -52.0 and -76.9 mV at code 15, beyond the trim's range, and the worst deviation of a sample can't be less than its centre's offset. The 16 samples whose centre the trim brings within the row at 27 C read at most 40.3 mV (sample 18). The three values of slope_mc outside are sample 10 at all three temperatures (1.482, 1.442 and 1.407 V/uA), a sample whose centre the trim also leaves outside the row (-22.7 mV at code 15 at 27 C). The slope's spread is that of Slope under mismatch, whose budget does not close: the trimmed bench at tt, -40 C in samples 1 to 60 reads a slope sigma of 4.99 percent with 3 values outside on the extracted cell of commit 9b8bbd2, whose first 20 samples held the row, and 5.40 percent with 1 value outside in samples 1 to 60 of this cell (runs of the trimmed bench on both netlists during the loop repair, the runner not committed).
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, so this run's samples are not those of the sizing's signoff run. centre_mc has 18 of 60 values outside, slope_mc none and worst_deviation_mc 6, where the sizing's signoff run had 24, 1 and 30. slope_mc, which doc/mismatch_sizing.md's budget shows out of reach for a sigma of about 4 percent, holds in these 20 samples (1.160 to 1.345 V/uA), and its pending row is gone; a layout that draws other samples may miss it again. Every item of worst_deviation_mc outside lies in samples 3 and 8, whose centre at 27 C stands at -109.4 and +76.9 mV, beyond the trim's range, and the worst deviation of a sample can't be less than its centre's offset. The 14 samples whose centre the trim brings within the row at 27 C read at most 31.5 mV, and the four others whose centre the trim leaves outside it, within 45.9 mV, at most 50.4 mV (doc/attempts/bend_1_taps.md).
-
-The planted faults are caught (the bend's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
+The planted faults are caught (the loop repair's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
