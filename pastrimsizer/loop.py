@@ -19,6 +19,8 @@ FIGURES = ("pm_a_deg", "pm_b_deg", "gain_a_db", "gain_b_db", "crossover_a_hz", "
            "pg_margin_v", "ng_margin_v")
 # the figures of which the table names the least value and where it was read
 LEAST = ("pm_a_deg", "pm_b_deg", "gain_b_db", "pg_margin_v", "ng_margin_v")
+# the nets that the loop variant adds to the cell's ports, in the order of its .subckt line
+OPENINGS = ("NGD", "NG", "PGD", "PG")
 # the design's own floors, not rows of the specification: 45 degrees of phase margin in each loop
 # (design review, finding G1), 40 dB of DC loop gain in B (finding G4) and 50 mV between each gate and
 # its rail (finding F3); the command fails when the least value of a figure lies below its floor
@@ -42,15 +44,15 @@ def run_point(cell_path, folder, process, temp, **corner):
 
 
 def transistors(text, cell):
-    """The transistor lines of .subckt cell in text, as (index, words), with the subcircuit's first and last
-    line index; ValueError where the cell is missing or unterminated."""
+    """The lines of text, the indices of the .subckt cell line and of its .ends, and the transistor lines between
+    them as (index, words); ValueError where the cell is missing or unterminated."""
     lines = text.splitlines()
-    start = next((k for k, line in enumerate(lines)
-                  if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == cell), None)
+    heads = [line.split()[:2] for line in lines]
+    start = next((k for k, head in enumerate(heads) if len(head) == 2 and head[0].lower() == ".subckt"
+                  and head[1] == cell), None)
     if start is None:
         raise ValueError(f"the netlist has no .subckt {cell}")
-    end = next((k for k in range(start + 1, len(lines)) if lines[k].split()[:1] == [".ends"]
-                or lines[k].lower().startswith(".ends")), None)
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].lower().startswith(".ends")), None)
     if end is None:
         raise ValueError(f"the .subckt {cell} of the netlist has no .ends")
     found = []
@@ -95,9 +97,8 @@ def open_cell(text, cell="neuron"):
     added as ports in the order of the schematic's variant."""
     lines, start, end, found = transistors(text, cell)
     nets = {word.lower() for _, words in found for word in words[1:5]}
-    moves = openings()
-    added = []
-    for (sign, old, new), count in moves.items():
+    opened = set()
+    for (sign, old, new), count in openings().items():
         if new.lower() in nets:
             raise ValueError(f"the netlist already has a net {new}")
         hits = [(k, words) for k, words in found if signature(words) == sign]
@@ -108,15 +109,12 @@ def open_cell(text, cell="neuron"):
         for k, words in hits:
             place = 1 if words[1].lower() == old else 3
             lines[k] = " ".join(words[:place] + [new] + words[place + 1:])
-        added += [pair for pair in ((new, old.upper()),) if pair not in added]
+        opened |= {old.upper(), new}
+    if opened != set(OPENINGS):
+        raise ValueError(f"the loop variant opens {', '.join(sorted(opened))}, not NG and PG")
     ports = lines[start].split()[2:]
-    order = ["NGD", "NG", "PGD", "PG"]
-    extra = sorted({name for pair in added for name in pair}, key=lambda name: order.index(name)
-                   if name in order else len(order))
-    if extra != order:
-        raise ValueError(f"the loop variant opens {', '.join(extra)}, not NG and PG")
-    body = lines[start + 1:end]
-    return "\n".join([f".subckt neuron_loop {' '.join(ports + order)}", *body, ".ends neuron_loop"]) + "\n"
+    return "\n".join([f".subckt neuron_loop {' '.join(ports + list(OPENINGS))}", *lines[start + 1:end],
+                      ".ends neuron_loop"]) + "\n"
 
 
 def least(results, figure):
