@@ -18,7 +18,7 @@ Both run on Python 3.11. The first make target to run creates the virtual enviro
 
 The machine must have ngspice 45, Magic 8.3, netgen, KLayout and `signoff` on its PATH and the sky130A kit in $PDK_ROOT. `.ci/run` does all of the above from an empty HOME, prints the version of `.venv/bin/python` and signoff/pending.
 
-`.ci/run` must end within 60 minutes, also on a 2-core machine. On a clean clone on the 8-core development machine it took 115.8 CPU-minutes and 21 min 19 s at commit b76be00, and 44.4 CPU-minutes and 9 min 23 s at commit eb177f8, where the trimmed bench began to sweep its input as a slow transient ramp instead of a DC sweep (doc/neuron.md, Simulation notes, which also gives the cost of each bench per run). The run at b76be00 shared the machine with other runs. Pinned to 2 of the cores (`taskset -c 0,1`), .ci/run at commit 40d81b8 took 20 min 25 s and 36.6 CPU-minutes on a clean clone, of which the tests took 3 min 46 s, the spec check 11 min 48 s and the faults 4 min 28 s. At commit 27b6d1f, on a clean clone on another 8-core machine, it took 47 min, of which the tests took 14 min 40 s, the spec check 868 s and the faults 643 s; on the same machine the spec check of commit 9b8bbd2 took 606 s and 75.0 CPU-minutes (`signoff run signoff/activation.toml --only spec`), so that machine runs the benches about 2.6 times as slowly as the one of commit 9b8bbd2's figures. No 2-core run of commit 27b6d1f was made.
+`.ci/run` must end within 60 minutes, also on a 2-core machine. On a clean clone on the 8-core development machine it took 115.8 CPU-minutes and 21 min 19 s at commit b76be00, and 44.4 CPU-minutes and 9 min 23 s at commit eb177f8, where the trimmed bench began to sweep its input as a slow transient ramp instead of a DC sweep (doc/neuron.md, Simulation notes, which also gives the cost of each bench per run). The run at b76be00 shared the machine with other runs. Pinned to 2 of the cores (`taskset -c 0,1`), .ci/run at commit 40d81b8 took 20 min 25 s and 36.6 CPU-minutes on a clean clone, of which the tests took 3 min 46 s, the spec check 11 min 48 s and the faults 4 min 28 s. At commit 27b6d1f, on a clean clone on another 8-core machine, it took 47 min, of which the tests took 14 min 40 s, the spec check 868 s and the faults 643 s; on the same machine the spec check of commit 9b8bbd2 took 606 s and 75.0 CPU-minutes (`signoff run signoff/activation.toml --only spec`), against 234 s on the machine of the CI row of the plan's budgets (pastrimsizer architecture, Budgets), about 2.6 times as fast. No 2-core run of commit 27b6d1f was made.
 
 ## Layout of the repository
 
