@@ -12,7 +12,7 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from pastrimsizer import netlist, spice  # noqa: E402
+from pastrimsizer import loop, netlist, spice  # noqa: E402
 
 POINTS = (("tt", -40), ("ss", -40), ("ff", -40), ("sf", -40), ("fs", -40), ("fs", 85), ("sf", 85))
 LEG = ".param ibias_cap = 500f"
@@ -50,12 +50,6 @@ def with_leg(bench_text, femtofarads):
     return bench_text.replace(LEG, f".param ibias_cap = {femtofarads:g}f")
 
 
-def least(figures, name):
-    """The least value of a figure over the points and the point that reads it; the first point on a tie."""
-    point = min(figures, key=lambda key: figures[key][name])
-    return figures[point][name], point
-
-
 def main():
     bench = netlist.render_bench("loop")
     runs = {}
@@ -73,7 +67,7 @@ def main():
                 figures = {point: {name: runs[case, leg, point].result()[name][0] for name in ("pm_a_deg", "pm_b_deg")}
                            for point in POINTS}
                 cells = [f"{value:6.1f} at {point[0]} {point[1]:3d} C"
-                         for value, point in (least(figures, "pm_a_deg"), least(figures, "pm_b_deg"))]
+                         for point, value in (loop.least(figures, "pm_a_deg"), loop.least(figures, "pm_b_deg"))]
                 print(f"{case:41s} {leg:8d}  {cells[0]:21s}  {cells[1]}")
     return 0
 

@@ -142,7 +142,6 @@ def test_layout_with_a_pdk_root_that_holds_no_sky130a(tmp_path):
     assert not (folder / "build").exists()
 
 
-
 def test_loop_on_an_extracted_netlist_that_is_not_there_is_one_line(tmp_path):
     line = error_line(command(project(tmp_path), "loop", "--extracted"))
     assert line == ("pastrimsizer loop: build/signoff/activation/netlists/neuron.spice does not exist; "

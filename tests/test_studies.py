@@ -725,14 +725,6 @@ def test_loop_wiring_sets_the_leg_and_fails_without_the_stand_in_line():
         module.with_leg(bench.replace(module.LEG, ""), 0)
 
 
-@pytest.mark.parametrize("first, second, where", [(40.0, 50.0, ("tt", -40)), (50.0, 40.0, ("fs", 85)),
-                                                  (40.0, 40.0, ("tt", -40))])
-def test_loop_wiring_least_takes_the_smaller_in_either_order(first, second, where):
-    module = study("loop_wiring")
-    figures = {("tt", -40): {"pm_a_deg": first}, ("fs", 85): {"pm_a_deg": second}}
-    assert module.least(figures, "pm_a_deg") == (40.0, where)
-
-
 @pytest.mark.parametrize("word, farads", [("0.11364p", 0.11364e-12), ("41.3975f", 41.3975e-15), ("500a", 5e-16)])
 def test_leg_wire_reads_capacitances_with_their_units(word, farads):
     assert study("leg_wire").farads(word) == pytest.approx(farads)
