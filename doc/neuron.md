@@ -167,7 +167,7 @@ What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 06
 | sf, 85 C | 2.33 | 432.32 | 4.42 | 279.2 | 29551 |
 | fs, 85 C | 4.13 | 6.20 | 5.89 | 274.7 | 31339 |
 
-At every point the aid passes under 0.75 nA, against 27 to 44 nA in the two tails it stands beside over the 15 points; MF passes the most, 432 pA at sf, 85 C. Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and MF passes up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during this issue). The trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, reads the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during this issue, the runner not committed).
+At every point the aid passes under 0.75 nA, against 27 to 44 nA in the two tails it stands beside over the 15 points; MF passes the most, 432 pA at sf, 85 C. Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and on the cell of commit 92eebdb, where MF passed 84 pA at sf, 85 C without mismatch, it passed up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during the start-up issue). On that cell the trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, read the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during the start-up issue, the runner not committed). Neither was run again on the present cell, whose MF passes 432 pA at sf, 85 C without mismatch and whose boost tail MATS is four times as wide.
 
 ## Design choices
 
