@@ -1,8 +1,8 @@
 """Study: the phase margins of both programming loops on the schematic with the wiring of the extracted cell as
 capacitors to VSS, at the -40 C corners and at fs and sf, 85 C, with the leg's capacitance on IBIAS taken out
-(0 fF) and as the stand-in has it (500 fF). Each case gives the compensation and the wiring of the mirror nodes:
-the compensation of commit 9b8bbd2 with that commit's wiring, the same compensation with the mirror nodes as the
-built layout wires them, and the built compensation.
+(0 fF) and at 500 fF, which the stand-in held until the slope repair. Each case gives the compensation and the
+wiring of the mirror nodes: the compensation of commit 9b8bbd2 with that commit's wiring, the same compensation with
+the mirror nodes as the built layout wires them, and the built compensation.
 Run: .venv/bin/python studies/loop_wiring.py  (about three minutes on two cores)
 """
 
@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import loop, netlist, spice  # noqa: E402
 
 POINTS = (("tt", -40), ("ss", -40), ("ff", -40), ("sf", -40), ("fs", -40), ("fs", 85), ("sf", 85))
-LEG = ".param ibias_cap = 500f"
+LEG = ".param ibias_cap = 550f"
 # the compensation and the start-up boost of commit 9b8bbd2
 BEFORE = {"CNG": {"fingers": 8}, "RZA": {"l": 10}, "RZB": {"l": 1}, "MATS": {"w": 0.42}}
 # wiring to VSS in fF, from the netlist that signoff extracted at commit 9b8bbd2: each net's capacitance to every

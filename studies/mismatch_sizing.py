@@ -68,7 +68,8 @@ def applied(changes):
     return {device: fields for device, fields in changes.items() if device != FOLLOWER_BIAS}
 
 
-# the sizings tried. "before" is the cell of commit 1967d10 and "chosen" the cell that follows this study. The
+# the sizings tried. "before" is the cell of commit 1967d10 and "chosen" the cell that followed this study, until the
+# slope repair doubled M4, M6 and M6B and took MBT to six fingers (studies/slope_spread.py). The
 # first three widen M4, M6 and M6B alone, which leaves the devices mirrored from NG with a half, a quarter and an
 # eighth of their current; the "mirrored" ones widen those devices as well
 SIZINGS = {

@@ -536,9 +536,11 @@ def test_sizing_worst_picks_least_and_greatest_in_either_order(first, second):
         sizing.worst({}, "slope", min)
 
 
-def test_sizing_attempts_are_whole_and_the_chosen_one_is_the_cell():
+def test_sizing_attempts_are_whole_and_the_chosen_one_is_the_cell_before_the_slope_repair():
     sizing = study("mismatch_sizing")
     devices = sizing.netlist.read_sizes(sizing.netlist.project_root() / "cells" / "neuron.toml")["device"]
+    before = study("slope_spread").SIZINGS["before"]
+    devices = dict(devices, **{device: dict(devices[device], **fields) for device, fields in before.items()})
     for name, changes in sizing.SIZINGS.items():
         assert set(changes) == {"M4", "M6", "M6B", "MAT", "MBT", "M1B", "M3", "M5"}, name
         assert changes["M4"] == changes["M6"] == changes["M6B"] and changes["M3"] == changes["M5"], name
@@ -746,3 +748,18 @@ def test_leg_wire_sums_the_capacitors_of_one_line_by_hand():
 def test_leg_wire_line_missing_or_a_capacitor_without_value_fails(text, message):
     with pytest.raises(ValueError, match=message):
         study("leg_wire").line_capacitance(text, "L4")
+
+
+@pytest.mark.parametrize("name, count", [("before", 16), ("built", 32), ("tails kept", 32),
+                                         ("tails widened", 32), ("x4, tails widened", 64)])
+def test_slope_spread_sizings_render_their_fingers(name, count):
+    spread = study("slope_spread")
+    cell = spread.netlist.render_cell("neuron", changes=spread.SIZINGS[name])
+    for device in ("M4", "M6", "M6B"):
+        assert f"XM{device[1:]}_{count} " in cell
+        assert f"XM{device[1:]}_{count + 1} " not in cell
+
+
+def test_slope_spread_refuses_a_single_sample():
+    with pytest.raises(SystemExit, match="--samples must be 2 or more"):
+        study("slope_spread").main(["--samples", "1"])

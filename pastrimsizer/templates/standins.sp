@@ -6,7 +6,7 @@
 * PMOS output of a mirror, the source gives out within 0.1 V of the leg supply instead of driving IBIAS above it
 .param ibias_ua = 0.78
 .param ptat_share = 0.65
-.param ibias_cap = 500f
+.param ibias_cap = 550f
 {% if ramp is defined and ramp -%}
 * the leg supply ramps from 0 with VDD, so MID and IBIAS come up alongside it
 vleg leg 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -20,5 +20,6 @@ rmid2 mid q1 250k
 rq1 q1 0 250k
 bibias leg ibs i = {ibias_ua}*1u*(1 - {ptat_share} + {ptat_share}*(temper + 273.15)/300.15)*min(1, max(0, (v(leg) - v(ibs))/0.1))
 vibias ibs ib 0
-* the drain of a leg of biasref and its wiring along a column of eight neurons, on the IBIAS node
+* the drain of a leg of biasref and its wiring along a column of eight neurons, on the IBIAS node: 522 fF of
+* metal 2 over eight cells of 281.28 um (studies/leg_wire.py) and the leg's drain
 cibias ib 0 {ibias_cap}

@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. "The slope repair's signoff run" means the same command on the cell of commit SLOPE_COMMIT, with thirty-two fingers each of M4, M6 and M6B and 550 fF on IBIAS (Slope under mismatch). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -20,7 +20,7 @@ Device sizes are in cells/neuron.toml, which both the netlist template and the l
 ## Circuit
 
 ### Regulated programming
-Two gates are shared by the programming branches and the centre branch. NG drives the NMOS devices M6, M6B and M4 (nfet, sixteen fingers of 5/0.35 um each, sized for mismatch: Slope under mismatch), and PG drives the PMOS devices M5 and M3 (pfet, four fingers of 4/0.7 um each).
+Two gates are shared by the programming branches and the centre branch. NG drives the NMOS devices M6, M6B and M4 (nfet, thirty-two fingers of 5/0.35 um each, sized for mismatch: Slope under mismatch), and PG drives the PMOS devices M5 and M3 (pfet, four fingers of 4/0.7 um each).
 
 | Branch | Devices | Held by |
 |---|---|---|
@@ -31,7 +31,7 @@ Two gates are shared by the programming branches and the centre branch. NG drive
 M6 therefore carries IBIAS at a drain voltage of VDD/2, M6B copies it at the same drain voltage, and M5 carries the same current at a source-drain voltage of VDD/2. At zero input IN sits near VDD/2, where M3 and M4 see exactly the bias of M5 and M6, so the standing current equals IBIAS whatever the threshold voltages and the output conductances are. The current ratio holds at every corner (X lies 1.19 to 1.95 mV and Y -5.06 to +4.89 mV from MID, `x_offset_mv` and `y_offset_mv` of the trimmed bench in the signoff run), and the slope then follows the output conductance of M3 and M4 at that current.
 
 ### Amplifiers
-Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet fingers of 0.42/2 um, eight for MAT and four for MBT, so that against the sixteen fingers of M6 they keep the ratio that one finger had against four before the mismatch sizing, and MAT twice that). The tail current is thus a fixed fraction of IBIAS, about 10 nA at tt, 27 C before the mismatch sizing (operating point of the schematic at commit fb4dbe5), and twice that fraction of IBIAS in amplifier A since, which bounds each amplifier's transconductance and moves it with the standing current. Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
+Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet fingers of 0.42/2 um, eight for MAT and six for MBT, against the thirty-two fingers of M6). The tail current is thus a fixed fraction of IBIAS, which bounds each amplifier's transconductance and moves it with the standing current: against M6, MAT has the ratio that one finger had against four before the mismatch sizing, when that tail carried about 10 nA at tt, 27 C (operating point of the schematic at commit fb4dbe5), and MBT three quarters of it. When M6 doubled, MAT kept its fingers and MBT went from four to six: with both tails' currents kept the loops lost about 5 degrees of margin, and with both halved the cell was still starting at the start-up bench's check time at ss, -40 C (Slope under mismatch). Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
 
 | Amplifier | Input pair | Mirror load | Output | Senses | Drives |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Each loop has one dominant pole at its gate and a second at the node that the ga
 | NG | CNG, nfet, forty fingers of 6/12 um, gate on NG, source and drain on ZA, body on VSS | RZA, nfet 0.42/6 um from ZA to VSS, gate on VDD |
 | PG | CPG, nfet, eight fingers of 5/8 um, gate on PG, source and drain on ZB | RZB, nfet 0.42/12 um from ZB to VSS, gate on VDD |
 
-Loop A's crossover falls as the capacitance on X rises, and X carries the leg of biasref and its wiring beside the cell's own capacitance: on the extracted cell A's crossover lies at 151 to 296 kHz over the 15 points with no leg and at 106 to 175 kHz with the stand-in's 500 fF (Stand-ins for biasref, Loop stability). The zero must lie below the lowest crossover and the pole of RZA with NG's other capacitance above the highest. That capacitance is 0.75 to 1.6 pF between 0.1 and 1 MHz, mostly the gates of M4, M6 and M6B and NG's wiring (an AC run of NG's impedance on the schematic with the extracted wiring of commit 9b8bbd2 on it, the runner not committed), and the zero and the pole stand apart by the ratio of CNG to it whatever RZA is. CNG therefore has forty fingers, five times its earlier eight, and RZA places the zero between the two. RZB at 12 um puts loop B's zero below its crossover; loop B's ringing otherwise shows in loop A's gain near A's crossover, because both tails hang on NG. The boost tail MATS is four times as wide as it was with eight fingers of CNG, so that amplifier A slews into the larger capacitor as fast after the supply ramp (Start-up aid).
+Loop A's crossover falls as the capacitance on X rises, and X carries the leg of biasref and its wiring beside the cell's own capacitance: on the extracted cell of commit 06a7d67 A's crossover lay at 151 to 296 kHz over the 15 points with no leg and at 106 to 175 kHz with 500 fF (Stand-ins for biasref, Loop stability). The zero must lie below the lowest crossover and the pole of RZA with NG's other capacitance above the highest. That capacitance is 0.75 to 1.6 pF between 0.1 and 1 MHz, mostly the gates of M4, M6 and M6B and NG's wiring (an AC run of NG's impedance on the schematic with the extracted wiring of commit 9b8bbd2 on it, the runner not committed), and the zero and the pole stand apart by the ratio of CNG to it whatever RZA is. CNG therefore has forty fingers, five times its earlier eight, and RZA places the zero between the two. RZB at 12 um puts loop B's zero below its crossover; loop B's ringing otherwise shows in loop A's gain near A's crossover, because both tails hang on NG. The boost tail MATS is four times as wide as it was with eight fingers of CNG, so that amplifier A slews into the larger capacitor as fast after the supply ramp (Start-up aid).
 
 The premise was run on the schematic with each net's wiring in the extracted netlist put on it as a capacitor to VSS, which reads lower margins than the extracted cell itself (studies/loop_wiring.py at commit 06a7d67, least over tt, ss, ff, sf and fs at -40 C and fs and sf at 85 C):
 
@@ -61,7 +61,7 @@ The premise was run on the schematic with each net's wiring in the extracted net
 | as built | 11.0 to 11.6 fF (DA), 22.0 to 23.2 fF (DB) | 0 | 55.2 (fs, -40 C) | 38.4 (sf, -40 C) |
 | as built | the same | 500 | 42.6 (fs, -40 C) | 35.6 (sf, -40 C) |
 
-In the premise short wiring alone lifts loop A's least margin to 41.7 degrees without the leg but leaves 19.8 degrees with it, and the compensation gives 55.2 and 42.6 degrees. The extracted cell reads 48.38 and 47.90 degrees for A and B at the worst point with the leg (Loop stability).
+In the premise short wiring alone lifts loop A's least margin to 41.7 degrees without the leg but leaves 19.8 degrees with it, and the compensation gives 55.2 and 42.6 degrees. The extracted cell of commit 06a7d67 read 48.38 and 47.90 degrees for A and B at the worst point with 500 fF, and the present cell reads 49.67 and 46.92 degrees with 550 fF (Loop stability).
 
 CNG is an NMOS to VSS. With its gate at NG (0.31 to 0.50 V over corners) a PMOS to VDD is not in inversion when cold, and its capacitance falls to a third of its hot value, while an NMOS to VSS holds within 17 percent (studies/compensation_cap.py, one 6/12 um finger at NG's operating voltage):
 
@@ -80,7 +80,7 @@ Until `biasref` gives its shaped legs and its divider, every bench feeds IBIAS, 
 
 | Input | Stand-in | Pending row |
 |---|---|---|
-| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run). 500 fF from IBIAS to VSS stands for the drain of a leg and its wiring: a line of metal 2 between neighbours at the least width and spacing carries 0.232 fF/um, 489 fF over the height of a column of eight of these neurons (studies/leg_wire.py with the cell's height of 263.36 um, at commit 06a7d67), which leaves 11 fF for the leg's own drain, not simulated | brief:standin:ibias |
+| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run). 550 fF from IBIAS to VSS stands for the drain of a leg and its wiring: a line of metal 2 between neighbours at the least width and spacing carries 0.232 fF/um, 522 fF over the height of a column of eight of these neurons (studies/leg_wire.py with the cell's height of 281.28 um), which leaves 28 fF for the leg's own drain, not simulated | brief:standin:ibias |
 | MID | the middle tap of a divider of 1 Mohm in all, 500 kohm above and below it | brief:standin:mid |
 | FBB | the upper tap of the same divider, 7/8 of the leg supply | brief:standin:fbb |
 | Q1, Q3 | the taps at 1/4 and 3/4 of the same divider, whose segments are 125 kohm (leg supply to FBB), 125 kohm (to Q3), 250 kohm (to MID), 250 kohm (to Q1) and 250 kohm (to VSS) since the neuron bend issue | brief:standin:taps |
@@ -97,8 +97,8 @@ M2 (nfet, 0.42/19 um, drain on VDD, source on IN) sources current into IN once I
 | CB2 | nfet, two fingers of 6/10 um | gate VB2, drain, source and body VSS | holds VB2 while M2's channel forms |
 | M1 | pfet 0.42/6 um | drain VSS, gate VB1, source IN, body IN | upper follower, in a well of its own |
 | M1D | pfet 0.42/6 um | diode on VB1, source Q3, body Q3 | matched diode of M1, in a well of its own |
-| M1B | nfet 1/0.35 um | drain VB1, gate NG, source VSS | draws M1D's current out of Q3 |
-| M2C | nfet 1/0.35 um | drain PD, gate NG, source VSS | copy of M1B |
+| M1B | nfet, two fingers of 1/0.35 um | drain VB1, gate NG, source VSS | draws M1D's current out of Q3 |
+| M2C | nfet, two fingers of 1/0.35 um | drain PD, gate NG, source VSS | copy of M1B |
 | MPD, M2B | pfet 0.42/1.5 um each | MPD a diode on PD; M2B drain VB2, gate PD, source VDD | turn M2C's current to feed M2D into Q1 |
 
 The followers are long so that they work in moderate inversion, where their current grows by about a factor of four over the 150 mV below a tap, as the current that the logistic asks of them does (Bend). Both diodes' currents are copies of one NMOS mirror on NG, so that Q1 takes in about what Q3 gives out and MID, which lies between them on the divider, carries only their difference (finding B2): M2D carries 2.93 to 11.79 nA and M1D 2.96 to 9.59 nA over the 15 points, and MID moves by at most 0.47 mV for one neuron (fs, 85 C), where M2B's and M1B's drain voltages differ most (operating points of the schematic at zero input and code 8, during the neuron bend issue). M1 and M1D stand in wells tied to their own sources, so that neither carries back bias: VB1 = Q3 - VSG(M1D) then reads at least 0.045 V (sf, -40 C), where the wells on VDD left 0.013 V and M1B in triode (finding B3, the same operating points). At zero input M2 carries 0.1 to 13.9 pA and M1, whose well on IN leaves it no back bias, 5.6 to 161 pA (ff, 85 C), which moves the centre by at most about 0.2 mV through the cell's 1.25 Mohm (the same operating points); the well's own junction to the substrate is not in the schematic.
@@ -267,35 +267,35 @@ The loop command and the trimmed bench of the signoff run read the same margins 
 
 ## Loop stability
 
-The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a time at its amplifier's output, with the other loop closed and every gate load in place, and reads the loop gain by double injection (a voltage run and a current run, combined as Middlebrook's). The centre code is found at 27 C with no input and held, as on a trimmed die, and IBIAS carries the stand-in's 500 fF. On the schematic the bench runs on a variant of the cell with both amplifier outputs brought out as NGD and PGD, rendered from the same template. With `--extracted` it runs on the netlist that signoff extracted, made into the same variant by moving the drains of the four output fingers (MA5 and MA8 on NG, MB5 and MB9 on PG), which are found by their connections and sizes because extraction renumbers them. signoff runs the same bench on its own extraction through the command bench `loop` (`pastrimsizer loop --signoff`). The command prints the phase margin, DC loop gain and crossover of both loops and both gate margins at all 15 points, and fails when a figure falls below the design's own floor: 45 degrees in either loop, 40 dB of DC loop gain in B and 50 mV from either gate to its rail. The rows loop_margin and loop_stability of signoff/activation.toml hold loop A's margin at 45 degrees at every corner and temperature, and above zero in 40 samples at tt, -40 C, where the margin is least.
+The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a time at its amplifier's output, with the other loop closed and every gate load in place, and reads the loop gain by double injection (a voltage run and a current run, combined as Middlebrook's). The centre code is found at 27 C with no input and held, as on a trimmed die, and IBIAS carries the stand-in's 550 fF. On the schematic the bench runs on a variant of the cell with both amplifier outputs brought out as NGD and PGD, rendered from the same template. With `--extracted` it runs on the netlist that signoff extracted, made into the same variant by moving the drains of the four output fingers (MA5 and MA8 on NG, MB5 and MB9 on PG), which are found by their connections and sizes because extraction renumbers them. signoff runs the same bench on its own extraction through the command bench `loop` (`pastrimsizer loop --signoff`). The command prints the phase margin, DC loop gain and crossover of both loops and both gate margins at all 15 points, and fails when a figure falls below the design's own floor: 45 degrees in either loop, 40 dB of DC loop gain in B and 50 mV from either gate to its rail. The rows loop_margin and loop_stability of signoff/activation.toml hold loop A's margin at 45 degrees at every corner and temperature, and above zero in 40 samples at tt, -40 C, where the margin is least.
 
-Both loops on the extracted cell (`pastrimsizer loop --extracted` on the netlists of the loop repair's signoff run):
+Both loops on the extracted cell (`pastrimsizer loop --extracted` on the netlists of the slope repair's signoff run):
 
 | Corner | Temp (C) | PM A (deg) | PM B (deg) | DC gain A (dB) | DC gain B (dB) | Crossover A (kHz) | Crossover B (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 49.28 | 52.58 | 66.13 | 70.73 | 164 | 131 |
-| tt | 27 | 52.61 | 59.00 | 63.86 | 69.89 | 133 | 94 |
-| tt | 85 | 55.88 | 62.59 | 44.44 | 65.84 | 114 | 74 |
-| ss | -40 | 49.49 | 50.11 | 66.50 | 69.33 | 157 | 127 |
-| ss | 27 | 53.41 | 58.71 | 65.05 | 70.47 | 125 | 88 |
-| ss | 85 | 56.90 | 62.89 | 54.77 | 68.99 | 106 | 67 |
-| ff | -40 | **48.38** | 53.16 | 65.81 | 71.00 | 172 | 138 |
-| ff | 27 | 51.48 | 58.61 | 60.14 | 67.56 | 141 | 101 |
-| ff | 85 | 55.71 | 62.49 | 32.85 | 56.23 | 123 | 80 |
-| sf | -40 | 50.07 | **47.90** | 65.89 | 71.05 | 154 | 139 |
-| sf | 27 | 53.95 | 57.71 | 56.62 | 70.81 | 124 | 94 |
-| sf | 85 | 58.99 | 62.00 | 27.24 | 69.76 | 108 | 73 |
-| fs | -40 | 48.43 | 56.28 | 66.35 | 68.31 | 175 | 124 |
-| fs | 27 | 50.91 | 59.68 | 64.70 | 63.70 | 143 | 95 |
-| fs | 85 | 56.81 | 66.03 | 56.69 | **42.99** | 117 | 70 |
+| tt | -40 | 52.53 | 49.66 | 65.85 | 70.53 | 88 | 97 |
+| tt | 27 | 57.38 | 56.28 | 60.87 | 69.55 | 66 | 67 |
+| tt | 85 | 62.15 | 59.99 | 31.88 | 65.74 | 55 | 52 |
+| ss | -40 | 55.47 | 47.45 | 66.27 | 69.54 | 82 | 96 |
+| ss | 27 | 60.33 | 56.25 | 64.23 | 70.13 | 60 | 63 |
+| ss | 85 | 64.16 | 60.44 | 43.72 | 68.71 | 49 | 48 |
+| ff | -40 | **49.67** | 50.02 | 65.46 | 70.66 | 94 | 101 |
+| ff | 27 | 54.60 | 55.74 | 52.25 | 67.37 | 73 | 72 |
+| ff | 85 | 63.85 | 59.96 | 20.43 | 56.55 | 61 | 57 |
+| sf | -40 | 53.50 | **46.92** | 65.67 | 70.74 | 83 | 102 |
+| sf | 27 | 58.33 | 55.68 | 46.17 | 70.43 | 62 | 67 |
+| sf | 85 | 70.02 | 59.70 | 15.32 | 69.44 | 53 | 52 |
+| fs | -40 | 51.85 | 51.53 | 65.97 | 68.66 | 93 | 94 |
+| fs | 27 | 56.65 | 56.47 | 63.93 | 63.77 | 71 | 68 |
+| fs | 85 | 65.61 | 64.39 | 47.40 | **43.12** | 52 | 49 |
 
-The least value of each column that has a floor is in bold. ss_rlow and ff_rhigh read the same as ss and ff in the signoff run's loop_margin row, because the neuron holds no passive device. On the schematic the same command reads at least 48.52 degrees for A (fs, -40 C) and 60.52 degrees for B (ss, -40 C), with crossovers of 141 to 232 kHz (A) and 126 to 258 kHz (B). Against the schematic, the extracted cell reads loop A between 0.9 degrees more and 4.2 degrees less at the 15 points, and loop B 10.4 to 17.0 degrees less, because B's mirror nodes carry twice the wiring of A's (Layout). The DC loop gains and the gate margins are the schematic's within 0.01 dB and 1 mV. A's DC loop gain falls to 27.2 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; no floor is set on it, and the centre there reads +1.21 mV (the loop repair's signoff run).
+The least value of each column that has a floor is in bold. ss_rlow and ff_rhigh read the same as ss and ff in the signoff run's loop_margin row, because the neuron holds no passive device. On the schematic the same command reads at least 55.58 degrees for A (ff, -40 C) and 56.67 degrees for B (ss, -40 C), with crossovers of 66 to 125 kHz (A) and 81 to 182 kHz (B), both with 550 fF on IBIAS. Against the schematic, the extracted cell reads loop A 3.4 to 6.0 degrees less at the 15 points, and loop B 9.2 to 14.8 degrees less, because B's mirror nodes carry twice the wiring of A's (Layout). The DC loop gains and the gate margins are the schematic's within 0.01 dB and 1 mV. A's DC loop gain falls to 15.3 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; no floor is set on it, and the centre there reads +1.60 mV (the slope repair's signoff run). The crossovers lie lower than before the slope repair, because both tails carry a smaller share of IBIAS (Amplifiers).
 
-Under mismatch at tt, -40 C, loop A reads 35.93 to 64.42 degrees in the row's 40 samples, least at sample 7 (the loop repair's signoff run). The tool's bench on the same netlist reads 35.93 to 65.30 degrees for A and 44.86 to 59.79 degrees for B in samples 1 to 130, with a median of 49.77 degrees for A; samples 25 and 35, which had no margin on the cell of commit 9b8bbd2, read 48.98 and 52.28 degrees (runs of `loop.run_point` on the extracted netlist during the loop repair, the runner not committed).
+Under mismatch at tt, -40 C, loop A reads 40.55 to 70.26 degrees in the row's 40 samples, least at sample 40 (the slope repair's signoff run), where the loop repair's signoff run read 35.93 to 64.42 degrees on its own samples. On the cell of commit 06a7d67 the tool's bench read 35.93 to 65.30 degrees for A and 44.86 to 59.79 degrees for B in samples 1 to 130, with a median of 49.77 degrees for A; samples 25 and 35, which had no margin on the cell of commit 9b8bbd2, read 48.98 and 52.28 degrees (runs of `loop.run_point` on the extracted netlist during the loop repair, the runner not committed).
 
-With no leg on IBIAS, as for a neuron beside the reference, the extracted cell reads 64.17 to 80.00 degrees for A and 50.23 to 67.17 degrees for B, and A's crossover lies at 151 to 296 kHz, against 106 to 175 kHz with the leg (the loop bench with the stand-in's capacitance set to 0 on the netlists of the loop repair's signoff run, the runner not committed).
+With no leg on IBIAS, as for a neuron beside the reference, the extracted cell of commit 06a7d67 read 64.17 to 80.00 degrees for A and 50.23 to 67.17 degrees for B, and A's crossover lay at 151 to 296 kHz, against 106 to 175 kHz with 500 fF (the loop bench with the stand-in's capacitance set to 0 on the netlists of the loop repair's signoff run, the runner not committed); this was not run on the present cell.
 
-A step of 2 percent in IBIAS at zero input settles within 0.2 mV of OUT's final value in 2.45 to 4.57 us at the 15 points, with a largest excursion of 0.79 to 1.04 mV (studies/loop_kick.py on the netlists of the loop repair's signoff run). The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees), and the extracted variant by a test that renumbers the schematic's fingers and swaps their diffusions as extraction does and finds the same four fingers moved.
+On the cell of commit 06a7d67 a step of 2 percent in IBIAS at zero input settled within 0.2 mV of OUT's final value in 2.45 to 4.57 us at the 15 points, with a largest excursion of 0.79 to 1.04 mV (studies/loop_kick.py on the netlists of the loop repair's signoff run); it was not run on the present cell, whose tails carry a smaller share of IBIAS. The bench's reading of two ideal two-pole loops is held by tests/test_loop.py to margins worked by hand (52.10 and 30.70 degrees), and the extracted variant by a test that renumbers the schematic's fingers and swaps their diffusions as extraction does and finds the same four fingers moved.
 
 ## Start-up
 
@@ -342,7 +342,7 @@ The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with
 | M2B, M2D, M2S, lower follower chain | 25.5 |
 | total | 1648.1 |
 
-The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run). The neuron bend issue replaced the two follower chains of the table (42.7 nA) with M2B, which feeds M2D 2.9 to 11.8 nA from VDD into Q1 over the 15 points, its diode MPD, which carries M2C's copy of M1B's current from VDD, and M1B, which draws 3.0 to 9.6 nA out of Q3 through M1D; 6.6 nA in M2B and 6.1 nA in M1B at tt, 27 C (operating points of the schematic at zero input and code 8, during that issue). The highest reading is then 1.862 uA at fs and ff, 85 C, 0.138 uA below the row (the bend's signoff run).
+The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run). The neuron bend issue replaced the two follower chains of the table (42.7 nA) with M2B, which feeds M2D 2.9 to 11.8 nA from VDD into Q1 over the 15 points, its diode MPD, which carries M2C's copy of M1B's current from VDD, and M1B, which draws 3.0 to 9.6 nA out of Q3 through M1D; 6.6 nA in M2B and 6.1 nA in M1B at tt, 27 C (operating points of the schematic at zero input and code 8, during that issue). The highest reading is then 1.862 uA at fs and ff, 85 C, 0.138 uA below the row (the bend's signoff run). The slope repair took both amplifiers' tails to a smaller share of IBIAS (Amplifiers), and the highest reading is 1.837 uA at fs, 85 C, 0.163 uA below the row (the slope repair's signoff run).
 
 ### Centre
 The centre row allows 10 mV at every corner and temperature, with the code found at 27 C and held. Its budget has three terms: half a step, the held-code drift of the nominal cell, and the held-code drift of a trimmed-out mismatch offset (second-review case C2). Each is given with the run that made it.
@@ -379,19 +379,32 @@ Latched seeds are left out at all three temperatures. A sigma of 7 to 9 percent 
 
 With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.117 to 1.556 V/uA, 7 of 60 values outside, at samples 8, 15, 16, 17 and 20 (the trim's signoff run, other draws than before, because each netlist draws its own samples).
 
-The mismatch sizing (doc/mismatch_sizing.md) found where the spread comes from and tried eight sizings in 20 samples on the schematic. The kit draws a threshold shift alone, and the budget of studies/mismatch_budget.py gives each device's share: before the sizing, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all. M4, M6 and M6B are one size, so that M4 copies IBIAS, and they grow until the settling row stops them, because M4's drain is on IN and couples IN's swing into NG. The cell takes sixteen fingers of 5/0.35 um for each, four times the area, with the devices mirrored from NG (MAT, MBT and M1B) widened to keep their currents and amplifier A's tail doubled for the settling. M3 and M5 keep four fingers of 4/0.7 um: a longer M3 raises the slope beyond the window at the current that the supply row allows, and a wider one lowers PG's margin and the slope (Length of M3 and M5, and PG's headroom). Their share, 3.79 percent at -40 C, is the floor of the slope's spread.
+The mismatch sizing (doc/mismatch_sizing.md) found where the spread comes from and tried eight sizings in 20 samples on the schematic. The kit draws a threshold shift alone, and the budget of studies/mismatch_budget.py gives each device's share: before the sizing, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all. M4, M6 and M6B are one size, so that M4 copies IBIAS, and they grow until the settling row or the loops stop them, because M4's drain is on IN and couples IN's swing into NG, and their gates load NG. The sizing took sixteen fingers of 5/0.35 um for each, four times the area, with the devices mirrored from NG (MAT, MBT and M1B) widened to keep their currents and amplifier A's tail doubled for the settling (commit f2af475). M3 and M5 keep four fingers of 4/0.7 um: a longer M3 raises the slope beyond the window at the current that the supply row allows, and a wider one lowers PG's margin and the slope (Length of M3 and M5, and PG's headroom).
+
+After the trim the centre branch carries M4's copy of IBIAS, so a mismatch of M4 against M6 moves the slope by nearly the whole of its current error. In sample 10 of the loop repair's signoff run, whose slope read 1.482 V/uA at tt, -40 C, M4 carried 582.7 nA where M6 carried 666.8 nA, 12.6 percent less, because the mean threshold of its sixteen fingers stood 4.4 mV above M6's, three sigma of the pair, at a gm/Id of 33.7 per V; one over the sum of the output conductances on IN read 1.483 V/uA (an operating point of that sample's extracted netlist at its code, 15, during the slope repair, the runner not committed). On the cell of commit 09eff98 studies/mismatch_budget.py gives M6 3.24 percent of slope at -40 C, M3 2.94, M5 2.38, M6B 1.64 and M4 1.60, 5.62 percent in all, with the code held at 8. The cell therefore takes thirty-two fingers each of M4, M6 and M6B, twice the area, and two fingers each of M1B and M2C, so that the followers' diodes keep their currents. The tails were sized with the loops and the start-up:
+
+| Sizing | Slope sigma at -40, 27 and 85 C (percent) | Values outside the window | Least PM A and B, premise (deg) | Start-up at ss, -40 C (us) | Settling at most (us) |
+|---|---|---|---|---|---|
+| before: sixteen fingers, MAT 8 and MBT 4 | 5.44, 4.55, 3.98 | 4 of 120 | 42.6, 35.6 | 33.7 | 0.22 |
+| thirty-two fingers, MAT 16 and MBT 8 (tails widened) | 4.44, 3.81, 3.40 | 3 of 120 | 37.4, 30.2 | not run | 0.34 |
+| thirty-two fingers, MAT 8 and MBT 4 (tails kept) | not run | | 45.8, 39.4 | 52.6 | 0.34 |
+| thirty-two fingers, MAT 16 and MBT 4 | not run | | 41.5, 39.6 | 54.2 | not run |
+| thirty-two fingers, MAT 12 and MBT 6 | not run | | 41.2, 34.0 | 42.5 | not run |
+| thirty-two fingers, MAT 8 and MBT 6 (the cell) | 4.43, 3.77, 3.32 | 2 of 120 | 46.9, 37.0 | 41.0 | 0.34 |
+| sixty-four fingers, MAT 32 and MBT 16 | 3.13, 2.80, 2.59 | 0 of 120 | 30.9, 24.6 | not run | 1.12 |
+
+The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS, from the deck of studies/slope_spread.py: the cell's row from that study, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The cell takes MBT at six fingers and MAT at eight.
 
 The slope budget, against the row's 10 percent, at -40 C, where the spread is widest:
 
 | Term | Figure | Run |
 |---|---|---|
-| corner residue | -1.1 (sf, 85 C) to +2.9 percent (fs, 27 C) about 1.25 V/uA: 1.236 to 1.286 V/uA | the sizing's signoff run, slope row |
-| spread of 20 samples, about 2 sigma | 2 x 4.84 = 9.7 percent (sigma 4.84, 4.10 and 3.64 percent at -40, 27 and 85 C) | the sizing's signoff run, slope_mc |
-| the same with the share of M3 and M5 alone | 2 x 3.79 = 7.6 percent | studies/mismatch_budget.py at commit f2af475 |
+| corner residue | -1.8 (sf, 85 C) to +2.6 percent (fs, -40 C) about 1.25 V/uA: 1.227 to 1.283 V/uA | the slope repair's signoff run, slope row |
+| spread of 20 samples, about 2 sigma | 2 x 4.43 = 8.9 percent (sigma 4.43, 3.77 and 3.32 percent at -40, 27 and 85 C) | studies/slope_spread.py, the cell, 40 samples on the schematic |
 | the reference's shaped leg | 3 percent | the reference_current row's window |
-| sum | 15.6 percent, and 13.5 percent with the share of M3 and M5 alone | |
+| sum | 14.5 percent | |
 
-The budget does not close, and no sizing within the supply, the settling and PG's headroom closes it. In the sizing's signoff run slope_mc reads 1.109 to 1.347 V/uA, 1 of 60 values outside (sample 9, 1.109 V/uA at -40 C), where the trim's signoff run had 7 of 60. slope_mc stood in signoff/pending as out of reach in this circuit, with its analysis and four recorded attempts (doc/attempts). In the loop repair's signoff run, whose layout draws other samples, it reads 1.172 to 1.482 V/uA with 3 of 60 values outside, all of sample 10 (Results), where the bend's signoff run read 1.160 to 1.345 V/uA with none outside. The budget above does not close, so whether 20 samples hold the row depends on the draw, and the locked pending list no longer admits the row.
+The budget does not close at 2 sigma, and no sizing within the supply, the settling, the loops and PG's headroom closes it. In the slope repair's signoff run slope_mc reads 1.149 to 1.400 V/uA with 1 of 60 values outside: sample 10 at -40 C (1.400 V/uA; 1.370 and 1.340 V/uA at 27 and 85 C), whose centre stands at -169.5 mV at code 8 at 27 C and at -105.8 mV at code 15, beyond the trim's range, with X 51 to 62 mV below MID from amplifier A's offset. The 16 samples whose centre the trim brings within the row at 27 C read 1.149 to 1.340 V/uA (Results). In the loop repair's signoff run, whose layout drew other samples, slope_mc read 1.172 to 1.482 V/uA with 3 of 60 values outside, and in the bend's signoff run 1.160 to 1.345 V/uA with none. Whether 20 samples hold the row depends on the draw; the locked pending list does not admit it, so it fails signoff and is not in signoff/pending.
 
 ## Simulation notes
 
@@ -470,59 +483,59 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 33 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take two rows of 48 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first row, and M6B M4 M6 M6 M4 M6B in the second), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CPG takes two NMOS rows, which CB2's two fingers end, and CNG ten, followed by a row of RZB, RZA, MXN, M1B and M2C. M2 stands beside its diode M2D in a row of their own, and M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3. The amplifiers stand at the boundary of the two regions: the last three NMOS rows hold the tails with their boost tails, MSN, MF and the trim's inverters, then B's input pair with MB7 to MB9, then A's input pair with MA7 and MA8, and the first two PMOS rows hold A's mirror beside the senses MSY and MSX, then B's mirror beside the well switches. MPD and M2B stand beside the trim's inverters' PMOS in the row of M3 and M5. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 35 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take four rows of 96 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first and the fourth row, and M6B M4 M6 M6 M4 M6B in the second and the third), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CPG takes two NMOS rows, which CB2's two fingers end, and CNG ten, followed by a row of RZB, RZA, MXN and the two fingers each of M1B and M2C. M2 stands beside its diode M2D in a row of their own, and M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3. The amplifiers stand at the boundary of the two regions: the last three NMOS rows hold the tails with their boost tails, MSN, MF and the trim's inverters, then B's input pair with MB7 to MB9, then A's input pair with MA7 and MA8, and the first two PMOS rows hold A's mirror beside the senses MSY and MSX, then B's mirror beside the well switches. MPD and M2B stand beside the trim's inverters' PMOS in the row of M3 and M5. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names the amplifiers' mirror nodes DA1 to DA3 and DB1 to DB3 near nets: each takes a trunk of its own just right of the rows that it joins, where those rows end short of the others, so that its tracks run a few um. In the extracted netlist DA1 to DA3 carry 11.0 to 11.6 fF of wiring and DB1 to DB3 22.0 to 23.2 fF (the loop repair's signoff run), against 61.0 to 69.8 fF and 49.2 to 66.9 fF with every trunk beside the ring (the signoff run of commit 9b8bbd2); the wiring of a mirror node sets a pole near its loop's crossover (Compensation). The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). The step now settles in at most 0.63 us (sf, -40 C, the loop repair's signoff run).
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names the amplifiers' mirror nodes DA1 to DA3 and DB1 to DB3 near nets: each takes a trunk of its own just right of the rows that it joins, where those rows end short of the others, so that its tracks run a few um. In the extracted netlist DA1 to DA3 carry 11.0 to 11.6 fF of wiring and DB1 to DB3 20.9 to 21.7 fF (the slope repair's signoff run), against 61.0 to 69.8 fF and 49.2 to 66.9 fF with every trunk beside the ring (the signoff run of commit 9b8bbd2); the wiring of a mirror node sets a pole near its loop's crossover (Compensation). The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). The step settled in at most 0.63 us in the loop repair's signoff run, and with M4 twice as large again it settles in at most 0.86 us (sf, -40 C and fs, 85 C, the slope repair's signoff run).
 
-| Check | Result (the loop repair's signoff run) |
+| Check | Result (the slope repair's signoff run) |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 24666 um2 (93.66 by 263.36 um), against the 400 um2 stretch row; 18764 um2 with eight fingers of CNG (the bend's signoff run) |
+| Area | 26345 um2 (93.66 by 281.28 um), against the 400 um2 stretch row; 24666 um2 with sixteen fingers of M4, M6 and M6B (the loop repair's signoff run) and 18764 um2 with eight fingers of CNG as well (the bend's signoff run) |
 
 ## Results
 
-All figures are from the loop repair's signoff run (the cell of commit 06a7d67), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8.
+All figures are from the slope repair's signoff run (`signoff run signoff/activation.toml` on the cell of the slope repair's commit), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8.
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) | PM A (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | 17.1 | -3.67 | 1.257 | 1.423 | 0.58 | 49.28 |
-| tt | 27 | 8 | 11.4 | -0.92 | 1.258 | 1.646 | 0.59 | 52.61 |
-| tt | 85 | 8 | 15.8 | +1.36 | 1.253 | 1.843 | 0.59 | 55.88 |
-| ss | -40 | 8 | 22.9 | -5.52 | 1.267 | 1.411 | 0.61 | 49.49 |
-| ss | 27 | 8 | 16.5 | -1.99 | 1.269 | 1.634 | 0.61 | 53.41 |
-| ss | 85 | 8 | 14.5 | +0.22 | 1.264 | 1.829 | 0.61 | 56.90 |
-| ff | -40 | 8 | 12.5 | -2.41 | 1.249 | 1.436 | 0.56 | 48.38 |
-| ff | 27 | 8 | 9.7 | +0.17 | 1.250 | 1.660 | 0.58 | 51.48 |
-| ff | 85 | 8 | 17.0 | +3.28 | 1.242 | 1.862 | 0.59 | 55.71 |
-| sf | -40 | 8 | 13.0 | -3.11 | 1.238 | 1.420 | 0.63 | 50.07 |
-| sf | 27 | 8 | 8.6 | -0.79 | 1.239 | 1.643 | 0.60 | 53.95 |
-| sf | 85 | 8 | 17.2 | +1.21 | 1.232 | 1.842 | 0.60 | 58.99 |
-| fs | -40 | 8 | 23.5 | -5.30 | 1.285 | 1.425 | 0.57 | 48.43 |
-| fs | 27 | 8 | 15.7 | -0.82 | 1.284 | 1.650 | 0.59 | 50.91 |
-| fs | 85 | 8 | 14.5 | +5.93 | 1.275 | 1.862 | 0.60 | 56.81 |
+| tt | -40 | 8 | 16.6 | -3.38 | 1.255 | 1.392 | 0.80 | 52.53 |
+| tt | 27 | 8 | 10.8 | -0.59 | 1.256 | 1.617 | 0.80 | 57.38 |
+| tt | 85 | 8 | 15.9 | +1.77 | 1.250 | 1.816 | 0.83 | 62.15 |
+| ss | -40 | 8 | 22.3 | -5.02 | 1.265 | 1.383 | 0.83 | 55.47 |
+| ss | 27 | 8 | 15.9 | -1.67 | 1.267 | 1.608 | 0.82 | 60.33 |
+| ss | 85 | 8 | 14.5 | +0.61 | 1.262 | 1.806 | 0.85 | 64.16 |
+| ff | -40 | 8 | 12.0 | -2.18 | 1.248 | 1.401 | 0.79 | 49.67 |
+| ff | 27 | 8 | 9.7 | +0.51 | 1.248 | 1.627 | 0.78 | 54.60 |
+| ff | 85 | 8 | 17.3 | +3.69 | 1.238 | 1.834 | 0.81 | 63.85 |
+| sf | -40 | 8 | 12.6 | -2.92 | 1.237 | 1.390 | 0.86 | 53.50 |
+| sf | 27 | 8 | 8.7 | -0.51 | 1.237 | 1.616 | 0.79 | 58.33 |
+| sf | 85 | 8 | 17.6 | +1.60 | 1.227 | 1.821 | 0.81 | 70.02 |
+| fs | -40 | 8 | 22.7 | -4.58 | 1.283 | 1.393 | 0.79 | 51.85 |
+| fs | 27 | 8 | 15.1 | -0.45 | 1.282 | 1.619 | 0.83 | 56.65 |
+| fs | 85 | 8 | 14.6 | +6.39 | 1.271 | 1.837 | 0.86 | 65.61 |
 
-ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device. The DC figures read as in the bend's signoff run at the precision of the table, because the compensation carries no DC current.
+ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| worst_deviation | at most 60 mV | 23.5 mV (fs, -40 C) | met |
-| centre | within 10 mV | -5.52 and +5.93 mV (ss, -40 C and fs, 85 C) | met |
-| slope | 1.125 to 1.375 V/uA | 1.232 and 1.285 V/uA (sf, 85 C and fs, -40 C) | met |
-| supply_current | at most 2 uA | 1.862 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.63 us (sf, -40 C) | met |
-| startup_centre (the project's) | within 10 mV | -6.67 and +5.91 mV (ss, -40 C and fs, 85 C) | met |
-| startup_supply (the project's) | at most 2 uA | 1.873 uA (fs, 85 C) | met |
-| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.66 mV (-30 nA) and +1.84 mV (+30 nA) | met |
-| loop_margin (the project's) | at least 45 degrees | 48.38 degrees (ff, -40 C) | met |
-| loop_stability (the project's, tt, -40 C, 40 samples) | above 0 degrees | 35.93 degrees (sample 7) | met |
-| worst_deviation_mc | at most 60 mV | 80.5 mV (tt, 27 C, sample 14) | missed, pending, out of reach in this circuit while centre_mc is |
-| centre_mc | within 10 mV | -76.94 mV (tt, 27 C, sample 14) | missed, pending, out of reach in this circuit |
-| slope_mc | 1.125 to 1.375 V/uA | **1.482** V/uA (tt, -40 C, sample 10) and 1.172 V/uA (sample 4, -40 C) | **missed**, 3 of 60 values outside |
-| half_supply (stretch) | at most 30 mV | 410.7 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 24666 um2 | missed |
+| worst_deviation | at most 60 mV | 22.7 mV (fs, -40 C) | met |
+| centre | within 10 mV | -5.02 and +6.39 mV (ss, -40 C and fs, 85 C) | met |
+| slope | 1.125 to 1.375 V/uA | 1.227 and 1.283 V/uA (sf, 85 C and fs, -40 C) | met |
+| supply_current | at most 2 uA | 1.837 uA (fs, 85 C) | met |
+| settling | at most 2 us | 0.86 us (sf, -40 C and fs, 85 C) | met |
+| startup_centre (the project's) | within 10 mV | -6.37 and +6.28 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.847 uA (fs, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.32 mV (-30 nA) and +2.15 mV (+30 nA) | met |
+| loop_margin (the project's) | at least 45 degrees | 49.67 degrees (ff, -40 C) | met |
+| loop_stability (the project's, tt, -40 C, 40 samples) | above 0 degrees | 40.55 degrees (sample 40) | met |
+| worst_deviation_mc | at most 60 mV | 113.3 mV (tt, 27 C, sample 10) | missed, pending, out of reach in this circuit while centre_mc is |
+| centre_mc | within 10 mV | -106.49 mV (tt, 85 C, sample 10) | missed, pending, out of reach in this circuit |
+| slope_mc | 1.125 to 1.375 V/uA | **1.400** V/uA (tt, -40 C, sample 10) and 1.149 V/uA (sample 2, -40 C) | **missed**, 1 of 60 values outside |
+| half_supply (stretch) | at most 30 mV | 411.0 mV (sf, -40 C, 0.5 V) | missed |
+| neuron_area (stretch) | at most 400 um2 | 26345 um2 | missed |
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, and Magic's order changes with any change of the layout (a change of RZA's length alone moved 51 of 272 devices of the cell of commit 9b8bbd2 in the extracted netlist, during the loop repair), so this run's samples are not those of the bend's signoff run. centre_mc has 16 of 60 values outside, slope_mc 3 and worst_deviation_mc 7, where the bend's signoff run had 18, 0 and 6. Every item of worst_deviation_mc outside lies in samples 1, 13 and 14, whose centre at 27 C stands at -69.3, -52.0 and -76.9 mV at code 15, beyond the trim's range, and the worst deviation of a sample can't be less than its centre's offset. The 16 samples whose centre the trim brings within the row at 27 C read at most 40.3 mV (sample 18). The three values of slope_mc outside are sample 10 at all three temperatures (1.482, 1.442 and 1.407 V/uA), a sample whose centre the trim also leaves outside the row (-22.7 mV at code 15 at 27 C). The slope's spread is that of Slope under mismatch, whose budget does not close: the trimmed bench at tt, -40 C in samples 1 to 60 reads a slope sigma of 4.99 percent with 3 values outside on the extracted cell of commit 9b8bbd2, whose first 20 samples held the row, and 5.40 percent with 1 value outside in samples 1 to 60 of this cell (runs of the trimmed bench on both netlists during the loop repair, the runner not committed).
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state: NG stands at least 0.255 V above VSS. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, and Magic's order changes with any change of the layout (a change of RZA's length alone moved 51 of 272 devices of the cell of commit 9b8bbd2 in the extracted netlist, during the loop repair), so this run's samples are not those of the loop repair's signoff run. centre_mc has 11 of 60 values outside, slope_mc 1 and worst_deviation_mc 3, where the loop repair's signoff run had 16, 3 and 7. Every item of worst_deviation_mc outside and the one of slope_mc lie in sample 10, whose centre at 27 C stands at -169.5 mV at code 8 and -105.8 mV at code 15, beyond the trim's range; the worst deviation of a sample can't be less than its centre's offset. The 16 samples whose centre the trim brings within the row at 27 C read at most 31.4 mV of worst deviation (sample 16) and a slope of 1.149 to 1.340 V/uA (Slope under mismatch).
 
-The planted faults are caught (the loop repair's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
+The planted faults are caught (the slope repair's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
