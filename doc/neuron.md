@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. "The slope repair's signoff run" means the same command on the cell of commit SLOPE_COMMIT, with thirty-two fingers each of M4, M6 and M6B and 550 fF on IBIAS (Slope under mismatch). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. "The slope repair's signoff run" means the same command on the cell of commit ddcbc53, with thirty-two fingers each of M4, M6 and M6B and 550 fF on IBIAS (Slope under mismatch). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
 
 ## Ports
 
