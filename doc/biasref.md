@@ -11,7 +11,7 @@ Figures below name the run that made them. "The signoff run" means `signoff run 
 | Port | Direction | Meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.0 V and ground |
-| OUT0 to OUT7 | output | 1 uA reference legs; each leg sinks its current from the node it is tied to |
+| OUT0 to OUT7 | output | 1 uA reference legs; each leg sinks its current from the node it is tied to. The reference_current row holds with the leg's node at VDD/2, where the benches terminate it and the code is found; a leg tied near VSS leaves saturation and reads low, and no project run gives the lowest node voltage at which it stays within the row |
 | B0 to B4 | input | bias trim code at VDD or VSS, B4 the most significant bit; a higher code gives more current |
 
 The legs sink current. The plan gives them no direction; a neuron's IBIAS takes a sourced current and is fed by the shaped legs of part 2. Sourced legs of the matching needed here want a PMOS gate drive near 1 V at ss and sf, -40 C (the leg study: 0.92 and 0.97 V at ss and sf, -40 C for four fingers of 2/16 um with a sigma of 0.52 percent, 1.02 and 1.07 V for the 256 um2 legs of 0.26 percent), which leaves the trim below the leg diode no headroom, while the sinking legs of 128 um2 that the cell has keep their gate at 0.72 V or less with a sigma of 0.39 percent. Review finding K6 (doc/design_review.rst) records what this costs part 2.
@@ -89,4 +89,4 @@ In a mismatch sample res_xhigh_po's inner node can make the direct iteration's m
 
 ## Not built
 
-The shaped legs, the divider, MIX, the neuron fed from the reference and the resistor-coefficient study (part 2 of the bias reference). The legs' compliance (review finding K5): a leg is one long device without cascode action and moves by about 3.8 percent per volt of its node (the reviewer's rebuild), so the benches terminate it at VDD/2 where the code is found.
+The shaped legs, the divider, MIX, the neuron fed from the reference and the resistor-coefficient study (part 2 of the bias reference). The legs' compliance (review finding K5): a leg is one long device without cascode action and moves by about 3.8 percent per volt of its node near VDD/2 (the reviewer's rebuild), so the benches terminate it at VDD/2 where the code is found.

@@ -301,27 +301,27 @@ On the cell of commit 06a7d67 a step of 2 percent in IBIAS at zero input settled
 
 The start-up bench (benches/startup.sp, rendered from pastrimsizer/templates/startup.sp.j2) finds the centre code at 27 C as the trimmed bench does, then ramps VDD and the stand-ins' leg supply together from 0 to 1 V in 1 us, with the code bits following VDD, at the run's own temperature. At the check time it prints OUT's offset from VDD/2 (`startup_offset_mv`) and the neuron's supply current averaged over the last 2 us (`startup_idd_ua`, averaged because the trapezoidal rule leaves i(vdd) alternating by tens of nA from one time point to the next), with the last time at which OUT stood more than 1 mV from its value at the check time (`startup_settle_us`). The rows startup_centre and startup_supply of signoff/activation.toml hold the first two to the limits of the centre and supply rows.
 
-The check time is 80 us from the start of the ramp. With the body trim OUT is within 1 mV of its final value by 39.7 us at every item on the extracted cell (ss, -40 C, the trim's signoff run), against 27.7 us before it (the signoff run). A reviewer's runs of an earlier form of the aid found up to 45.8 us on the extracted cell at nominal corners and up to 75.9 us with MID lagging VDD through a 10 us time constant, so 80 us leaves room for both, within the 100 us that the plan allows.
+The check time is 80 us from the start of the ramp. On the extracted cell OUT makes its last excursion of more than 1 mV from its value at the check time between 17.8 us (ss, 27 C) and 70.0 us (ss, 85 C) (the slope repair's signoff run):
 
 | Corner | Temp (C) | Offset at 80 us (mV) | Supply at 80 us (uA) | Last 1 mV excursion (us) |
 |---|---|---|---|---|
-| tt | -40 | -3.53 | 1.418 | 26.2 |
-| tt | 27 | -0.94 | 1.650 | 21.1 |
-| tt | 85 | +1.28 | 1.848 | 18.1 |
-| ss | -40 | -5.26 | 1.400 | 39.7 |
-| ss | 27 | -1.97 | 1.630 | 24.4 |
-| ss | 85 | +0.18 | 1.826 | 25.5 |
-| ff | -40 | -2.35 | 1.443 | 22.0 |
-| ff | 27 | +0.09 | 1.676 | 21.3 |
-| ff | 85 | +3.12 | 1.879 | 15.6 |
-| sf | -40 | -3.08 | 1.405 | 26.5 |
-| sf | 27 | -0.79 | 1.635 | 21.2 |
-| sf | 85 | +1.17 | 1.834 | 15.0 |
-| fs | -40 | -4.95 | 1.436 | 26.8 |
-| fs | 27 | -0.89 | 1.670 | 27.8 |
-| fs | 85 | +5.70 | 1.883 | 17.9 |
+| tt | -40 | -4.83 | 1.397 | 32.9 |
+| tt | 27 | -1.08 | 1.624 | 68.4 |
+| tt | 85 | +1.69 | 1.826 | 58.1 |
+| ss | -40 | -6.37 | 1.389 | 66.9 |
+| ss | 27 | -3.71 | 1.616 | 17.8 |
+| ss | 85 | -0.01 | 1.818 | 70.0 |
+| ff | -40 | -2.94 | 1.405 | 60.6 |
+| ff | 27 | +0.46 | 1.634 | 55.6 |
+| ff | 85 | +3.64 | 1.842 | 45.2 |
+| sf | -40 | -4.45 | 1.394 | 37.8 |
+| sf | 27 | -0.82 | 1.622 | 67.4 |
+| sf | 85 | +1.53 | 1.828 | 56.4 |
+| fs | -40 | -6.04 | 1.399 | 22.4 |
+| fs | 27 | -1.10 | 1.628 | 68.8 |
+| fs | 85 | +6.28 | 1.847 | 55.0 |
 
-ss_rlow and ff_rhigh read the same as ss and ff (the trim's signoff run). Every offset lies within the row, and at every item the start-up bench reads the trimmed bench's centre within 0.06 mV and its supply current within 2 nA.
+ss_rlow and ff_rhigh read the same as ss and ff (the same run). Every offset lies within the row. At 80 us the cell is still moving slowly: the start-up bench reads 0.05 to 2.05 mV below the trimmed bench's centre (ss, 27 C) and 3.9 to 11.6 nA above its supply current (ss, 85 C) at the same corner and temperature, though OUT has stayed within 1 mV since the excursion that the table gives. A reviewer's runs of an earlier form of the aid found up to 75.9 us with MID lagging VDD through a 10 us time constant. That case was not run on the present cell, whose last excursion reaches 70.0 us with MID on time, so no run shows that 80 us leaves room for a lagging MID; the plan allows 100 us.
 
 Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its final value by 4.6 to 10.2 us (commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
 
