@@ -118,8 +118,10 @@ def run_point(cell, folder, process, mismatch, seed, step):
             "centre_code8_mv": result["searched"]["centre_code8_mv"]}
 
 
-def study(name, changes, samples, pool, scratch):
-    cell = netlist.render_cell("neuron", changes=applied(changes)) + netlist.render_cell("biasref")
+def study(name, changes, samples, pool, scratch, cell=None):
+    """The runs of one sizing: on the given netlists, or on the cell with the changes that applied() keeps."""
+    if cell is None:
+        cell = netlist.render_cell("neuron", changes=applied(changes)) + netlist.render_cell("biasref")
     nominal = {process: pool.submit(run_point, cell, scratch / name / process, process, False, 1, True)
                for process in PROCESSES}
     drawn = {seed: pool.submit(run_point, cell, scratch / name / f"seed{seed}", "tt", True, seed, False)

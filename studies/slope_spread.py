@@ -9,7 +9,8 @@ they grow with M6. Each sizing is a change to cells/neuron.toml in the rendered 
 - "before": M4, M6 and M6B of sixteen fingers each, MBT of four, M1B and M2C of one, as at commit 09eff98;
 - "built": the cell as cells/neuron.toml gives it;
 - "tails kept": the built cell with MBT of four fingers, as before, so that both tails carry half their currents;
-- "tails widened": the built cell with twice the fingers of MAT and MBT, so that they keep the currents they had before;
+- "tails widened": the built cell with twice the fingers of MAT and MBT, so that they keep the currents they had
+  before;
 - "x4, tails widened": M4, M6 and M6B of 64 fingers, with MAT, MBT, M1B and M2C four times their fingers before.
 For each it runs the deck of studies/mismatch_sizing.py (the trimmed bench's circuit with biasref, the codes searched
 at 27 C and held, the step bench's settling) at the five process corners with no mismatch, and at tt in samples 1 to
@@ -44,18 +45,6 @@ SIZINGS = {
 }
 
 
-def study(name, changes, samples, pool, scratch):
-    """mismatch_sizing's runs of one sizing, with every change applied (that study leaves M1B as the cell draws it)."""
-    cell = netlist.render_cell("neuron", changes=changes) + netlist.render_cell("biasref")
-    folder = scratch / name.replace(" ", "_").replace(",", "")
-    nominal = {process: pool.submit(mismatch_sizing.run_point, cell, folder / process, process, False, 1, True)
-               for process in mismatch_sizing.PROCESSES}
-    drawn = {seed: pool.submit(mismatch_sizing.run_point, cell, folder / f"seed{seed}", "tt", True, seed, False)
-             for seed in range(1, samples + 1)}
-    return {"nominal": {process: future.result() for process, future in nominal.items()},
-            "samples": {seed: future.result() for seed, future in drawn.items()}}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sizing", action="append", choices=sorted(SIZINGS))
@@ -67,7 +56,9 @@ def main(argv=None):
     limits = mismatch_sizing.row_limits(runner.read_rows())
     with tempfile.TemporaryDirectory() as scratch, concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for name in args.sizing or list(SIZINGS):
-            result = study(name, SIZINGS[name], args.samples, pool, pathlib.Path(scratch))
+            # every change applies, where mismatch_sizing leaves M1B as the cell draws it
+            cell = netlist.render_cell("neuron", changes=SIZINGS[name]) + netlist.render_cell("biasref")
+            result = mismatch_sizing.study(name, SIZINGS[name], args.samples, pool, pathlib.Path(scratch), cell=cell)
             print(mismatch_sizing.report(name, SIZINGS[name], result, limits), flush=True)
     return 0
 
