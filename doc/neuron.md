@@ -153,21 +153,21 @@ Both amplifier tails are mirrored from NG, so the loops have a state in which no
 | MBTS | nfet, eight fingers of 0.42/2 um | from SB to VSS, gate SN | boost tail beside MBT, 8 times MSN |
 | MF | nfet 0.42/4 um | drain VDD, gate IBIAS, source NG | lifts NG while IBIAS's node is high and NG low |
 
-After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and the amplifiers slew at up to 32 (A) and 8 (B) times the senses' current. A's boost is the larger because it charges CNG's forty fingers. With MATS as wide as MBTS the extracted cell at ss, -40 C read 470 mV below the centre 80 us after the ramp, and with MATS three times as wide 13.6 mV (the start-up bench on an extracted netlist of the loop repair's layout with RZB at 1 um, MATS's fingers repeated, the runner not committed); as built it reads -6.67 mV (the loop repair's signoff run). At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
+After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and the amplifiers slew at up to 32 (A) and 8 (B) times the senses' current. A's boost is the larger because it charges CNG's forty fingers. With MATS as wide as MBTS the extracted cell at ss, -40 C read 470 mV below the centre 80 us after the ramp, and with MATS three times as wide 13.6 mV (the start-up bench on an extracted netlist of the loop repair's layout with RZB at 1 um, MATS's fingers repeated, the runner not committed); as built it reads -6.37 mV (the slope repair's signoff run). At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
 
-What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 06a7d67, pA):
+What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 1f8aed1, pA):
 
 | Point | Senses MSY and MSX | Follower MF | Diode MSN | Boost tails MATS and MBTS | Tails MAT and MBT |
 |---|---|---|---|---|---|
-| tt, -40 C | 0.01 | 0.00 | 1.39 | 46.3 | 40525 |
-| tt, 27 C | 0.30 | 0.64 | 1.99 | 74.3 | 34139 |
-| tt, 85 C | 3.04 | 55.21 | 4.96 | 227.8 | 30418 |
-| ss, 85 C | 2.31 | 10.46 | 4.14 | 199.1 | 27109 |
-| ff, 85 C | 4.01 | 270.52 | 6.02 | 293.1 | 33783 |
-| sf, 85 C | 2.33 | 432.32 | 4.42 | 279.2 | 29551 |
-| fs, 85 C | 4.13 | 6.20 | 5.89 | 274.7 | 31339 |
+| tt, -40 C | 0.01 | 0.00 | 1.39 | 46.7 | 24869 |
+| tt, 27 C | 0.30 | 1.70 | 1.99 | 74.9 | 19898 |
+| tt, 85 C | 3.02 | 137.83 | 4.95 | 228.8 | 17399 |
+| ss, 85 C | 2.32 | 27.07 | 4.15 | 200.8 | 15587 |
+| ff, 85 C | 3.87 | 614.97 | 5.89 | 291.2 | 19257 |
+| sf, 85 C | 2.20 | 921.54 | 4.29 | 277.4 | 16912 |
+| fs, 85 C | 4.07 | 15.44 | 5.83 | 273.8 | 17957 |
 
-At every point the aid passes under 0.75 nA, against 27 to 44 nA in the two tails it stands beside over the 15 points; MF passes the most, 432 pA at sf, 85 C. Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and on the cell of commit 92eebdb, where MF passed 84 pA at sf, 85 C without mismatch, it passed up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during the start-up issue). On that cell the trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, read the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during the start-up issue, the runner not committed). Neither was run again on the present cell, whose MF passes 432 pA at sf, 85 C without mismatch and whose boost tail MATS is four times as wide.
+At every point the aid passes under 1.21 nA, against 15.6 to 26.9 nA in the two tails it stands beside over the 15 points; MF passes the most, 922 pA at sf, 85 C, where it passed 432 pA before the slope repair (the same study at commit 06a7d67), because NG stands lower with M6 twice as wide (0.217 V at sf, 85 C, `ng_margin_v` of `pastrimsizer loop --extracted` on the slope repair's netlists). Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and on the cell of commit 92eebdb, where MF passed 84 pA at sf, 85 C without mismatch, it passed up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during the start-up issue). On that cell the trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, read the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during the start-up issue, the runner not committed). Neither was run again on the present cell, whose MF passes 432 pA at sf, 85 C without mismatch and whose boost tail MATS is four times as wide.
 
 ## Design choices
 
@@ -323,7 +323,7 @@ The check time is 80 us from the start of the ramp. On the extracted cell OUT ma
 
 ss_rlow and ff_rhigh read the same as ss and ff (the same run). Every offset lies within the row. At 80 us the cell is still moving slowly: the start-up bench reads 0.05 to 2.05 mV below the trimmed bench's centre (ss, 27 C) and 3.9 to 11.6 nA above its supply current (ss, 85 C) at the same corner and temperature, though OUT has stayed within 1 mV since the excursion that the table gives. A reviewer's runs of an earlier form of the aid found up to 75.9 us with MID lagging VDD through a 10 us time constant. That case was not run on the present cell, whose last excursion reaches 70.0 us with MID on time, so no run shows that 80 us leaves room for a lagging MID; the plan allows 100 us.
 
-Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its final value by 4.6 to 10.2 us (commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
+Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its value at the check time by 11.6 to 43.8 us (commit 1f8aed1; 4.6 to 10.2 us at commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
 
 ## Budgets
 
@@ -390,10 +390,10 @@ After the trim the centre branch carries M4's copy of IBIAS, so a mismatch of M4
 | thirty-two fingers, MAT 8 and MBT 4 (tails kept) | not run | | 45.8, 39.4 | 52.6 | 0.34 |
 | thirty-two fingers, MAT 16 and MBT 4 | not run | | 41.5, 39.6 | 54.2 | not run |
 | thirty-two fingers, MAT 12 and MBT 6 | not run | | 41.2, 34.0 | 42.5 | not run |
-| thirty-two fingers, MAT 8 and MBT 6 (the cell) | 4.43, 3.77, 3.32 | 2 of 120 | 46.9, 37.0 | 41.0 | 0.34 |
+| thirty-two fingers, MAT 8 and MBT 6 (the cell) | 4.43, 3.77, 3.32 | 2 of 120 | 46.9, 37.0 | 41.0 | 0.35 |
 | sixty-four fingers, MAT 32 and MBT 16 | 3.13, 2.80, 2.59 | 0 of 120 | 30.9, 24.6 | not run | 1.12 |
 
-The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS, from the deck of studies/slope_spread.py: the cell's row from that study, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The cell takes MBT at six fingers and MAT at eight.
+The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS (550 fF in the cell's row), from the deck of studies/slope_spread.py: the cell's row from that study at commit 1f8aed1, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The cell takes MBT at six fingers and MAT at eight.
 
 The slope budget, against the row's 10 percent, at -40 C, where the spread is widest:
 
@@ -436,7 +436,7 @@ The ramp against the DC sweep, the greatest difference of OUT over the 201 point
 | tt, 85 C, sample 7 | 0.005 | 0.005 | 15.4 | 1.3 |
 | fs, -40 C, 0.5 V | 0.006 | 0.011 | 17.1 | 1.3 |
 
-The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test was the listed miss until the neuron bend issue, whose cell (the followers' diodes on the taps) passes it at the deck's own tolerance as well as with reltol 1e-5 (`make test` on the working tree of that issue). The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
+The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test was the listed miss until the neuron bend issue, whose cell (the followers' diodes on the taps) passes it at the deck's own tolerance as well as with reltol 1e-5 (`make test` on the working tree of that issue). With the slope repair's cell (M4, M6 and M6B of thirty-two fingers) the case at the deck's own tolerance passes, and the one with reltol 1e-5 is a listed miss again: the operating point reads 1.61995 uA against the ramp's 1.62017 uA, 0.22 nA short (the CI run of commit 1f8aed1). The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
 
 Every run of the tool and of signoff uses ngspice's behaviour ``hsa``, which the kit's mismatch needs: signoff/activation.toml sets it under ``[spice]``, and pastrimsizer/spice.py writes it into each run folder's .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads 127.519 mV, 1.10952 V/uA and 137.338 mV of worst deviation through both, and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour; tests/test_signoff_match.py holds both.
 

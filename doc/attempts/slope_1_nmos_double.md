@@ -1,9 +1,9 @@
 # Slope under mismatch, attempt 1: M4, M6 and M6B doubled
 
 Record of the slope repair's sizing, taken into the cell. Runs: `.venv/bin/python studies/slope_spread.py --sizing
-built --samples 40 --jobs 2` on the schematic (40 samples at tt, -40, 27 and 85 C, codes found at 27 C and held),
-and the slope repair's signoff run on the extracted layout (signoff's own 20 samples). The analysis is in
-doc/neuron.md, Slope under mismatch.
+built --samples 40 --jobs 2` at commit 1f8aed1 on the schematic (40 samples at tt, -40, 27 and 85 C, codes found at
+27 C and held), and the slope repair's signoff run on the extracted layout (signoff's own 20 samples). The analysis
+is in doc/neuron.md, Slope under mismatch.
 
 Sizing: M4, M6 and M6B thirty-two fingers of 5/0.35 um each in four common-centroid rows (sixteen before), M1B and
 M2C two fingers of 1/0.35 um (one before), MBT six fingers of 0.42/2 um (four before). MAT keeps eight fingers, M3
@@ -18,7 +18,7 @@ and M5 four fingers of 4/0.7 um. IBIAS's stand-in carries 550 fF (500 fF before)
 | centre_mc values outside | 39 of 120 | 11 of 60 |
 | slope over the corners | 1.227 to 1.283 V/uA | 1.227 to 1.283 V/uA |
 | centre over the corners | -5.02 to +6.39 mV | -5.02 to +6.39 mV |
-| settling at most | 0.34 us (500 fF on IBIAS) | 0.86 us |
+| settling at most | 0.35 us | 0.86 us |
 | supply at most | 1.837 uA | 1.837 uA |
 | least phase margin of A and B | not run on the schematic samples | 49.67 and 46.92 degrees (`pastrimsizer loop --extracted`) |
 
