@@ -756,8 +756,8 @@ def test_slope_spread_sizings_render_their_fingers(name, count):
     spread = study("slope_spread")
     cell = spread.netlist.render_cell("neuron", changes=spread.SIZINGS[name])
     for device in ("M4", "M6", "M6B"):
-        assert f"XM{device[1:]}_{count} " in cell
-        assert f"XM{device[1:]}_{count + 1} " not in cell
+        assert f"X{device}_{count} " in cell
+        assert f"X{device}_{count + 1} " not in cell
 
 
 def test_slope_spread_refuses_a_single_sample():
