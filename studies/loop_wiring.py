@@ -15,7 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pastrimsizer import loop, netlist, spice  # noqa: E402
 
 POINTS = (("tt", -40), ("ss", -40), ("ff", -40), ("sf", -40), ("fs", -40), ("fs", 85), ("sf", 85))
-LEG = ".param ibias_cap = 550f"
+LEG = ".param ibias_cap = 790f"
 # the compensation and the start-up boost of commit 9b8bbd2
 BEFORE = {"CNG": {"fingers": 8}, "RZA": {"l": 10}, "RZB": {"l": 1}, "MATS": {"w": 0.42}}
 # wiring to VSS in fF, from the netlist that signoff extracted at commit 9b8bbd2: each net's capacitance to every

@@ -5,13 +5,19 @@ After the trim the centre branch carries M4's copy of IBIAS, so a threshold mism
 standing current and the slope with it, by about 3.4 percent a mV at tt, -40 C, where M4 and M6 work in weak
 inversion (gm/Id of M6 33.7 per V in an operating point of sample 10 of the extracted cell of commit 09eff98 at tt,
 -40 C). Their area is the lever; the tails MAT and MBT, mirrored from NG, carry a fixed fraction of IBIAS only if
-they grow with M6. Each sizing is a change to cells/neuron.toml in the rendered cell only:
+they grow with M6, and the gates of M4, M6 and M6B load NG beside its capacitor CNG. Each sizing names the fingers of
+every device that any sizing changes, so that it does not depend on the cell that it changes (cells/neuron.toml, in
+the rendered cell only):
 - "before": M4, M6 and M6B of sixteen fingers each, MBT of four, M1B and M2C of one, as at commit 09eff98;
-- "built": the cell as cells/neuron.toml gives it;
-- "tails kept": the built cell with MBT of four fingers, as before, so that both tails carry half their currents;
-- "tails widened": the built cell with twice the fingers of MAT and MBT, so that they keep the currents they had
-  before;
-- "x4, tails widened": M4, M6 and M6B of 64 fingers, with MAT, MBT, M1B and M2C four times their fingers before.
+- "thirty-two": M4, M6 and M6B of thirty-two fingers, MBT of six, M1B and M2C of two, the slope repair's cell of
+  commit ddcbc53;
+- "tails kept": that cell with MBT of four fingers, so that both tails carry half the currents they had before;
+- "tails widened": that cell with twice the fingers of MAT and MBT before, so that they keep those currents;
+- "x4, tails widened": M4, M6 and M6B of 64 fingers, with MAT, MBT, M1B and M2C four times their fingers before;
+- "x4, CNG doubled": 64 fingers, MAT of sixteen and MBT of twelve, the tails' currents of "thirty-two", with CNG of
+  eighty fingers and the boost tail MATS of sixteen;
+- "built": the cell as cells/neuron.toml gives it (64 fingers, MBT of sixteen, CNG of eighty, MATS of sixteen).
+Every sizing but "x4, CNG doubled" and "built" keeps CNG of forty fingers and MATS of eight.
 For each it runs the deck of studies/mismatch_sizing.py (the trimmed bench's circuit with biasref, the codes searched
 at 27 C and held, the step bench's settling) at the five process corners with no mismatch, and at tt in samples 1 to
 N, and prints that study's block of figures against the specification's limits. The verdict stays signoff's.
@@ -36,12 +42,19 @@ def fingers(**counts):
     return {device: {"fingers": count} for device, count in counts.items()}
 
 
+def sizing(nmos, tail_a, tail_b, bias, cng, boost_a):
+    """Fingers of M4, M6 and M6B (one size), the tails MAT and MBT, M1B and M2C (one size), CNG and MATS."""
+    return fingers(M4=nmos, M6=nmos, M6B=nmos, MAT=tail_a, MBT=tail_b, M1B=bias, M2C=bias, CNG=cng, MATS=boost_a)
+
+
 SIZINGS = {
-    "before": fingers(M4=16, M6=16, M6B=16, MBT=4, M1B=1, M2C=1),
+    "before": sizing(16, 8, 4, 1, 40, 8),
+    "thirty-two": sizing(32, 8, 6, 2, 40, 8),
+    "tails kept": sizing(32, 8, 4, 2, 40, 8),
+    "tails widened": sizing(32, 16, 8, 2, 40, 8),
+    "x4, tails widened": sizing(64, 32, 16, 4, 40, 8),
+    "x4, CNG doubled": sizing(64, 16, 12, 4, 80, 16),
     "built": {},
-    "tails kept": fingers(MBT=4),
-    "tails widened": fingers(MAT=16, MBT=8),
-    "x4, tails widened": fingers(M4=64, M6=64, M6B=64, MAT=32, MBT=16, M1B=4, M2C=4),
 }
 
 

@@ -67,7 +67,7 @@ def test_netlist_of_a_missing_sizes_file(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("w = 5\n", 'w = "5"\n', "cells/neuron.toml: device M6 has w = '5', not a size in um"),
     ("l = 0.35\n", "l = true\n", "cells/neuron.toml: device M6 has l = True, not a size in um"),
-    ("fingers = 32\n", "fingers = true\n", "cells/neuron.toml: device M6 has fingers = True"),
+    ("fingers = 64\n", "fingers = true\n", "cells/neuron.toml: device M6 has fingers = True"),
     ("[device.M3]\n", "[device.M3X]\n", "cells/neuron.toml: the neuron schematic needs device M3, which the file lacks"),
 ])
 def test_netlist_of_a_sizes_file_with_a_wrong_value(tmp_path, old, new, message):

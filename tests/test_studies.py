@@ -76,7 +76,7 @@ def test_without_aid_takes_out_every_finger_of_the_aid_and_nothing_else():
     aid = study("startup_aid")
     cell = aid.netlist.render_cell("neuron")
     text = aid.without_aid(cell, aid_sizes())
-    assert len(cell.splitlines()) - len(text.splitlines()) == 20
+    assert len(cell.splitlines()) - len(text.splitlines()) == 28
     assert not any(line.startswith(("XMSY_", "XMSX_", "XMF_", "XMSN_", "XMATS_", "XMBTS_")) for line in text.splitlines())
     # the tails that the boost stands beside, and the other devices named MS..., stay
     assert "XMAT_1 " in text and "XMBT_1 " in text
@@ -85,7 +85,7 @@ def test_without_aid_takes_out_every_finger_of_the_aid_and_nothing_else():
 def test_without_aid_on_a_cell_that_lacks_a_finger_fails():
     aid = study("startup_aid")
     cell = aid.netlist.render_cell("neuron").replace("XMBTS_8 ", "XMBTZ_8 ")
-    with pytest.raises(ValueError, match="took 19 lines of the aid out of the cell, and its devices have 20 fingers"):
+    with pytest.raises(ValueError, match="took 27 lines of the aid out of the cell, and its devices have 28 fingers"):
         aid.without_aid(cell, aid_sizes())
 
 
@@ -750,8 +750,9 @@ def test_leg_wire_line_missing_or_a_capacitor_without_value_fails(text, message)
         study("leg_wire").line_capacitance(text, "L4")
 
 
-@pytest.mark.parametrize("name, count", [("before", 16), ("built", 32), ("tails kept", 32),
-                                         ("tails widened", 32), ("x4, tails widened", 64)])
+@pytest.mark.parametrize("name, count", [("before", 16), ("thirty-two", 32), ("tails kept", 32),
+                                         ("tails widened", 32), ("x4, tails widened", 64), ("x4, CNG doubled", 64),
+                                         ("built", 64)])
 def test_slope_spread_sizings_render_their_fingers(name, count):
     spread = study("slope_spread")
     cell = spread.netlist.render_cell("neuron", changes=spread.SIZINGS[name])

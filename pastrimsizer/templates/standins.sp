@@ -6,7 +6,7 @@
 * PMOS output of a mirror, the source gives out within 0.1 V of the leg supply instead of driving IBIAS above it
 .param ibias_ua = 0.78
 .param ptat_share = 0.65
-.param ibias_cap = 550f
+.param ibias_cap = 790f
 {% if ramp is defined and ramp -%}
 * the leg supply ramps from 0 with VDD, so MID and IBIAS come up alongside it
 vleg leg 0 dc {vdd} pwl(0 0 1u {vdd})
