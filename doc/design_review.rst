@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. The bend moved the followers' diodes onto taps of the divider, a change of the architecture, and its plan was reviewed before it was committed (findings B1 to B5). The loop repair (finding P1, in the start-up aid's table) changed sizes and the floorplan, not the architecture, and was not given to a reviewer; nor was the slope repair that followed it, which changed sizes only (row F4 names its runs). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
+The plan was reviewed before the first release was built. A change to it gets the same review: a reviewer who had no part in the change gets the requirements and the plan, and breaks it with concrete failing cases. The switch between IN and OUT was reviewed that way, and the fix taken for its findings (the summing node moved to IN) was checked with the runs named in its rows, not by a second reviewer. The regulated programming of the standing current (branches X and Y with amplifiers A and B) came out of two later reviews and two feasibility runs of the plan, whose findings D1 to D5, F1 to F4 and G1 to G5 are answered in their own table below. The start-up aid was reviewed twice in the issue that built it, each time by a reviewer with no part in it, once in a first form and once in the form before the last, and its findings U1 to U15 have a table of their own. The bias reference answers the feasibility findings H1 to H4, and its built form was reviewed the same way (findings K1 to K8). The cost of a bench run (finding T5 of the plan's second review) led to a change of the trimmed bench's input sweep, reviewed before it was built (findings V1 to V5). The tracking centre trim was built on the plan's lines, with the length of its units and the stand-in's current chosen by runs, and was reviewed after it was built by a reviewer with no part in it (findings W1 to W7); the rows R1, C2, D1 and D5 and the rows of its own tables name its runs. The mismatch sizing changed sizes only, not the architecture, and was not given to a reviewer; the rows R2, F4, G3 and G5 name its runs. The bend moved the followers' diodes onto taps of the divider, a change of the architecture, and its plan was reviewed before it was committed (findings B1 to B5). The loop repair (finding P1, in the start-up aid's table) changed sizes and the floorplan, not the architecture, and was not given to a reviewer; nor were the slope repair that followed it and the sixty-four-finger sizing after that, which changed sizes only (row F4 names their runs). Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet says so and names the issue that will build it.
 
 Figures name the run that made them. In the first three tables "the signoff run" means ``signoff run signoff/activation.toml`` on the extracted netlist at commit d83071b, the first release. In the table of the regulated programming it means the same command at commit fb4dbe5 and "the loop command" means ``pastrimsizer loop`` on the schematic at the same commit, except in the rows D1, D2, D4, D5, G2 and G5 and in the review of the start-up aid, where both mean the runs at commit 92eebdb, the runs that doc/neuron.md quotes.
 
@@ -191,7 +191,7 @@ Findings built in the regulated programming
    * - F4
      - With 20 um2 NMOS and 40 um2 PMOS programming devices the slope sigma was 6.0 percent and 6 of 60 values fell outside the window.
      - Serious
-     - Not met in every draw. M5 is held small by PG's headroom (G3). Four attempts with the old trim are recorded in doc/neuron.md (Slope under mismatch). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) found each device's share with studies/mismatch_budget.py: before it, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all, which 20 drawn samples read as 8.45 percent. It tried eight sizings in 20 samples (studies/mismatch_sizing.py) and took M4, M6 and M6B at four times the area with the devices mirrored from NG widened; eight times settles beyond 2 us on the schematic, and wider M3 and M5 lower PG's margin and the slope. That cell read a slope sigma of 4.84 percent at -40 C and 1 of 60 values outside (sample 9, 1.109 V/uA) (the signoff run at commit f2af475, where the trim's signoff run had 7 of 60). The slope repair doubled M4, M6 and M6B again, kept MAT and took MBT to six fingers for the loops and the start-up: 40 samples on the schematic read a slope sigma of 4.43 percent at -40 C, against 5.44 percent before (studies/slope_spread.py). Its signoff run reads 1.149 to 1.400 V/uA, 1 of 60 values outside, in sample 10, whose centre the trim can't reach (-105.8 mV at code 15 at 27 C); the 16 samples whose centre it reaches read 1.149 to 1.340 V/uA. The budget does not close at 2 sigma (doc/neuron.md, Slope under mismatch).
+     - Not met in every draw. M5 is held small by PG's headroom (G3). Four attempts with the old trim are recorded in doc/neuron.md (Slope under mismatch). The mismatch sizing (doc/mismatch_sizing.md, commit f2af475) found each device's share with studies/mismatch_budget.py: before it, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all, which 20 drawn samples read as 8.45 percent. It tried eight sizings in 20 samples (studies/mismatch_sizing.py) and took M4, M6 and M6B at four times the area with the devices mirrored from NG widened; eight times settles beyond 2 us on the schematic, and wider M3 and M5 lower PG's margin and the slope. That cell read a slope sigma of 4.84 percent at -40 C and 1 of 60 values outside (sample 9, 1.109 V/uA) (the signoff run at commit f2af475, where the trim's signoff run had 7 of 60). The slope repair doubled M4, M6 and M6B again, kept MAT and took MBT to six fingers for the loops and the start-up: 40 samples on the schematic read a slope sigma of 4.43 percent at -40 C, against 5.44 percent before (studies/slope_spread.py). Its signoff run reads 1.149 to 1.400 V/uA, 1 of 60 values outside, in sample 10, whose centre the trim can't reach (-105.8 mV at code 15 at 27 C); the 16 samples whose centre it reaches read 1.149 to 1.340 V/uA. The sixty-four-finger sizing doubled them once more, with CNG doubled for the loops and MBT at sixteen fingers for the start-up: 3.49 percent at -40 C on the schematic, and 1.160 to 1.370 V/uA with no value outside in its signoff run (commit 4d38ec1, doc/attempts/slope_2_nmos_x4.md). The budget does not close at 2 sigma (doc/neuron.md, Slope under mismatch).
      - The slope_mc row in every signoff run, which stood in signoff/pending with its figure and the out_of_reach records of four attempts (doc/attempts) until the bend's signoff run, whose samples hold it (1.160 to 1.345 V/uA), and which the locked pending list no longer admits, studies/slope_spread.py, and doc/mismatch_sizing.md, the slope sigma of each sizing tried, from ``studies/mismatch_sizing.py``, whose counting and spread are held by tests/test_studies.py.
    * - G1
      - With 20 nA tails the phase margins were 23.5 to 57.7 degrees (A) and 13.8 to 39.1 degrees (B), and with 50 nA tails both loops oscillated at fs, -40 C.

@@ -2,7 +2,7 @@
 
 The neuron maps an input current to an output voltage that follows VDD times logistic(Iin/200 nA) over plus or minus 1 uA at a 1.0 V supply. It is the resistive-type sigmoidal neuron of "Design of CMOS Circuits for the Implementation of the Activation Function in Artificial Neural Networks" (section 3.0.1, Table 3.1). A PMOS source M3 and an NMOS sink M4 carry a standing current into the summing node IN, so that the slope near zero input is 1/(gds3 + gds4), and two weak followers bend the output towards the rails. Two regulated loops program the standing current at the drain voltage that M3 and M4 see at zero input, which holds the slope over corners and temperatures. A 4-bit body trim sets the centre at 27 C, and the code is held at every other temperature.
 
-Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. "The slope repair's signoff run" means the same command on the cell of commit ddcbc53, with thirty-two fingers each of M4, M6 and M6B and 550 fF on IBIAS (Slope under mismatch). Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
+Device sizes are in cells/neuron.toml, which both the netlist template and the layout writer read. The schematic cells/neuron.spice is rendered from it by `pastrimsizer netlist`, with one kit instance for each finger. Figures below name the run that made them. "The signoff run" means `signoff run signoff/activation.toml` on the extracted netlist at commit 92eebdb, and "the loop command" means `pastrimsizer loop` on the schematic at the same commit. Those runs predate the body trim, and the sections that they cover say so. "The trim's signoff run" means the same command at commit 107d1d8, the cell with the body trim, and "the trim's loop command" `pastrimsizer loop` at commit 1b73d47, whose cell differs from it only in the length of the well switches. "The sizing's signoff run" means the same command on the cell of commit f2af475, with the programming devices of the mismatch sizing (doc/mismatch_sizing.md). "The bend's signoff run" means the same command on the cell of commit c3a71c8, whose followers' diodes sit on the taps Q1 and Q3 (doc/bend_plan.md, doc/bend.md). "The loop repair's signoff run" means the same command on the cell of commit 06a7d67, with the compensation and the amplifiers' rows of Compensation and Layout. "The slope repair's signoff run" means the same command on the cell of commit ddcbc53, with thirty-two fingers each of M4, M6 and M6B and 550 fF on IBIAS (Slope under mismatch). "The sixty-four-finger signoff run" means the same command on the cell of commit 4d38ec1, with sixty-four fingers each of M4, M6 and M6B, eighty fingers of CNG and 790 fF on IBIAS (Slope under mismatch, doc/attempts/slope_2_nmos_x4.md), and "the sixty-four-finger loop command" `pastrimsizer loop` on the schematic of the same commit. Sections whose figures come from the trim's signoff run describe the cell before the mismatch sizing where they say so. Runs of other commits are named with their commit.
 
 ## Ports
 
@@ -20,7 +20,7 @@ Device sizes are in cells/neuron.toml, which both the netlist template and the l
 ## Circuit
 
 ### Regulated programming
-Two gates are shared by the programming branches and the centre branch. NG drives the NMOS devices M6, M6B and M4 (nfet, thirty-two fingers of 5/0.35 um each, sized for mismatch: Slope under mismatch), and PG drives the PMOS devices M5 and M3 (pfet, four fingers of 4/0.7 um each).
+Two gates are shared by the programming branches and the centre branch. NG drives the NMOS devices M6, M6B and M4 (nfet, sixty-four fingers of 5/0.35 um each, sized for mismatch: Slope under mismatch), and PG drives the PMOS devices M5 and M3 (pfet, four fingers of 4/0.7 um each).
 
 | Branch | Devices | Held by |
 |---|---|---|
@@ -31,7 +31,7 @@ Two gates are shared by the programming branches and the centre branch. NG drive
 M6 therefore carries IBIAS at a drain voltage of VDD/2, M6B copies it at the same drain voltage, and M5 carries the same current at a source-drain voltage of VDD/2. At zero input IN sits near VDD/2, where M3 and M4 see exactly the bias of M5 and M6, so the standing current equals IBIAS whatever the threshold voltages and the output conductances are. The current ratio holds at every corner (X lies 1.19 to 1.95 mV and Y -5.06 to +4.89 mV from MID, `x_offset_mv` and `y_offset_mv` of the trimmed bench in the signoff run), and the slope then follows the output conductance of M3 and M4 at that current.
 
 ### Amplifiers
-Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet fingers of 0.42/2 um, eight for MAT and six for MBT, against the thirty-two fingers of M6). The tail current is thus a fixed fraction of IBIAS, which bounds each amplifier's transconductance and moves it with the standing current: against M6, MAT has the ratio that one finger had against four before the mismatch sizing, when that tail carried about 10 nA at tt, 27 C (operating point of the schematic at commit fb4dbe5), and MBT three quarters of it. When M6 doubled, MAT kept its fingers and MBT went from four to six: with both tails' currents kept the loops lost about 5 degrees of margin, and with both halved the cell was still starting at the start-up bench's check time at ss, -40 C (Slope under mismatch). Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
+Both amplifiers are single-stage operational transconductance amplifiers with an NMOS input pair and a PMOS mirror load, and both tails are mirrored from NG (MAT and MBT, nfet fingers of 0.42/2 um, sixteen each, against the sixty-four fingers of M6). The tail current is thus a fixed fraction of IBIAS, which bounds each amplifier's transconductance and moves it with the standing current: against M6, MAT has the ratio that one finger had against four before the mismatch sizing, when that tail carried about 10 nA at tt, 27 C (operating point of the schematic at commit fb4dbe5), and MBT the same. When M6 went from sixteen to thirty-two fingers, MAT kept its fingers and MBT went from four to six: with both tails' currents kept the loops lost about 5 degrees of margin, and with both halved the cell was still starting at the start-up bench's check time at ss, -40 C. When M6 doubled again, MAT doubled with it and MBT went to sixteen fingers, which shortened the start-up (Slope under mismatch). Beside each tail sits a boost tail of the start-up aid (MATS and MBTS), which carries nothing once the loops are at their operating point (Start-up aid).
 
 | Amplifier | Input pair | Mirror load | Output | Senses | Drives |
 |---|---|---|---|---|---|
@@ -45,10 +45,10 @@ Each loop has one dominant pole at its gate and a second at the node that the ga
 
 | Gate | Capacitor | Resistor |
 |---|---|---|
-| NG | CNG, nfet, forty fingers of 6/12 um, gate on NG, source and drain on ZA, body on VSS | RZA, nfet 0.42/6 um from ZA to VSS, gate on VDD |
+| NG | CNG, nfet, eighty fingers of 6/12 um, gate on NG, source and drain on ZA, body on VSS | RZA, nfet 0.42/6 um from ZA to VSS, gate on VDD |
 | PG | CPG, nfet, eight fingers of 5/8 um, gate on PG, source and drain on ZB | RZB, nfet 0.42/12 um from ZB to VSS, gate on VDD |
 
-Loop A's crossover falls as the capacitance on X rises, and X carries the leg of biasref and its wiring beside the cell's own capacitance: on the extracted cell of commit 06a7d67 A's crossover lay at 151 to 296 kHz over the 15 points with no leg and at 106 to 175 kHz with 500 fF (Stand-ins for biasref, Loop stability). The zero must lie below the lowest crossover and the pole of RZA with NG's other capacitance above the highest. That capacitance is 0.75 to 1.6 pF between 0.1 and 1 MHz, mostly the gates of M4, M6 and M6B and NG's wiring (an AC run of NG's impedance on the schematic with the extracted wiring of commit 9b8bbd2 on it, the runner not committed), and the zero and the pole stand apart by the ratio of CNG to it whatever RZA is. CNG therefore has forty fingers, five times its earlier eight, and RZA places the zero between the two. RZB at 12 um puts loop B's zero below its crossover; loop B's ringing otherwise shows in loop A's gain near A's crossover, because both tails hang on NG. The boost tail MATS is four times as wide as it was with eight fingers of CNG, so that amplifier A slews into the larger capacitor as fast after the supply ramp (Start-up aid).
+Loop A's crossover falls as the capacitance on X rises, and X carries the leg of biasref and its wiring beside the cell's own capacitance: on the extracted cell of commit 06a7d67 A's crossover lay at 151 to 296 kHz over the 15 points with no leg and at 106 to 175 kHz with 500 fF (Stand-ins for biasref, Loop stability). The zero must lie below the lowest crossover and the pole of RZA with NG's other capacitance above the highest. That capacitance was 0.75 to 1.6 pF between 0.1 and 1 MHz with sixteen fingers each of M4, M6 and M6B, mostly their gates and NG's wiring (an AC run of NG's impedance on the schematic with the extracted wiring of commit 9b8bbd2 on it, the runner not committed), and the zero and the pole stand apart by the ratio of CNG to it whatever RZA is. CNG therefore took forty fingers, five times its earlier eight, and RZA places the zero between the two. With sixty-four fingers of each the gates load NG four times as much as then, and CNG has eighty fingers: with forty the premise below read 38.1 degrees for A and 33.9 for B, with eighty 55.4 and 38.5 degrees (Slope under mismatch). RZB at 12 um puts loop B's zero below its crossover; loop B's ringing otherwise shows in loop A's gain near A's crossover, because both tails hang on NG. The boost tail MATS grew with CNG, to sixteen fingers of 1.68/2 um, so that amplifier A slews into the larger capacitor as fast after the supply ramp (Start-up aid).
 
 The premise was run on the schematic with each net's wiring in the extracted netlist put on it as a capacitor to VSS, which reads lower margins than the extracted cell itself (studies/loop_wiring.py at commit 06a7d67, least over tt, ss, ff, sf and fs at -40 C and fs and sf at 85 C):
 
@@ -61,7 +61,7 @@ The premise was run on the schematic with each net's wiring in the extracted net
 | as built | 11.0 to 11.6 fF (DA), 22.0 to 23.2 fF (DB) | 0 | 55.2 (fs, -40 C) | 38.4 (sf, -40 C) |
 | as built | the same | 500 | 42.6 (fs, -40 C) | 35.6 (sf, -40 C) |
 
-In the premise short wiring alone lifts loop A's least margin to 41.7 degrees without the leg but leaves 19.8 degrees with it, and the compensation gives 55.2 and 42.6 degrees. The extracted cell of commit 06a7d67 read 48.38 and 47.90 degrees for A and B at the worst point with 500 fF, and the present cell reads 49.67 and 46.92 degrees with 550 fF (Loop stability).
+In the premise short wiring alone lifts loop A's least margin to 41.7 degrees without the leg but leaves 19.8 degrees with it, and the compensation gives 55.2 and 42.6 degrees. The extracted cell of commit 06a7d67 read 48.38 and 47.90 degrees for A and B at the worst point with 500 fF, and the present cell reads 58.43 and 45.94 degrees with 790 fF (Loop stability). The same deck with sixty-four fingers, eighty of CNG, sixteen each of MAT and MBT, MATS at eight fingers (it carries nothing at the operating point), 800 fF on IBIAS and, as a guess at the added rows, 400 fF more wiring on NG and 60 fF on IBIAS read 56.6 degrees for A (ff, -40 C) and 38.4 for B (sf, -40 C) (a scratch runner on the deck of studies/loop_wiring.py, not committed).
 
 CNG is an NMOS to VSS. With its gate at NG (0.31 to 0.50 V over corners) a PMOS to VDD is not in inversion when cold, and its capacitance falls to a third of its hot value, while an NMOS to VSS holds within 17 percent (studies/compensation_cap.py, one 6/12 um finger at NG's operating voltage):
 
@@ -80,7 +80,7 @@ Until `biasref` gives its shaped legs and its divider, every bench feeds IBIAS, 
 
 | Input | Stand-in | Pending row |
 |---|---|---|
-| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run). 550 fF from IBIAS to VSS stands for the drain of a leg and its wiring: a line of metal 2 between neighbours at the least width and spacing carries 0.232 fF/um, 522 fF over the height of a column of eight of these neurons (studies/leg_wire.py with the cell's height of 281.28 um), which leaves 28 fF for the leg's own drain, not simulated | brief:standin:ibias |
+| IBIAS | behavioural current source, 0.78 uA at 27 C times (0.35 + 0.65 T/300.15 K), written with ngspice's `temper`, with 0.1 V of compliance to the leg supply; 0.667 uA at -40 C and 0.878 uA at 85 C (`ibias_ua` of the trimmed bench, the trim's signoff run). 790 fF from IBIAS to VSS stands for the drain of a leg and its wiring: a line of metal 2 between neighbours at the least width and spacing carries 0.232 fF/um, 761 fF over the height of a column of eight of these neurons (studies/leg_wire.py with the cell's height of 409.96 um), which leaves 29 fF for the leg's own drain, not simulated | brief:standin:ibias |
 | MID | the middle tap of a divider of 1 Mohm in all, 500 kohm above and below it | brief:standin:mid |
 | FBB | the upper tap of the same divider, 7/8 of the leg supply | brief:standin:fbb |
 | Q1, Q3 | the taps at 1/4 and 3/4 of the same divider, whose segments are 125 kohm (leg supply to FBB), 125 kohm (to Q3), 250 kohm (to MID), 250 kohm (to Q1) and 250 kohm (to VSS) since the neuron bend issue | brief:standin:taps |
@@ -97,8 +97,8 @@ M2 (nfet, 0.42/19 um, drain on VDD, source on IN) sources current into IN once I
 | CB2 | nfet, two fingers of 6/10 um | gate VB2, drain, source and body VSS | holds VB2 while M2's channel forms |
 | M1 | pfet 0.42/6 um | drain VSS, gate VB1, source IN, body IN | upper follower, in a well of its own |
 | M1D | pfet 0.42/6 um | diode on VB1, source Q3, body Q3 | matched diode of M1, in a well of its own |
-| M1B | nfet, two fingers of 1/0.35 um | drain VB1, gate NG, source VSS | draws M1D's current out of Q3 |
-| M2C | nfet, two fingers of 1/0.35 um | drain PD, gate NG, source VSS | copy of M1B |
+| M1B | nfet, four fingers of 1/0.35 um | drain VB1, gate NG, source VSS | draws M1D's current out of Q3 |
+| M2C | nfet, four fingers of 1/0.35 um | drain PD, gate NG, source VSS | copy of M1B |
 | MPD, M2B | pfet 0.42/1.5 um each | MPD a diode on PD; M2B drain VB2, gate PD, source VDD | turn M2C's current to feed M2D into Q1 |
 
 The followers are long so that they work in moderate inversion, where their current grows by about a factor of four over the 150 mV below a tap, as the current that the logistic asks of them does (Bend). Both diodes' currents are copies of one NMOS mirror on NG, so that Q1 takes in about what Q3 gives out and MID, which lies between them on the divider, carries only their difference (finding B2): M2D carries 2.93 to 11.79 nA and M1D 2.96 to 9.59 nA over the 15 points, and MID moves by at most 0.47 mV for one neuron (fs, 85 C), where M2B's and M1B's drain voltages differ most (operating points of the schematic at zero input and code 8, during the neuron bend issue). M1 and M1D stand in wells tied to their own sources, so that neither carries back bias: VB1 = Q3 - VSG(M1D) then reads at least 0.045 V (sf, -40 C), where the wells on VDD left 0.013 V and M1B in triode (finding B3, the same operating points). At zero input M2 carries 0.1 to 13.9 pA and M1, whose well on IN leaves it no back bias, 5.6 to 161 pA (ff, 85 C), which moves the centre by at most about 0.2 mV through the cell's 1.25 Mohm (the same operating points); the well's own junction to the substrate is not in the schematic.
@@ -149,25 +149,25 @@ Both amplifier tails are mirrored from NG, so the loops have a state in which no
 | MSY | pfet 2/0.5 um | source Y, gate PG, drain SN | conducts while Y stands a threshold above PG |
 | MSX | pfet 2/0.5 um | source IBIAS, gate PG, drain SN | conducts while IBIAS's node stands a threshold above PG |
 | MSN | nfet 0.42/2 um | diode on SN | takes the senses' current |
-| MATS | nfet, eight fingers of 1.68/2 um | from SA to VSS, gate SN | boost tail beside MAT, 32 times MSN |
+| MATS | nfet, sixteen fingers of 1.68/2 um | from SA to VSS, gate SN | boost tail beside MAT, 64 times MSN |
 | MBTS | nfet, eight fingers of 0.42/2 um | from SB to VSS, gate SN | boost tail beside MBT, 8 times MSN |
 | MF | nfet 0.42/4 um | drain VDD, gate IBIAS, source NG | lifts NG while IBIAS's node is high and NG low |
 
-After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and the amplifiers slew at up to 32 (A) and 8 (B) times the senses' current. A's boost is the larger because it charges CNG's forty fingers. With MATS as wide as MBTS the extracted cell at ss, -40 C read 470 mV below the centre 80 us after the ramp, and with MATS three times as wide 13.6 mV (the start-up bench on an extracted netlist of the loop repair's layout with RZB at 1 um, MATS's fingers repeated, the runner not committed); as built it reads -6.37 mV (the slope repair's signoff run). At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
+After the ramp PG starts low while Y and IBIAS's node stand high, so the senses conduct and the amplifiers slew at up to 64 (A) and 8 (B) times the senses' current. A's boost is the larger because it charges CNG's eighty fingers. With MATS as wide as MBTS the extracted cell at ss, -40 C read 470 mV below the centre 80 us after the ramp, and with MATS three times as wide 13.6 mV (the start-up bench on an extracted netlist of the loop repair's layout with RZB at 1 um, MATS's fingers repeated, the runner not committed); as built it reads -7.36 mV (the sixty-four-finger signoff run). With sixty-four fingers of M4, M6 and M6B, CNG of eighty and MATS of sixteen, MBTS doubled as well left ss, -40 C 277 mV from the centre at 80 us on the schematic, so MBTS keeps its eight fingers (a scratch runner of the start-up bench, not committed). At the operating point Y and IBIAS's node sit at MID and PG lies between 0.36 and 0.90 V, so the senses see at most 0.14 V of gate drive (sf, -40 C) and pass only leakage. MF covers the states in which PG is high and neither sense can conduct: it pulls NG up while IBIAS's node is far above it, and at the operating point it sees at most 0.20 V of gate drive without mismatch (sf, 85 C).
 
-What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 1f8aed1, pA):
+What the aid draws at code 8 and zero input (studies/startup_aid.py at commit 4d38ec1, pA):
 
 | Point | Senses MSY and MSX | Follower MF | Diode MSN | Boost tails MATS and MBTS | Tails MAT and MBT |
 |---|---|---|---|---|---|
-| tt, -40 C | 0.01 | 0.00 | 1.39 | 46.7 | 24869 |
-| tt, 27 C | 0.30 | 1.70 | 1.99 | 74.9 | 19898 |
-| tt, 85 C | 3.02 | 137.83 | 4.95 | 228.8 | 17399 |
-| ss, 85 C | 2.32 | 27.07 | 4.15 | 200.8 | 15587 |
-| ff, 85 C | 3.87 | 614.97 | 5.89 | 291.2 | 19257 |
-| sf, 85 C | 2.20 | 921.54 | 4.29 | 277.4 | 16912 |
-| fs, 85 C | 4.07 | 15.44 | 5.83 | 273.8 | 17957 |
+| tt, -40 C | 0.01 | 0.00 | 1.39 | 82.6 | 29041 |
+| tt, 27 C | 0.29 | 4.29 | 1.98 | 132.5 | 22275 |
+| tt, 85 C | 2.91 | 321.79 | 4.84 | 400.9 | 19200 |
+| ss, 85 C | 2.26 | 66.55 | 4.10 | 359.6 | 17300 |
+| ff, 85 C | 3.61 | 1281.71 | 5.64 | 496.4 | 21169 |
+| sf, 85 C | 2.00 | 1788.69 | 4.10 | 475.7 | 18688 |
+| fs, 85 C | 3.94 | 37.52 | 5.70 | 486.3 | 19832 |
 
-At every point the aid passes under 1.21 nA, against 15.6 to 26.9 nA in the two tails it stands beside over the 15 points; MF passes the most, 922 pA at sf, 85 C, where it passed 432 pA before the slope repair (the same study at commit 06a7d67), because NG stands lower with M6 twice as wide (0.217 V at sf, 85 C, `ng_margin_v` of `pastrimsizer loop --extracted` on the slope repair's netlists). Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and on the cell of commit 92eebdb, where MF passed 84 pA at sf, 85 C without mismatch, it passed up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during the start-up issue). On that cell the trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, read the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during the start-up issue, the runner not committed). Neither was run again on the present cell, whose MF passes 432 pA at sf, 85 C without mismatch and whose boost tail MATS is four times as wide.
+At every point the aid passes under 2.28 nA, against 17.3 to 31.2 nA in the two tails it stands beside over the 15 points; MF passes the most, 1.79 nA at sf, 85 C, where it passed 922 pA with thirty-two fingers of M6 (the same study at commit 1f8aed1) and 432 pA with sixteen (commit 06a7d67), because NG stands lower as M6 grows (0.187 V at sf, 85 C, `ng_margin_v` of `pastrimsizer loop --extracted` on the sixty-four-finger signoff run's netlists). Under mismatch the amplifiers' offsets move IBIAS's node and Y from MID, and on the cell of commit 92eebdb, where MF passed 84 pA at sf, 85 C without mismatch, it passed up to 0.45 nA at 85 C (operating points of 8 samples each at tt, ff, sf and fs, 85 C, during the start-up issue). On that cell the trimmed bench on the schematic at tt, -40 and 85 C, seeds 1 to 20, read the same slope within 0.0003 V/uA, the same centre within 0.01 mV and the same supply within 0.9 nA with the aid as drawn and with its senses and MF tied off (runs during the start-up issue, the runner not committed). Neither was run again on the present cell, whose MF passes 1.79 nA at sf, 85 C without mismatch and whose boost tail MATS is eight times as wide.
 
 ## Design choices
 
@@ -267,31 +267,31 @@ The loop command and the trimmed bench of the signoff run read the same margins 
 
 ## Loop stability
 
-The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a time at its amplifier's output, with the other loop closed and every gate load in place, and reads the loop gain by double injection (a voltage run and a current run, combined as Middlebrook's). The centre code is found at 27 C with no input and held, as on a trimmed die, and IBIAS carries the stand-in's 550 fF. On the schematic the bench runs on a variant of the cell with both amplifier outputs brought out as NGD and PGD, rendered from the same template. With `--extracted` it runs on the netlist that signoff extracted, made into the same variant by moving the drains of the four output fingers (MA5 and MA8 on NG, MB5 and MB9 on PG), which are found by their connections and sizes because extraction renumbers them. signoff runs the same bench on its own extraction through the command bench `loop` (`pastrimsizer loop --signoff`). The command prints the phase margin, DC loop gain and crossover of both loops and both gate margins at all 15 points, and fails when a figure falls below the design's own floor: 45 degrees in either loop, 40 dB of DC loop gain in B and 50 mV from either gate to its rail. The rows loop_margin and loop_stability of signoff/activation.toml hold loop A's margin at 45 degrees at every corner and temperature, and above zero in 40 samples at tt, -40 C, where the margin is least.
+The loop bench (benches/loop.sp, run by `pastrimsizer loop`) opens one loop at a time at its amplifier's output, with the other loop closed and every gate load in place, and reads the loop gain by double injection (a voltage run and a current run, combined as Middlebrook's). The centre code is found at 27 C with no input and held, as on a trimmed die, and IBIAS carries the stand-in's 790 fF. On the schematic the bench runs on a variant of the cell with both amplifier outputs brought out as NGD and PGD, rendered from the same template. With `--extracted` it runs on the netlist that signoff extracted, made into the same variant by moving the drains of the four output fingers (MA5 and MA8 on NG, MB5 and MB9 on PG), which are found by their connections and sizes because extraction renumbers them. signoff runs the same bench on its own extraction through the command bench `loop` (`pastrimsizer loop --signoff`). The command prints the phase margin, DC loop gain and crossover of both loops and both gate margins at all 15 points, and fails when a figure falls below the design's own floor: 45 degrees in either loop, 40 dB of DC loop gain in B and 50 mV from either gate to its rail. The rows loop_margin and loop_stability of signoff/activation.toml hold loop A's margin at 45 degrees at every corner and temperature, and above zero in 40 samples at tt, -40 C, where the margin is least.
 
-Both loops on the extracted cell (`pastrimsizer loop --extracted` on the netlists of the slope repair's signoff run):
+Both loops on the extracted cell (`pastrimsizer loop --extracted` on the netlists of the sixty-four-finger signoff run):
 
 | Corner | Temp (C) | PM A (deg) | PM B (deg) | DC gain A (dB) | DC gain B (dB) | Crossover A (kHz) | Crossover B (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 52.53 | 49.66 | 65.85 | 70.53 | 88 | 97 |
-| tt | 27 | 57.38 | 56.28 | 60.87 | 69.55 | 66 | 67 |
-| tt | 85 | 62.15 | 59.99 | 31.88 | 65.74 | 55 | 52 |
-| ss | -40 | 55.47 | 47.45 | 66.27 | 69.54 | 82 | 96 |
-| ss | 27 | 60.33 | 56.25 | 64.23 | 70.13 | 60 | 63 |
-| ss | 85 | 64.16 | 60.44 | 43.72 | 68.71 | 49 | 48 |
-| ff | -40 | **49.67** | 50.02 | 65.46 | 70.66 | 94 | 101 |
-| ff | 27 | 54.60 | 55.74 | 52.25 | 67.37 | 73 | 72 |
-| ff | 85 | 63.85 | 59.96 | 20.43 | 56.55 | 61 | 57 |
-| sf | -40 | 53.50 | **46.92** | 65.67 | 70.74 | 83 | 102 |
-| sf | 27 | 58.33 | 55.68 | 46.17 | 70.43 | 62 | 67 |
-| sf | 85 | 70.02 | 59.70 | 15.32 | 69.44 | 53 | 52 |
-| fs | -40 | 51.85 | 51.53 | 65.97 | 68.66 | 93 | 94 |
-| fs | 27 | 56.65 | 56.47 | 63.93 | 63.77 | 71 | 68 |
-| fs | 85 | 65.61 | 64.39 | 47.40 | **43.12** | 52 | 49 |
+| tt | -40 | 61.39 | 47.93 | 65.96 | 70.76 | 53 | 105 |
+| tt | 27 | 65.79 | 53.52 | 57.24 | 69.84 | 38 | 73 |
+| tt | 85 | 71.51 | 56.57 | 24.70 | 65.81 | 32 | 57 |
+| ss | -40 | 64.41 | 46.18 | 66.39 | 69.19 | 49 | 103 |
+| ss | 27 | 68.77 | 53.28 | 63.25 | 70.43 | 35 | 69 |
+| ss | 85 | 72.25 | 57.15 | 36.47 | 68.93 | 28 | 53 |
+| ff | -40 | **58.43** | 48.54 | 65.53 | 71.06 | 57 | 109 |
+| ff | 27 | 63.09 | 53.30 | 45.74 | 67.52 | 42 | 77 |
+| ff | 85 | 76.93 | 55.97 | 14.07 | 56.33 | 35 | 62 |
+| sf | -40 | 62.61 | **45.94** | 65.69 | 71.11 | 49 | 114 |
+| sf | 27 | 67.22 | 53.75 | 39.01 | 70.75 | 36 | 74 |
+| sf | 85 | 87.91 | 56.00 | 9.52 | 69.69 | 30 | 58 |
+| fs | -40 | 59.82 | 48.78 | 66.08 | 68.13 | 57 | 98 |
+| fs | 27 | 64.64 | 52.70 | 63.53 | 63.69 | 42 | 73 |
+| fs | 85 | 72.04 | 59.58 | 41.24 | **43.05** | 30 | 54 |
 
-The least value of each column that has a floor is in bold. ss_rlow and ff_rhigh read the same as ss and ff in the signoff run's loop_margin row, because the neuron holds no passive device. On the schematic the same command reads at least 55.58 degrees for A (ff, -40 C) and 56.67 degrees for B (ss, -40 C), with crossovers of 66 to 125 kHz (A) and 81 to 182 kHz (B), both with 550 fF on IBIAS. Against the schematic, the extracted cell reads loop A 3.4 to 6.0 degrees less at the 15 points, and loop B 9.2 to 14.8 degrees less, because B's mirror nodes carry twice the wiring of A's (Layout). The DC loop gains and the gate margins are the schematic's within 0.01 dB and 1 mV. A's DC loop gain falls to 15.3 dB at sf, 85 C, where the follower MF of the start-up aid loads NG; no floor is set on it, and the centre there reads +1.60 mV (the slope repair's signoff run). The crossovers lie lower than before the slope repair, because both tails carry a smaller share of IBIAS (Amplifiers).
+The least value of each column that has a floor is in bold. ss_rlow and ff_rhigh read the same as ss and ff in the signoff run's loop_margin row, because the neuron holds no passive device. On the schematic the sixty-four-finger loop command reads at least 62.68 degrees for A (ff, -40 C) and 57.71 degrees for B (sf, -40 C), with crossovers of 38 to 76 kHz (A) and 90 to 207 kHz (B), both with 790 fF on IBIAS. Against the schematic, the extracted cell reads loop A 2.9 to 5.0 degrees less at the 15 points, and loop B 11.7 to 15.3 degrees less, because B's mirror nodes carry twice the wiring of A's (Layout). The DC loop gains and the gate margins are the schematic's within 0.01 dB and 1 mV. A's DC loop gain falls to 9.52 dB at sf, 85 C, where the follower MF of the start-up aid loads NG, which stands 0.187 V above VSS there; no floor is set on it, and the centre there reads +1.28 mV (the sixty-four-finger signoff run). A's crossover lies lower than with thirty-two fingers (49 to 94 kHz in the slope repair's signoff run), because X carries more capacitance: the stand-in's 790 fF and the drains of M6's sixty-four fingers.
 
-Under mismatch at tt, -40 C, loop A reads 40.55 to 70.26 degrees in the row's 40 samples, least at sample 40 (the slope repair's signoff run), where the loop repair's signoff run read 35.93 to 64.42 degrees on its own samples. On the cell of commit 06a7d67 the tool's bench read 35.93 to 65.30 degrees for A and 44.86 to 59.79 degrees for B in samples 1 to 130, with a median of 49.77 degrees for A; samples 25 and 35, which had no margin on the cell of commit 9b8bbd2, read 48.98 and 52.28 degrees (runs of `loop.run_point` on the extracted netlist during the loop repair, the runner not committed).
+Under mismatch at tt, -40 C, loop A reads 42.28 to 75.31 degrees in the row's 40 samples, least at sample 24, and loop B 39.93 to 53.53 degrees (the sixty-four-finger signoff run), where the slope repair's signoff run read 40.55 to 70.26 degrees for A and the loop repair's 35.93 to 64.42 degrees, each on its own samples. On the cell of commit 06a7d67 the tool's bench read 35.93 to 65.30 degrees for A and 44.86 to 59.79 degrees for B in samples 1 to 130, with a median of 49.77 degrees for A; samples 25 and 35, which had no margin on the cell of commit 9b8bbd2, read 48.98 and 52.28 degrees (runs of `loop.run_point` on the extracted netlist during the loop repair, the runner not committed).
 
 With no leg on IBIAS, as for a neuron beside the reference, the extracted cell of commit 06a7d67 read 64.17 to 80.00 degrees for A and 50.23 to 67.17 degrees for B, and A's crossover lay at 151 to 296 kHz, against 106 to 175 kHz with 500 fF (the loop bench with the stand-in's capacitance set to 0 on the netlists of the loop repair's signoff run, the runner not committed); this was not run on the present cell.
 
@@ -301,29 +301,29 @@ On the cell of commit 06a7d67 a step of 2 percent in IBIAS at zero input settled
 
 The start-up bench (benches/startup.sp, rendered from pastrimsizer/templates/startup.sp.j2) finds the centre code at 27 C as the trimmed bench does, then ramps VDD and the stand-ins' leg supply together from 0 to 1 V in 1 us, with the code bits following VDD, at the run's own temperature. At the check time it prints OUT's offset from VDD/2 (`startup_offset_mv`) and the neuron's supply current averaged over the last 2 us (`startup_idd_ua`, averaged because the trapezoidal rule leaves i(vdd) alternating by tens of nA from one time point to the next), with the last time at which OUT stood more than 1 mV from its value at the check time (`startup_settle_us`). The rows startup_centre and startup_supply of signoff/activation.toml hold the first two to the limits of the centre and supply rows.
 
-The check time is 80 us from the start of the ramp. On the extracted cell OUT makes its last excursion of more than 1 mV from its value at the check time between 17.8 us (ss, 27 C) and 70.0 us (ss, 85 C) (the slope repair's signoff run):
+The check time is 80 us from the start of the ramp. On the extracted cell OUT makes its last excursion of more than 1 mV from its value at the check time between 37.4 us (ss, 27 C) and 75.1 us (ss, -40 C) (the sixty-four-finger signoff run):
 
 | Corner | Temp (C) | Offset at 80 us (mV) | Supply at 80 us (uA) | Last 1 mV excursion (us) |
 |---|---|---|---|---|
-| tt | -40 | -4.83 | 1.397 | 32.9 |
-| tt | 27 | -1.08 | 1.624 | 68.4 |
-| tt | 85 | +1.69 | 1.826 | 58.1 |
-| ss | -40 | -6.37 | 1.389 | 66.9 |
-| ss | 27 | -3.71 | 1.616 | 17.8 |
-| ss | 85 | -0.01 | 1.818 | 70.0 |
-| ff | -40 | -2.94 | 1.405 | 60.6 |
-| ff | 27 | +0.46 | 1.634 | 55.6 |
-| ff | 85 | +3.64 | 1.842 | 45.2 |
-| sf | -40 | -4.45 | 1.394 | 37.8 |
-| sf | 27 | -0.82 | 1.622 | 67.4 |
-| sf | 85 | +1.53 | 1.828 | 56.4 |
-| fs | -40 | -6.04 | 1.399 | 22.4 |
-| fs | 27 | -1.10 | 1.628 | 68.8 |
-| fs | 85 | +6.28 | 1.847 | 55.0 |
+| tt | -40 | -5.25 | 1.416 | 52.4 |
+| tt | 27 | -1.51 | 1.646 | 69.1 |
+| tt | 85 | +1.28 | 1.853 | 58.8 |
+| ss | -40 | -7.36 | 1.411 | 75.1 |
+| ss | 27 | -4.18 | 1.642 | 37.4 |
+| ss | 85 | -0.51 | 1.848 | 70.6 |
+| ff | -40 | -3.34 | 1.424 | 56.7 |
+| ff | 27 | +0.13 | 1.653 | 56.3 |
+| ff | 85 | +3.26 | 1.866 | 45.5 |
+| sf | -40 | -4.73 | 1.411 | 45.7 |
+| sf | 27 | -1.20 | 1.641 | 68.5 |
+| sf | 85 | +1.13 | 1.853 | 57.3 |
+| fs | -40 | -7.18 | 1.423 | 44.8 |
+| fs | 27 | -1.56 | 1.655 | 69.0 |
+| fs | 85 | +5.91 | 1.877 | 54.7 |
 
-ss_rlow and ff_rhigh read the same as ss and ff (the same run). Every offset lies within the row. At 80 us the cell is still moving slowly: the start-up bench reads 0.05 to 2.05 mV below the trimmed bench's centre (ss, 27 C) and 3.9 to 11.6 nA above its supply current (ss, 85 C) at the same corner and temperature, though OUT has stayed within 1 mV since the excursion that the table gives. A reviewer's runs of an earlier form of the aid found up to 75.9 us with MID lagging VDD through a 10 us time constant. That case was not run on the present cell, whose last excursion reaches 70.0 us with MID on time, so no run shows that 80 us leaves room for a lagging MID; the plan allows 100 us.
+ss_rlow and ff_rhigh read the same as ss and ff (the same run). Every offset lies within the row. At 80 us the cell is still moving slowly: the start-up bench reads 0.08 to 2.21 mV below the trimmed bench's centre (ss, 27 C) and 12.5 to 37.1 nA above its supply current (ss, 85 C) at the same corner and temperature, though OUT has stayed within 1 mV since the excursion that the table gives. A reviewer's runs of an earlier form of the aid found up to 75.9 us with MID lagging VDD through a 10 us time constant. That case was not run on the present cell, whose last excursion reaches 75.1 us with MID on time, so no run shows that 80 us leaves room for a lagging MID; the plan allows 100 us.
 
-Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its value at the check time by 11.6 to 43.8 us (commit 1f8aed1; 4.6 to 10.2 us at commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
+Without the aid the cell does not start. studies/startup_aid.py runs the start-up bench on the schematic with the aid's devices taken out: OUT is still at VDD at the check time at all 15 points, while with the aid it is within 1 mV of its value at the check time by 20.4 to 54.3 us (commit 4d38ec1; 11.6 to 43.8 us at commit 1f8aed1 and 4.6 to 10.2 us at commit 92eebdb). The same bench with IBIAS's stand-in switched on late (studies/startup_late.py at commit 92eebdb) settles 8 to 52 us after IBIAS arrives when IBIAS is 3 us late, and 8 to 68 us after it when 10 us late, with ss, -40 C still moving 80 us after it. With IBIAS 50 us late, ss and tt, -40 C read -453 and -175 mV 80 us after it. In these cases the loops wait with PG near VDD, where neither sense conducts, and amplifier B lowers PG at its own tail current. The bench ramps IBIAS with VDD and does not see this, and it stands in signoff/pending (brief:study:late_ibias).
 
 ## Budgets
 
@@ -342,7 +342,7 @@ The supply row allows 2 uA into VDD at zero input. The branches at tt, 27 C with
 | M2B, M2D, M2S, lower follower chain | 25.5 |
 | total | 1648.1 |
 
-The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run). The neuron bend issue replaced the two follower chains of the table (42.7 nA) with M2B, which feeds M2D 2.9 to 11.8 nA from VDD into Q1 over the 15 points, its diode MPD, which carries M2C's copy of M1B's current from VDD, and M1B, which draws 3.0 to 9.6 nA out of Q3 through M1D; 6.6 nA in M2B and 6.1 nA in M1B at tt, 27 C (operating points of the schematic at zero input and code 8, during that issue). The highest reading is then 1.862 uA at fs and ff, 85 C, 0.138 uA below the row (the bend's signoff run). The slope repair took both amplifiers' tails to a smaller share of IBIAS (Amplifiers), and the highest reading is 1.837 uA at fs, 85 C, 0.163 uA below the row (the slope repair's signoff run).
+The same operating point reads 1647.6 nA into VDD, and the trimmed bench reads 1.648 uA on the extracted cell at the same corner (the trim's signoff run). The table is from commit 1b73d47, whose cell differs only in the length of the well switches, which draw no current of their own at the operating point. Branch X (IBIAS, 0.78 uA) is drawn from the supply of `biasref`, not from VDD of the neuron. The trim units replace the old trim's diode and legs, which drew about 98 nA of their own. They are in parallel with M3 and M5, whose branches IBIAS sets, so at code 8 they add no current, but at other codes the main units carry more or less than their copy on branch Y: at fs, 85 C the schematic draws 1.854, 1.882 and 1.909 uA at codes 0, 8 and 15, and at ff, 85 C 1.849, 1.877 and 1.902 uA (studies/trim_leak.py at commit 107d1d8, review finding W5). The highest reading over corners and temperatures is 1.882 uA at fs, 85 C (the trim's signoff run), 0.118 uA below the row. The mismatch sizing doubles amplifier A's tail MAT against M6 (doc/mismatch_sizing.md), and the highest reading is then 1.906 uA at fs, 85 C, 0.094 uA below the row (the sizing's signoff run). The neuron bend issue replaced the two follower chains of the table (42.7 nA) with M2B, which feeds M2D 2.9 to 11.8 nA from VDD into Q1 over the 15 points, its diode MPD, which carries M2C's copy of M1B's current from VDD, and M1B, which draws 3.0 to 9.6 nA out of Q3 through M1D; 6.6 nA in M2B and 6.1 nA in M1B at tt, 27 C (operating points of the schematic at zero input and code 8, during that issue). The highest reading is then 1.862 uA at fs and ff, 85 C, 0.138 uA below the row (the bend's signoff run). The slope repair took both amplifiers' tails to a smaller share of IBIAS (Amplifiers), and the highest reading is 1.837 uA at fs, 85 C, 0.163 uA below the row (the slope repair's signoff run). With sixty-four fingers MBT carries a larger share again, and the highest reading is 1.844 uA at ff, 85 C, 0.156 uA below the row (the sixty-four-finger signoff run).
 
 ### Centre
 The centre row allows 10 mV at every corner and temperature, with the code found at 27 C and held. Its budget has three terms: half a step, the held-code drift of the nominal cell, and the held-code drift of a trimmed-out mismatch offset (second-review case C2). Each is given with the run that made it.
@@ -381,7 +381,7 @@ With the body trim and IBIAS at 0.78 uA, slope_mc reads 1.117 to 1.556 V/uA, 7 o
 
 The mismatch sizing (doc/mismatch_sizing.md) found where the spread comes from and tried eight sizings in 20 samples on the schematic. The kit draws a threshold shift alone, and the budget of studies/mismatch_budget.py gives each device's share: before the sizing, at -40 C, M6 held 6.07 percent of slope, M6B 3.12, M3 2.96, M4 2.95 and M5 2.40, 8.44 percent in all. M4, M6 and M6B are one size, so that M4 copies IBIAS, and they grow until the settling row or the loops stop them, because M4's drain is on IN and couples IN's swing into NG, and their gates load NG. The sizing took sixteen fingers of 5/0.35 um for each, four times the area, with the devices mirrored from NG (MAT, MBT and M1B) widened to keep their currents and amplifier A's tail doubled for the settling (commit f2af475). M3 and M5 keep four fingers of 4/0.7 um: a longer M3 raises the slope beyond the window at the current that the supply row allows, and a wider one lowers PG's margin and the slope (Length of M3 and M5, and PG's headroom).
 
-After the trim the centre branch carries M4's copy of IBIAS, so a mismatch of M4 against M6 moves the slope by nearly the whole of its current error. In sample 10 of the loop repair's signoff run, whose slope read 1.482 V/uA at tt, -40 C, M4 carried 582.7 nA where M6 carried 666.8 nA, 12.6 percent less, because the mean threshold of its sixteen fingers stood 4.4 mV above M6's, three sigma of the pair, at a gm/Id of 33.7 per V; one over the sum of the output conductances on IN read 1.483 V/uA (an operating point of that sample's extracted netlist at its code, 15, during the slope repair, the runner not committed). On the cell of commit 09eff98 studies/mismatch_budget.py gives M6 3.24 percent of slope at -40 C, M3 2.94, M5 2.38, M6B 1.64 and M4 1.60, 5.62 percent in all, with the code held at 8. The cell therefore takes thirty-two fingers each of M4, M6 and M6B, twice the area, and two fingers each of M1B and M2C, so that the followers' diodes keep their currents. The tails were sized with the loops and the start-up:
+After the trim the centre branch carries M4's copy of IBIAS, so a mismatch of M4 against M6 moves the slope by nearly the whole of its current error. In sample 10 of the loop repair's signoff run, whose slope read 1.482 V/uA at tt, -40 C, M4 carried 582.7 nA where M6 carried 666.8 nA, 12.6 percent less, because the mean threshold of its sixteen fingers stood 4.4 mV above M6's, three sigma of the pair, at a gm/Id of 33.7 per V; one over the sum of the output conductances on IN read 1.483 V/uA (an operating point of that sample's extracted netlist at its code, 15, during the slope repair, the runner not committed). On the cell of commit 09eff98 studies/mismatch_budget.py gives M6 3.24 percent of slope at -40 C, M3 2.94, M5 2.38, M6B 1.64 and M4 1.60, 5.62 percent in all, with the code held at 8. The slope repair therefore took thirty-two fingers each of M4, M6 and M6B, twice the area, and two fingers each of M1B and M2C, so that the followers' diodes keep their currents (commit ddcbc53). Its tails were sized with the loops and the start-up:
 
 | Sizing | Slope sigma at -40, 27 and 85 C (percent) | Values outside the window | Least PM A and B, premise (deg) | Start-up at ss, -40 C (us) | Settling at most (us) |
 |---|---|---|---|---|---|
@@ -390,21 +390,33 @@ After the trim the centre branch carries M4's copy of IBIAS, so a mismatch of M4
 | thirty-two fingers, MAT 8 and MBT 4 (tails kept) | not run | | 45.8, 39.4 | 52.6 | 0.34 |
 | thirty-two fingers, MAT 16 and MBT 4 | not run | | 41.5, 39.6 | 54.2 | not run |
 | thirty-two fingers, MAT 12 and MBT 6 | not run | | 41.2, 34.0 | 42.5 | not run |
-| thirty-two fingers, MAT 8 and MBT 6 (the cell) | 4.43, 3.77, 3.32 | 2 of 120 | 46.9, 37.0 | 41.0 | 0.35 |
+| thirty-two fingers, MAT 8 and MBT 6 (the slope repair's cell) | 4.43, 3.77, 3.32 | 2 of 120 | 46.9, 37.0 | 41.0 | 0.35 |
 | sixty-four fingers, MAT 32 and MBT 16 | 3.13, 2.80, 2.59 | 0 of 120 | 30.9, 24.6 | not run | 1.12 |
 
-The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS (550 fF in the cell's row), from the deck of studies/slope_spread.py: the cell's row from that study at commit 1f8aed1, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The cell takes MBT at six fingers and MAT at eight.
+The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS (550 fF in the cell's row), from the deck of studies/slope_spread.py: the slope repair's row from that study at commit 1f8aed1, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The slope repair took MBT at six fingers and MAT at eight.
+
+In the slope repair's signoff run slope_mc read 1.149 to 1.400 V/uA with 1 of 60 values outside: sample 10 at -40 C (1.400 V/uA; 1.370 and 1.340 V/uA at 27 and 85 C), whose centre stood at -169.5 mV at code 8 at 27 C and at -105.8 mV at code 15, beyond the trim's range. On that cell studies/mismatch_budget.py (at commit 19ce28b, the slope read where OUT crosses half supply with the code held at 8) gives at -40 C M3 2.94 percent of slope, M5 2.38, M6 2.34, M6B 1.18 and M4 1.16, and amplifier A's two mirrors 1.07 together. M3 and M5 act through the trim: a sample whose M3 carries less than M5 takes a higher code, and the units that the code adds carry their current at about a fifth of M3's output conductance for their current (0.137 against 0.74 per V in an operating point of that sample 10 at tt, -40 C, the runner not committed), so the conductance at IN falls and the slope rises. Their share is held by PG's headroom and the supply row (Length of M3 and M5, and PG's headroom; doc/attempts/mismatch_2_pmos_wider.md), and the units are long because they must match at a few nA each (Trim units). The NMOS pair is the lever left.
+
+Sixty-four fingers each of M4, M6 and M6B halve the pair's share of area again, but their gates load NG twice as much as with thirty-two, which moves the pole of RZA with NG's capacitance down towards loop A's crossover, and their drains add to X and Y. With the tails at the slope repair's currents (MAT sixteen, MBT twelve) and CNG kept at forty fingers the premise read 38.1 degrees for A and 33.9 for B, and with CNG doubled to eighty 55.4 and 38.5 degrees. The start-up then slowed; MBT at sixteen fingers shortened it, where MAT at 24 or 32 fingers and RZA at 3 or 4 um did not. The cell therefore takes sixty-four fingers each of M4, M6 and M6B in eight common-centroid rows, sixteen fingers each of MAT and MBT, eighty of CNG, sixteen of the boost tail MATS and four each of M1B and M2C (doc/attempts/slope_2_nmos_x4.md):
+
+| Sizing | Slope sigma at -40, 27 and 85 C (percent) | Values outside the window | Least PM A and B, premise (deg) | Start-up at ss, -40 C (us) | Settling at most (us) |
+|---|---|---|---|---|---|
+| sixty-four fingers, MAT 16 and MBT 12, CNG 40 | not run | | 38.1, 33.9 | not run | not run |
+| sixty-four fingers, MAT 16 and MBT 12, CNG 80, MATS 16 | 3.43, 3.04, 2.76 | 0 of 120 | 55.4, 38.5 | 66.5 | 0.91 |
+| sixty-four fingers, MAT 16 and MBT 16, CNG 80, MATS 16 (the cell) | 3.49, 3.11, 2.84 | 0 of 120 | 56.6, 38.4 | 54.4 | 0.91 |
+
+The slope and settling figures come from studies/slope_spread.py (sizings "x4, CNG doubled" and "built") at commit 4d38ec1, 40 samples at tt on the schematic with 790 fF on IBIAS. The margins come from a scratch runner on the deck of studies/loop_wiring.py at its seven points with 800 fF on IBIAS, 400 fF more wiring on NG and 60 fF more on IBIAS as a guess at the added rows, and MATS at eight fingers, which carries nothing at the operating point (730 fF on IBIAS and 250 fF more on NG in the row with CNG of forty); the start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 800 fF on IBIAS, from a scratch runner. Neither runner is committed. The extracted cell reads 58.43 and 45.94 degrees (Loop stability), settles in at most 1.37 us (Layout) and makes its last 1 mV excursion at ss, -40 C at 75.1 us (Start-up), all in the sixty-four-finger signoff run.
 
 The slope budget, against the row's 10 percent, at -40 C, where the spread is widest:
 
 | Term | Figure | Run |
 |---|---|---|
-| corner residue | -1.8 (sf, 85 C) to +2.6 percent (fs, -40 C) about 1.25 V/uA: 1.227 to 1.283 V/uA | the slope repair's signoff run, slope row |
-| spread of 20 samples, about 2 sigma | 2 x 4.43 = 8.9 percent (sigma 4.43, 3.77 and 3.32 percent at -40, 27 and 85 C) | studies/slope_spread.py, the cell, 40 samples on the schematic |
+| corner residue | -2.2 (sf, 85 C) to +2.6 percent (fs, -40 C) about 1.25 V/uA: 1.2225 to 1.2824 V/uA | the sixty-four-finger signoff run, slope row |
+| spread of 20 samples, about 2 sigma | 2 x 3.49 = 7.0 percent (sigma 3.49, 3.11 and 2.84 percent at -40, 27 and 85 C) | studies/slope_spread.py, the cell, 40 samples on the schematic |
 | the reference's shaped leg | 3 percent | the reference_current row's window |
-| sum | 14.5 percent | |
+| sum | 12.6 percent | |
 
-The budget does not close at 2 sigma, and no sizing within the supply, the settling, the loops and PG's headroom closes it. In the slope repair's signoff run slope_mc reads 1.149 to 1.400 V/uA with 1 of 60 values outside: sample 10 at -40 C (1.400 V/uA; 1.370 and 1.340 V/uA at 27 and 85 C), whose centre stands at -169.5 mV at code 8 at 27 C and at -105.8 mV at code 15, beyond the trim's range, with X 51 to 62 mV below MID from amplifier A's offset. The 16 samples whose centre the trim brings within the row at 27 C read 1.149 to 1.340 V/uA (Results). In the loop repair's signoff run, whose layout drew other samples, slope_mc read 1.172 to 1.482 V/uA with 3 of 60 values outside, and in the bend's signoff run 1.160 to 1.345 V/uA with none. Whether 20 samples hold the row depends on the draw; the locked pending list does not admit it, so it fails signoff and is not in signoff/pending.
+The budget does not close at 2 sigma, and no sizing within the supply, the settling, the loops and PG's headroom closes it. In the sixty-four-finger signoff run slope_mc reads 1.160 to 1.370 V/uA with none outside. The highest value is sample 10 at -40 C, 0.005 V/uA inside the row, whose centre stands at -67.6 mV at code 15 at 27 C, beyond the trim's range; the 13 samples whose centre the trim brings within the row at 27 C read 1.201 to 1.338 V/uA (Results). In the slope repair's signoff run slope_mc read 1 of 60 values outside, in the loop repair's 3 and in the bend's none, each on its own draw. Whether 20 samples hold the row depends on the draw, and the locked pending list does not admit it, so a draw with a value outside fails signoff.
 
 ## Simulation notes
 
@@ -436,7 +448,7 @@ The ramp against the DC sweep, the greatest difference of OUT over the 201 point
 | tt, 85 C, sample 7 | 0.005 | 0.005 | 15.4 | 1.3 |
 | fs, -40 C, 0.5 V | 0.006 | 0.011 | 17.1 | 1.3 |
 
-The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test was the listed miss until the neuron bend issue, whose cell (the followers' diodes on the taps) passes it at the deck's own tolerance as well as with reltol 1e-5 (`make test` on the working tree of that issue). With the slope repair's cell (M4, M6 and M6B of thirty-two fingers) the case at the deck's own tolerance passes, and the one with reltol 1e-5 is a listed miss again: the operating point reads 1.61995 uA against the ramp's 1.62017 uA, 0.22 nA short (the CI run of commit 1f8aed1). The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
+The figures are printed to 1 uV, so differences below about 0.005 mV are at the print's resolution. tests/test_benches.py holds every figure of the trimmed bench, the ramp against the DC form, within 0.05 mV, 1e-4 uA (0.1 nA), 1e-4 V and 0.001 V/uA with equal codes, on the schematic of both cells at tt, 27 C, ff, -40 C, fs, 85 C and tt, 85 C, sample 7, and at tt, 27 C, sample 2, which was a listed miss until commit 1967d10: there the DC sweep read 1.67807 uA of supply current at zero input and the ramp 1.67669 uA, every other figure agreeing. An operating point at zero input with the codes held reads 1.67669 uA, and so does the DC form with reltol tightened to 1e-5 (runs during this issue). ngspice accepts a branch current once it moves by less than reltol times its value, 1.7 nA here, and the DC sweep's fresh solve of each point stops within that of the answer, while the ramp's step from the last solution ends nearer it; a second test holds the ramp's figure to the operating point within 0.1 nA. With sixty-four fingers of M4, M6 and M6B the first test's cases at tt, 85 C, sample 7 and at tt, 27 C, sample 2 are listed misses: the DC sweep reads 1.81231 and 1.59879 uA of supply at zero input against the ramp's 1.81521 and 1.59847 uA, every other figure agreeing, and the DC sweep with reltol 1e-5 reads 1.81521 uA at the first (runs of the test's decks on the schematic of commit 4d38ec1). With the programming devices of the mismatch sizing (commit f2af475) the DC sweep and the ramp agree at sample 2, and the operating point at the deck's own tolerance reads 1.63233 uA against the ramp's 1.63265 uA, 0.32 nA short; with reltol 1e-5 it reads 1.63265 uA as well (runs of that commit's test, with and without the tighter tolerance). That case of the second test was the listed miss until the neuron bend issue, whose cell (the followers' diodes on the taps) passes it at the deck's own tolerance as well as with reltol 1e-5 (`make test` on the working tree of that issue). With the slope repair's cell (M4, M6 and M6B of thirty-two fingers) the case at the deck's own tolerance passes, and the one with reltol 1e-5 is a listed miss again: the operating point reads 1.61995 uA against the ramp's 1.62017 uA, 0.22 nA short (the CI run of commit 1f8aed1). With sixty-four fingers it is the other way round: the operating point at the deck's own tolerance reads 1.59924 uA against the ramp's 1.59847 uA, 0.77 nA above it, and that case is the listed miss, while with reltol 1e-5 the two agree (`make test` at commit 4d38ec1). The step, start-up, loop and psrr decks are unchanged, so their figures are too. Over the whole spec check of a signoff run every one of the 857 values agrees with the run before the change within the same tolerances and 1 ns (greatest differences 0.005 mV of worst deviation, 0.007 mV at half supply, 0.003 mV of centre and 1e-4 V/uA of slope in the mismatch samples, none in the supply, reference, settling and start-up rows), comparing the CI runs of commits b76be00 and eb177f8 on clean clones. The whole CI took 115.8 CPU-minutes (21 min 19 s of wall time on 8 cores) before and 44.4 CPU-minutes (9 min 23 s) after, the same two runs in one session; the run before shared the machine with this issue's experiments, which lengthen its wall time and can raise its CPU time. The tests took 126 and 199 s of them, the comparison of the ramp with the DC form adding about 100 s.
 
 Every run of the tool and of signoff uses ngspice's behaviour ``hsa``, which the kit's mismatch needs: signoff/activation.toml sets it under ``[spice]``, and pastrimsizer/spice.py writes it into each run folder's .spiceinit. The trimmed bench on the schematic at tt, 27 C, sample 2, reads 127.519 mV, 1.10952 V/uA and 137.338 mV of worst deviation through both, and -3.399 mV, 1.44767 V/uA and 70.0017 mV through the tool without the behaviour; tests/test_signoff_match.py holds both.
 
@@ -483,59 +495,59 @@ tests/test_sweep.py holds the deck against fresh runs of the trimmed and step be
 
 ## Layout
 
-The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 35 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take four rows of 96 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first and the fourth row, and M6B M4 M6 M6 M4 M6B in the second and the third), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CPG takes two NMOS rows, which CB2's two fingers end, and CNG ten, followed by a row of RZB, RZA, MXN and the two fingers each of M1B and M2C. M2 stands beside its diode M2D in a row of their own, and M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3. The amplifiers stand at the boundary of the two regions: the last three NMOS rows hold the tails with their boost tails, MSN, MF and the trim's inverters, then B's input pair with MB7 to MB9, then A's input pair with MA7 and MA8, and the first two PMOS rows hold A's mirror beside the senses MSY and MSX, then B's mirror beside the well switches. MPD and M2B stand beside the trim's inverters' PMOS in the row of M3 and M5. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
+The layout is written as Magic Tcl by `pastrimsizer layout neuron` and drawn with the kit's device generators, one finger each, in the 50 rows that the `[layout]` table of cells/neuron.toml gives. The programming devices take eight rows of 192 fingers in all in a common-centroid order (M6 M4 M6B M6B M4 M6, four times in the first, fourth, fifth and eighth rows, and M6B M4 M6 M6 M4 M6B in the others), M3 and M5 share one (M3 M5 M5 M3 M3 M5 M5 M3), and each amplifier's input pair is drawn in the order A B B A. CPG takes two NMOS rows, which CB2's two fingers end, and CNG twenty, followed by a row of RZB, RZA, MXN and the four fingers each of M1B and M2C. M2 stands beside its diode M2D in a row of their own, and M1 and M1D take an n-well island each among the NMOS rows, tied to IN and to Q3. The amplifiers stand at the boundary of the two regions: the last four NMOS rows hold half of MAT and of MATS and ten fingers of MBT, then the rest of the tails with their boost tails, MSN, MF and the trim's inverters, then B's input pair with MB7 to MB9, then A's input pair with MA7 and MA8, and the first two PMOS rows hold A's mirror beside the senses MSY and MSX, then B's mirror beside the well switches. MPD and M2B stand beside the trim's inverters' PMOS in the row of M3 and M5. The trim's units stand in seven rows among the NMOS rows, each row in an n-well island of its own with an n-tap ring tied to its well's net (W0, W1, W2, two rows of W3, and two rows of FBB for MY8 and MZ8, alternating with those of W3), the wide and the narrow fingers alternating in each row, and MY7 and MZ7 take two rows of the PMOS region. An island's ring has no metal on its right side, where the row's tracks leave it for the trunks. Every row has a dummy at each end. A p+ ring tied to VSS surrounds the NMOS rows and an n-tap ring tied to VDD surrounds the PMOS rows, with tap bars between rows. Every net is labelled on metal1 at its first track in the top cell, and the ports are numbered in the configuration's order. `make` writes build/gds/neuron.gds.
 
-Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names the amplifiers' mirror nodes DA1 to DA3 and DB1 to DB3 near nets: each takes a trunk of its own just right of the rows that it joins, where those rows end short of the others, so that its tracks run a few um. In the extracted netlist DA1 to DA3 carry 11.0 to 11.6 fF of wiring and DB1 to DB3 20.9 to 21.7 fF (the slope repair's signoff run), against 61.0 to 69.8 fF and 49.2 to 66.9 fF with every trunk beside the ring (the signoff run of commit 9b8bbd2); the wiring of a mirror node sets a pole near its loop's crossover (Compensation). The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). The step settled in at most 0.63 us in the loop repair's signoff run, and with M4 twice as large again it settles in at most 0.86 us (sf, -40 C and fs, 85 C, the slope repair's signoff run).
+Each net has its own track in the channel above its row, and nets that run between rows rise on trunks beside the rows. The table names the amplifiers' mirror nodes DA1 to DA3 and DB1 to DB3 near nets: each takes a trunk of its own just right of the rows that it joins, where those rows end short of the others, so that its tracks run a few um. In the extracted netlist DA1 to DA3 carry 11.0 to 11.6 fF of wiring and DB1 to DB3 21.0 to 21.7 fF (the sixty-four-finger signoff run), against 61.0 to 69.8 fF and 49.2 to 66.9 fF with every trunk beside the ring (the signoff run of commit 9b8bbd2); the wiring of a mirror node sets a pole near its loop's crossover (Compensation). The table names IN and OUT as signal nets. Their tracks come next to the row's rail with an empty track after them, and their trunks come last beside the ring, so that no bias net runs beside them. In the layout before this rule NG had 18 fF of coupling to IN and OUT in the extracted netlist, and the step bench settled in 2.99 us (signoff run at commit b881c88). A channel with a signal net also puts its supply (VDD or VSS) on the first track after the empty one, as a shield between the signals and the bias nets. The rows of the trim's units hold IN and PG in one channel, and without the shield IN had 22.2 fF of coupling to PG, against 3.4 fF before the trim; the fall of the step bench at ff, -40 C then settled in 1.22 us, and in 0.20 us with that capacitance taken out of the extracted netlist (runs of the step bench on the extracted netlist of the signoff run at commit ab74b50). With the shield IN has 8.3 fF to PG (the trim's signoff run), and the step settles in at most 0.43 us; with M4 four times as large for the mismatch sizing, in at most 0.79 us (sf, -40 C, the sizing's signoff run). The step settled in at most 0.63 us in the loop repair's signoff run, with M4 twice as large again in at most 0.86 us (sf, -40 C and fs, 85 C, the slope repair's signoff run), and with sixty-four fingers it settles in at most 1.37 us (fs, 85 C, the sixty-four-finger signoff run).
 
-| Check | Result (the slope repair's signoff run) |
+| Check | Result (the sixty-four-finger signoff run) |
 |---|---|
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS with device sizes | pass, ports in the configuration's order |
 | Extraction with parasitics "c" | pass |
-| Area | 26345 um2 (93.66 by 281.28 um), against the 400 um2 stretch row; 24666 um2 with sixteen fingers of M4, M6 and M6B (the loop repair's signoff run) and 18764 um2 with eight fingers of CNG as well (the bend's signoff run) |
+| Area | 40004 um2 (97.58 by 409.96 um), against the 400 um2 stretch row; 26345 um2 with thirty-two fingers of M4, M6 and M6B and forty of CNG (the slope repair's signoff run), 24666 um2 with sixteen fingers of M4, M6 and M6B (the loop repair's signoff run) and 18764 um2 with eight fingers of CNG as well (the bend's signoff run) |
 
 ## Results
 
-All figures are from the slope repair's signoff run (`signoff run signoff/activation.toml` on the cell of the slope repair's commit), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8.
+All figures are from the sixty-four-finger signoff run (`signoff run signoff/activation.toml` on the cell of commit 4d38ec1), on the extracted netlist, with the centre code found at 27 C and held. Figures outside a row are in bold. Every corner takes code 8.
 
 | Corner | Temp (C) | Code | Worst dev (mV) | Centre (mV) | Slope (V/uA) | Supply (uA) | Settling (us) | PM A (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 8 | 16.6 | -3.38 | 1.255 | 1.392 | 0.80 | 52.53 |
-| tt | 27 | 8 | 10.8 | -0.59 | 1.256 | 1.617 | 0.80 | 57.38 |
-| tt | 85 | 8 | 15.9 | +1.77 | 1.250 | 1.816 | 0.83 | 62.15 |
-| ss | -40 | 8 | 22.3 | -5.02 | 1.265 | 1.383 | 0.83 | 55.47 |
-| ss | 27 | 8 | 15.9 | -1.67 | 1.267 | 1.608 | 0.82 | 60.33 |
-| ss | 85 | 8 | 14.5 | +0.61 | 1.262 | 1.806 | 0.85 | 64.16 |
-| ff | -40 | 8 | 12.0 | -2.18 | 1.248 | 1.401 | 0.79 | 49.67 |
-| ff | 27 | 8 | 9.7 | +0.51 | 1.248 | 1.627 | 0.78 | 54.60 |
-| ff | 85 | 8 | 17.3 | +3.69 | 1.238 | 1.834 | 0.81 | 63.85 |
-| sf | -40 | 8 | 12.6 | -2.92 | 1.237 | 1.390 | 0.86 | 53.50 |
-| sf | 27 | 8 | 8.7 | -0.51 | 1.237 | 1.616 | 0.79 | 58.33 |
-| sf | 85 | 8 | 17.6 | +1.60 | 1.227 | 1.821 | 0.81 | 70.02 |
-| fs | -40 | 8 | 22.7 | -4.58 | 1.283 | 1.393 | 0.79 | 51.85 |
-| fs | 27 | 8 | 15.1 | -0.45 | 1.282 | 1.619 | 0.83 | 56.65 |
-| fs | 85 | 8 | 14.6 | +6.39 | 1.271 | 1.837 | 0.86 | 65.61 |
+| tt | -40 | 8 | 16.7 | -3.75 | 1.254 | 1.400 | 1.21 | 61.39 |
+| tt | 27 | 8 | 10.8 | -0.89 | 1.255 | 1.622 | 1.25 | 65.79 |
+| tt | 85 | 8 | 16.1 | +1.44 | 1.248 | 1.822 | 1.32 | 71.51 |
+| ss | -40 | 8 | 22.7 | -5.71 | 1.265 | 1.391 | 1.25 | 64.41 |
+| ss | 27 | 8 | 15.9 | -1.97 | 1.266 | 1.613 | 1.28 | 68.77 |
+| ss | 85 | 8 | 14.7 | +0.28 | 1.260 | 1.811 | 1.34 | 72.25 |
+| ff | -40 | 8 | 12.1 | -2.47 | 1.247 | 1.410 | 1.19 | 58.43 |
+| ff | 27 | 8 | 9.8 | +0.21 | 1.246 | 1.633 | 1.23 | 63.09 |
+| ff | 85 | 8 | 17.7 | +3.36 | 1.234 | 1.844 | 1.30 | 76.93 |
+| sf | -40 | 8 | 12.6 | -3.15 | 1.236 | 1.399 | 1.26 | 62.61 |
+| sf | 27 | 8 | 8.9 | -0.76 | 1.235 | 1.621 | 1.20 | 67.22 |
+| sf | 85 | 8 | 18.1 | +1.28 | 1.223 | 1.832 | 1.27 | 87.91 |
+| fs | -40 | 8 | 23.3 | -5.55 | 1.282 | 1.402 | 1.23 | 59.82 |
+| fs | 27 | 8 | 15.2 | -0.79 | 1.281 | 1.625 | 1.30 | 64.64 |
+| fs | 85 | 8 | 14.8 | +5.99 | 1.269 | 1.842 | 1.37 | 72.04 |
 
 ss_rlow and ff_rhigh read the same as ss and ff, because the neuron holds no passive device.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| worst_deviation | at most 60 mV | 22.7 mV (fs, -40 C) | met |
-| centre | within 10 mV | -5.02 and +6.39 mV (ss, -40 C and fs, 85 C) | met |
-| slope | 1.125 to 1.375 V/uA | 1.227 and 1.283 V/uA (sf, 85 C and fs, -40 C) | met |
-| supply_current | at most 2 uA | 1.837 uA (fs, 85 C) | met |
-| settling | at most 2 us | 0.86 us (sf, -40 C and fs, 85 C) | met |
-| startup_centre (the project's) | within 10 mV | -6.37 and +6.28 mV (ss, -40 C and fs, 85 C) | met |
-| startup_supply (the project's) | at most 2 uA | 1.847 uA (fs, 85 C) | met |
-| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.32 mV (-30 nA) and +2.15 mV (+30 nA) | met |
-| loop_margin (the project's) | at least 45 degrees | 49.67 degrees (ff, -40 C) | met |
-| loop_stability (the project's, tt, -40 C, 40 samples) | above 0 degrees | 40.55 degrees (sample 40) | met |
-| worst_deviation_mc | at most 60 mV | 113.3 mV (tt, 27 C, sample 10) | missed, pending, out of reach in this circuit while centre_mc is |
-| centre_mc | within 10 mV | -106.49 mV (tt, 85 C, sample 10) | missed, pending, out of reach in this circuit |
-| slope_mc | 1.125 to 1.375 V/uA | **1.400** V/uA (tt, -40 C, sample 10) and 1.149 V/uA (sample 2, -40 C) | **missed**, 1 of 60 values outside |
-| half_supply (stretch) | at most 30 mV | 411.0 mV (sf, -40 C, 0.5 V) | missed |
-| neuron_area (stretch) | at most 400 um2 | 26345 um2 | missed |
+| worst_deviation | at most 60 mV | 23.3 mV (fs, -40 C) | met |
+| centre | within 10 mV | -5.71 and +5.99 mV (ss, -40 C and fs, 85 C) | met |
+| slope | 1.125 to 1.375 V/uA | 1.2225 and 1.2824 V/uA (sf, 85 C and fs, -40 C) | met |
+| supply_current | at most 2 uA | 1.844 uA (ff, 85 C) | met |
+| settling | at most 2 us | 1.37 us (fs, 85 C) | met |
+| startup_centre (the project's) | within 10 mV | -7.36 and +5.91 mV (ss, -40 C and fs, 85 C) | met |
+| startup_supply (the project's) | at most 2 uA | 1.877 uA (fs, 85 C) | met |
+| offset_centre (the project's, tt, 27 C) | within 10 mV | -3.61 mV (-30 nA) and +1.85 mV (+30 nA) | met |
+| loop_margin (the project's) | at least 45 degrees | 58.43 degrees (ff, -40 C) | met |
+| loop_stability (the project's, tt, -40 C, 40 samples) | above 0 degrees | 42.28 degrees (sample 24) | met |
+| worst_deviation_mc | at most 60 mV | **96.2** mV (tt, 85 C, sample 1) | missed, 12 of 60 values outside, pending, out of reach in this circuit while centre_mc is |
+| centre_mc | within 10 mV | **+92.12** mV (tt, 85 C, sample 1) | missed, 22 of 60 values outside, pending, out of reach in this circuit |
+| slope_mc | 1.125 to 1.375 V/uA | 1.370 V/uA (tt, -40 C, sample 10) and 1.160 V/uA (sample 5, -40 C) | met |
+| half_supply (stretch) | at most 30 mV | **411.3** mV (sf, -40 C, 0.5 V) | missed |
+| neuron_area (stretch) | at most 400 um2 | **40004** um2 | missed |
 
-Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state: NG stands at least 0.255 V above VSS. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, and Magic's order changes with any change of the layout (a change of RZA's length alone moved 51 of 272 devices of the cell of commit 9b8bbd2 in the extracted netlist, during the loop repair), so this run's samples are not those of the loop repair's signoff run. centre_mc has 11 of 60 values outside, slope_mc 1 and worst_deviation_mc 3, where the loop repair's signoff run had 16, 3 and 7. Every item of worst_deviation_mc outside and the one of slope_mc lie in sample 10, whose centre at 27 C stands at -169.5 mV at code 8 and -105.8 mV at code 15, beyond the trim's range; the worst deviation of a sample can't be less than its centre's offset. The 16 samples whose centre the trim brings within the row at 27 C read at most 31.4 mV of worst deviation (sample 16) and a slope of 1.149 to 1.340 V/uA (Slope under mismatch).
+Under mismatch (tt, 20 samples at -40, 27 and 85 C) no sample sits in the latched state: NG stands at least 0.224 V above VSS. Each layout draws other samples, because the kit's mismatch is drawn device by device in the order of the extracted netlist, and Magic's order changes with any change of the layout (a change of RZA's length alone moved 51 of 272 devices of the cell of commit 9b8bbd2 in the extracted netlist, during the loop repair), so this run's samples are not those of the slope repair's signoff run. centre_mc has 22 of 60 values outside, worst_deviation_mc 12 and slope_mc none, where the slope repair's signoff run had 11, 3 and 1. This draw's untrimmed centre at code 8 at 27 C has a sigma of 86.0 mV over the 20 samples, against 58.3 mV in the 40 samples of studies/slope_spread.py on the schematic, and 8 samples take code 0 or 15. Every value of centre_mc outside lies in samples 1, 3, 5, 7, 9, 10 and 19, whose centre at 27 C the trim can't bring within the row (+88.7, +52.8, +23.2, -90.7, -46.7, -67.6 and -84.5 mV), and in sample 15 at -40 C (-10.96 mV, -4.01 mV at 27 C at code 8). Every value of worst_deviation_mc outside lies in samples 1, 7, 10 and 19, and the worst deviation of a sample can't be less than its centre's offset. The 13 samples whose centre the trim brings within the row at 27 C read at most 32.2 mV of worst deviation (sample 17, -40 C) and a slope of 1.201 to 1.338 V/uA (Slope under mismatch).
 
-The planted faults are caught (the slope repair's signoff run). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside. tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside, and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
+The planted faults are caught (`signoff run signoff/activation.toml --only faults` on the cell of commit 4d38ec1). tests/faults/m3_m5_wide.patch widens M3 and M5 fourfold, which keeps their ratio, so only the widths' own effect on gds moves the slope, and every item of the slope row lies outside (1.054 to 1.104 V/uA). tests/test_faults.py checks that the patch changes M3 and M5 alone. tests/faults/msb_inverted.patch moves the units of C3 from IN to branch Y, both items of the offset row lie outside (-189.9 and -114.1 mV), and tests/test_faults.py checks that the patch moves the drains of the 16 fingers of MT3 and ML3 and nothing else.
