@@ -402,8 +402,8 @@ Sixty-four fingers each of M4, M6 and M6B halve the pair's share of area again, 
 | Sizing | Slope sigma at -40, 27 and 85 C (percent) | Values outside the window | Least PM A and B, premise (deg) | Start-up at ss, -40 C (us) | Settling at most (us) |
 |---|---|---|---|---|---|
 | sixty-four fingers, MAT 16 and MBT 12, CNG 40 | not run | | 38.1, 33.9 | not run | not run |
-| sixty-four fingers, MAT 16 and MBT 12, CNG 80, MATS 16 | 3.43, 3.04, 2.76 | 0 of 120 | 55.4, 38.5 | 66.5 | 0.91 |
-| sixty-four fingers, MAT 16 and MBT 16, CNG 80, MATS 16 (the cell) | 3.49, 3.11, 2.84 | 0 of 120 | 56.6, 38.4 | 54.4 | 0.91 |
+| sixty-four fingers, MAT 16 and MBT 12, CNG 80, MATS 16 | 3.43, 3.04, 2.76 | 0 of 120 | 55.4, 38.5 | 66.5 | 1.01 |
+| sixty-four fingers, MAT 16 and MBT 16, CNG 80, MATS 16 (the cell) | 3.49, 3.11, 2.84 | 0 of 120 | 56.6, 38.4 | 54.4 | 0.96 |
 
 The slope and settling figures come from studies/slope_spread.py (sizings "x4, CNG doubled" and "built") at commit 4d38ec1, 40 samples at tt on the schematic with 790 fF on IBIAS. The margins come from a scratch runner on the deck of studies/loop_wiring.py at its seven points with 800 fF on IBIAS, 400 fF more wiring on NG and 60 fF more on IBIAS as a guess at the added rows, and MATS at eight fingers, which carries nothing at the operating point (730 fF on IBIAS and 250 fF more on NG in the row with CNG of forty); the start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 800 fF on IBIAS, from a scratch runner. Neither runner is committed. The extracted cell reads 58.43 and 45.94 degrees (Loop stability), settles in at most 1.37 us (Layout) and makes its last 1 mV excursion at ss, -40 C at 75.1 us (Start-up), all in the sixty-four-finger signoff run.
 

@@ -1,7 +1,7 @@
 # Slope under mismatch, attempt 2: M4, M6 and M6B of sixty-four fingers, CNG doubled
 
 Record of the sizing taken into the cell after the slope repair. Runs: `.venv/bin/python studies/slope_spread.py
---sizing "x4, CNG doubled" --sizing built --samples 40` on the schematic (40 samples at tt, -40, 27 and 85 C, codes
+--sizing "x4, CNG doubled" --sizing built --samples 40 --jobs 6` at commit 4d38ec1 on the schematic (40 samples at tt, -40, 27 and 85 C, codes
 found at 27 C and held), scratch runners on the decks of studies/loop_wiring.py and of the start-up bench on the
 schematic (not committed), and `signoff run signoff/activation.toml` on the extracted layout of commit 4d38ec1
 (signoff's own 20 samples), called the sixty-four-finger signoff run in doc/neuron.md. The analysis is in
@@ -20,7 +20,7 @@ IBIAS's stand-in carries 790 fF (550 fF before), for the taller cell's column.
 | centre_mc values outside | 26 of 120 | 22 of 60 |
 | slope over the corners | 1.223 to 1.282 V/uA | 1.2225 to 1.2824 V/uA |
 | centre over the corners | -5.71 to +5.99 mV | -5.71 to +5.99 mV |
-| settling at most | 0.91 us | 1.37 us (fs, 85 C) |
+| settling at most | 0.96 us (ff, 85 C) | 1.37 us (fs, 85 C) |
 | supply at most | 1.844 uA | 1.844 uA |
 | least phase margin of A and B | 56.6 and 38.4 degrees (premise, 800 fF on IBIAS) | 58.43 and 45.94 degrees |
 | start-up, last 1 mV excursion at ss, -40 C | 54.4 us | 75.1 us; -7.36 mV at 80 us |
