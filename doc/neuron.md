@@ -393,7 +393,7 @@ After the trim the centre branch carries M4's copy of IBIAS, so a mismatch of M4
 | thirty-two fingers, MAT 8 and MBT 6 (the slope repair's cell) | 4.43, 3.77, 3.32 | 2 of 120 | 46.9, 37.0 | 41.0 | 0.35 |
 | sixty-four fingers, MAT 32 and MBT 16 | 3.13, 2.80, 2.59 | 0 of 120 | 30.9, 24.6 | not run | 1.12 |
 
-The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS (550 fF in the cell's row), from the deck of studies/slope_spread.py: the slope repair's row from that study at commit 1f8aed1, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The slope repair took MBT at six fingers and MAT at eight.
+The slope figures are 40 samples at tt on the schematic, and the settling the most over the 15 points with 500 fF on IBIAS (550 fF in the slope repair's row), from the deck of studies/slope_spread.py: the slope repair's row from that study at commit 1f8aed1, the others from a scratch runner of the same deck before the study was written, whose widened tails also doubled the boost tails MATS and MBTS, which carry no current at the operating point. The least margins come from the deck of studies/loop_wiring.py at its seven points, with the built mirrors' wiring, 500 fF on IBIAS and, as a guess at the added rows, 125 fF more wiring on NG and 30 fF on IBIAS for each sixteen fingers added to each device; it reads lower than the extracted cell (Compensation). The start-up figure is the last 1 mV excursion of the start-up bench on the schematic with 500 fF on IBIAS. Both are runs of scratch runners during the slope repair, not committed. Widening the tails with M6 keeps their currents and costs about 5 degrees in each loop; keeping their fingers halves the currents, and amplifier B's then slows the start-up: with MBT at four fingers the extracted cell at ss, -40 C still stood -12.40 mV from VDD/2 at the check time of 80 us, outside the start-up row (a signoff run of that layout during the slope repair). Sixty-four fingers read the least spread but leave 30.9 and 24.6 degrees in the premise. The slope repair took MBT at six fingers and MAT at eight.
 
 In the slope repair's signoff run slope_mc read 1.149 to 1.400 V/uA with 1 of 60 values outside: sample 10 at -40 C (1.400 V/uA; 1.370 and 1.340 V/uA at 27 and 85 C), whose centre stood at -169.5 mV at code 8 at 27 C and at -105.8 mV at code 15, beyond the trim's range. On that cell studies/mismatch_budget.py (at commit 19ce28b, the slope read where OUT crosses half supply with the code held at 8) gives at -40 C M3 2.94 percent of slope, M5 2.38, M6 2.34, M6B 1.18 and M4 1.16, and amplifier A's two mirrors 1.07 together. M3 and M5 act through the trim: a sample whose M3 carries less than M5 takes a higher code, and the units that the code adds carry their current at about a fifth of M3's output conductance for their current (0.137 against 0.74 per V in an operating point of that sample 10 at tt, -40 C, the runner not committed), so the conductance at IN falls and the slope rises. Their share is held by PG's headroom and the supply row (Length of M3 and M5, and PG's headroom; doc/attempts/mismatch_2_pmos_wider.md), and the units are long because they must match at a few nA each (Trim units). The NMOS pair is the lever left.
 
