@@ -20,6 +20,6 @@ rmid2 mid q1 250k
 rq1 q1 0 250k
 bibias leg ibs i = {ibias_ua}*1u*(1 - {ptat_share} + {ptat_share}*(temper + 273.15)/300.15)*min(1, max(0, (v(leg) - v(ibs))/0.1))
 vibias ibs ib 0
-* the drain of a leg of biasref and its wiring along a column of eight neurons, on the IBIAS node: 522 fF of
-* metal 2 over eight cells of 281.28 um (studies/leg_wire.py) and the leg's drain
+* the drain of a leg of biasref and its wiring along a column of eight neurons, on the IBIAS node: 761 fF of
+* metal 2 over eight cells of 409.96 um (studies/leg_wire.py) and the leg's drain
 cibias ib 0 {ibias_cap}

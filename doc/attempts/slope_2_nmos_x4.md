@@ -1,11 +1,11 @@
 # Slope under mismatch, attempt 2: M4, M6 and M6B of sixty-four fingers, CNG doubled
 
 Record of the sizing taken into the cell after the slope repair. Runs: `.venv/bin/python studies/slope_spread.py
---sizing "x4, CNG doubled" --sizing built --samples 40 --jobs 6` at commit 4d38ec1 on the schematic (40 samples at tt, -40, 27 and 85 C, codes
-found at 27 C and held), scratch runners on the decks of studies/loop_wiring.py and of the start-up bench on the
-schematic (not committed), and `signoff run signoff/activation.toml` on the extracted layout of commit 4d38ec1
-(signoff's own 20 samples), called the sixty-four-finger signoff run in doc/neuron.md. The analysis is in
-doc/neuron.md, Slope under mismatch.
+--sizing "x4, CNG doubled" --sizing built --samples 40 --jobs 6` at commit 4d38ec1 on the schematic (40 samples at
+tt, -40, 27 and 85 C, codes found at 27 C and held), scratch runners on the decks of studies/loop_wiring.py and of
+the start-up bench on the schematic (not committed), and `signoff run signoff/activation.toml` on the extracted
+layout of commit 4d38ec1 (signoff's own 20 samples), called the sixty-four-finger signoff run in doc/neuron.md. The
+analysis is in doc/neuron.md, Slope under mismatch.
 
 Sizing: M4, M6 and M6B sixty-four fingers of 5/0.35 um each in eight common-centroid rows (thirty-two before), MAT
 sixteen fingers (eight), MBT sixteen (six), M1B and M2C four (two), CNG eighty fingers of 6/12 um (forty) and the
@@ -26,11 +26,12 @@ IBIAS's stand-in carries 790 fF (550 fF before), for the taller cell's column.
 | start-up, last 1 mV excursion at ss, -40 C | 54.4 us | 75.1 us; -7.36 mV at 80 us |
 
 Tried on the way, each on the schematic with sixty-four fingers and the tails at the currents of the slope repair's
-cell (MAT sixteen, MBT twelve): CNG kept at forty fingers left loop A 38.1 and loop B 33.9 degrees in the premise (730 fF on IBIAS),
-because the gates of M4, M6 and M6B load NG beside CNG; CNG doubled gave 55.4 and 38.5 degrees and, with MATS
-doubled, a start-up at ss, -40 C whose last 1 mV excursion came at 66.5 us. MBTS doubled as well left ss, -40 C
-277 mV from the centre at 80 us; RZA at 3 or 4 um and MAT at 24 or 32 fingers did not shorten the start-up; MBT at
-sixteen fingers brought it to 54.4 us and at twenty to 48.8 us, with loop B at 38.4 and 38.0 degrees in the premise.
+cell (MAT sixteen, MBT twelve): CNG kept at forty fingers left loop A 38.1 and loop B 33.9 degrees in the premise
+(730 fF on IBIAS), because the gates of M4, M6 and M6B load NG beside CNG; CNG doubled gave 55.4 and 38.5 degrees
+and, with MATS doubled, a start-up at ss, -40 C whose last 1 mV excursion came at 66.5 us. MBTS doubled as well left
+ss, -40 C 277 mV from the centre at 80 us; RZA at 3 or 4 um and MAT at 24 or 32 fingers did not shorten the
+start-up; MBT at sixteen fingers brought it to 54.4 us and at twenty to 48.8 us, with loop B at 38.4 and 38.0
+degrees in the premise.
 
 Outcome: taken. slope_mc holds in this draw, with sample 10 at -40 C 0.005 V/uA inside the row; its centre stands
 at -67.6 mV at code 15 at 27 C, beyond the trim's range. The budget reads 2.6 + 2 x 3.49 + 3 = 12.6 percent against
